@@ -1,0 +1,6 @@
+# Reference instances of the primitives, the cells that the locked rows of the specification name.
+# One cell a line: GENERATOR key value ... (bin/errandtiles --file). Sizes exactly as the rows say.
+#
+# rppd_match: R_A/R_B of an interleaved rppd pair, each 4 series segments of w=1u l=10u, dummies at
+# both ends.
+rppd_array name rppd_ref w 1u l 10u resistors 2 segments 4 order auto dummies 1

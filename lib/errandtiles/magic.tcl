@@ -1,0 +1,62 @@
+# Drawing in Magic with integer nanometre coordinates, so that no float ever lands off the grid.
+
+namespace eval errandtiles {}
+
+proc errandtiles::need_magic {} {
+    if {[info commands ::magic::tech] eq "" && [info commands ::tech] eq ""} {
+        error "errandtiles: drawing needs Magic (run through bin/errandtiles)"
+    }
+    set t [tech name]
+    if {$t ne $::errandtiles::kit} {
+        error "errandtiles: Magic has technology '$t' loaded, not $::errandtiles::kit"
+    }
+}
+
+proc errandtiles::box_nm {x0 y0 x1 y1} {
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    box values [um $x0]um [um $y0]um [um $x1]um [um $y1]um
+}
+
+proc errandtiles::paint_nm {layer x0 y0 x1 y1} {
+    box_nm $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# A port label on a metal layer: its name, the box it sits on and its index in the port order.
+proc errandtiles::port_nm {name layer x0 y0 x1 y1 index} {
+    box_nm $x0 $y0 $x1 $y1
+    label $name c $layer
+    select clear
+    select area label
+    port make $index
+    select clear
+}
+
+# A fresh, empty cell of this name is the edit cell; an older one of the same name is dropped,
+# so one Magic session can draw many cells.
+proc errandtiles::new_cell {name} {
+    load errandtiles_scratch -silent
+    if {[cellname list exists $name] ne "0"} {
+        cellname delete $name -noprompt
+    }
+    load $name -silent
+    box values 0 0 0 0
+}
+
+# Place a cell with its own origin at (x, y) nm in the edit cell.
+proc errandtiles::place_nm {cell x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent [um $x]um [um $y]um
+}
+
+# A single via between two metal layers, with pads of both metals around it.
+#   via1: metal1-metal2, via2: metal2-metal3. cx, cy: centre; pad: pad edge in nm.
+proc errandtiles::via_nm {via cx cy {pad 300}} {
+    set lower [dict get {via1 m1 via2 m2 via3 m3} $via]
+    set upper [dict get {via1 m2 via2 m3 via3 m4} $via]
+    set h [expr {$pad / 2}]
+    paint_nm $lower [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
+    paint_nm $upper [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
+    paint_nm $via [expr {$cx - 100}] [expr {$cy - 100}] [expr {$cx + 100}] [expr {$cy + 100}]
+}

@@ -1,0 +1,1 @@
+package ifneeded errandtiles 0.1 [list source [file join $dir errandtiles.tcl]]

@@ -1,0 +1,211 @@
+# rppd_array: N resistors of series rppd segments, interleaved along one row in a
+# common-centroid order, a dummy segment at each end tied to the substrate net, inside its own
+# ptap ring.
+#
+# Each segment is a core of the kit's rppd PCell (kitcore.tcl), since only that carries EXTBlock
+# in the GDS. Segments sit on one pitch, so a device's centroid is the mean of its slots. The
+# heads are wired upwards: Via1 on each head, a Metal2 stub across the ring, Via2 onto a Metal3
+# track outside the ring, one track a net; a resistor's segments chain left to right, alternating
+# top and bottom heads. Ports: a1 a2 (resistor A), b1 b2, ... then the substrate net.
+
+namespace eval errandtiles::rppd_array {
+    namespace path ::errandtiles
+    # Kit minima of rppd: w >= 0.5 um (Rppd.a), l >= 0.5 um (the PCell's Lmin).
+    variable spec {
+        name      {name {}}
+        w         {length {} {500 100000}}
+        l         {length {} {500 1000000}}
+        resistors {int {} {1 26}}
+        segments  {ints {} {1 64}}
+        order     {order auto}
+        cc        {bool 1}
+        dummies   {bool 1}
+        ring      {length 0.36 {300 10000}}
+        bulk      {name bn}
+    }
+    # Space between segments: the heads' EXTBlock of neighbours then touch and merge (EXTB.b).
+    variable space 360
+    # Ring Activ from the array's EXTBlock: EXTB.c asks 0.31 um to pSD, which is 30 nm outside
+    # the ring's Activ.
+    variable ring_gap 400
+    variable track_w 300
+    variable track_pitch 600
+    variable track_gap 300
+}
+
+# Parameters: `segments` is one count for every resistor (with `resistors N`) or a list of one
+# count a resistor (`segments 4,4,2,4`), so a planted fault can change one resistor and build.
+proc errandtiles::rppd_array::parse {params} {
+    variable spec
+    set s $spec
+    if {![dict exists $params resistors]} {
+        dict set s resistors {int 0 {0 26}}
+    }
+    set p [errandtiles::parse_params rppd_array $s $params]
+    set segs [dict get $p segments]
+    set n [dict get $p resistors]
+    if {[llength $segs] == 1 && $n > 1} {
+        set segs [lrepeat $n [lindex $segs 0]]
+    } elseif {$n == 0} {
+        set n [llength $segs]
+    } elseif {$n != [llength $segs]} {
+        errandtiles::param_error rppd_array segments \
+            "[llength $segs] counts given for $n resistors"
+    }
+    if {$n > 26} { errandtiles::param_error rppd_array segments "at most 26 resistors" }
+    dict set p resistors $n
+    dict set p segments $segs
+    set cc [dict get $p cc]
+    if {[dict get $p order] eq "auto"} {
+        dict set p order [errandtiles::order_auto rppd_array order $segs $cc]
+    } else {
+        errandtiles::order_check rppd_array order [dict get $p order] $segs $cc
+    }
+    return $p
+}
+
+proc errandtiles::rppd_array::ports {p} {
+    set out {}
+    for {set i 0} {$i < [dict get $p resistors]} {incr i} {
+        set c [string tolower [errandtiles::letter $i]]
+        lappend out ${c}1 ${c}2
+    }
+    lappend out [dict get $p bulk]
+    return $out
+}
+
+# Pack nets onto track rows, left edge first: a dict net -> row.
+proc errandtiles::rppd_array::rows {spans} {
+    variable track_gap
+    set rowend {}
+    set out [dict create]
+    foreach item [lsort -integer -index 1 $spans] {
+        lassign $item net x0 x1
+        set r 0
+        while {$r < [llength $rowend] && [lindex $rowend $r] + $track_gap > $x0} { incr r }
+        if {$r == [llength $rowend]} { lappend rowend $x1 } else { lset rowend $r $x1 }
+        dict set out $net $r
+    }
+    return $out
+}
+
+# The kit cores this cell needs: {kind cell pcell_params}, one a segment size.
+proc errandtiles::rppd_array::cores {p} {
+    set w [dict get $p w]
+    set l [dict get $p l]
+    return [list [list rppd et_rppd_w${w}_l${l} \
+                      [dict create w [errandtiles::um $w]u l [errandtiles::um $l]u b 0 ps 0.18u]]]
+}
+
+proc errandtiles::rppd_array::draw {p} {
+    variable space
+    variable ring_gap
+    variable track_w
+    variable track_pitch
+    set w [dict get $p w]
+    set l [dict get $p l]
+    set bulk [dict get $p bulk]
+    lassign [errandtiles::kit_core {*}[lindex [cores $p] 0]] core meta
+    errandtiles::new_cell [dict get $p name]
+
+    set order [dict get $p order]
+    set slots [split $order ""]
+    if {[dict get $p dummies]} { set slots [list - {*}$slots -] }
+    set pitch [expr {$w + $space}]
+    lassign [lindex [dict get $meta metal1] 0] hb_x0 hb_y0 hb_x1 hb_y1
+    lassign [lindex [dict get $meta metal1] 1] ht_x0 ht_y0 ht_x1 ht_y1
+    lassign [lindex [dict get $meta extblock_bbox] 0] e_x0 e_y0 e_x1 e_y1
+    set yb [expr {($hb_y0 + $hb_y1) / 2 / 5 * 5}]
+    set yt [expr {($ht_y0 + $ht_y1) / 2 / 5 * 5}]
+    set xc [expr {($hb_x0 + $hb_x1) / 2 / 5 * 5}]
+
+    # Segments, and the chain of each resistor left to right.
+    set chain [dict create]
+    set i 0
+    foreach s $slots {
+        set x [expr {$i * $pitch}]
+        errandtiles::place_nm $core $x 0
+        if {$s ne "-"} { dict lappend chain $s $x }
+        incr i
+    }
+    set xlast [expr {($i - 1) * $pitch}]
+
+    # Ring around the whole row's EXTBlock.
+    set rw [dict get $p ring]
+    set ix0 [expr {$e_x0 - $ring_gap}]
+    set iy0 [expr {$e_y0 - $ring_gap}]
+    set ix1 [expr {$xlast + $e_x1 + $ring_gap}]
+    set iy1 [expr {$e_y1 + $ring_gap}]
+    set nport [expr {2 * [dict get $p resistors] + 1}]
+    lassign [errandtiles::draw_ring p $ix0 $iy0 $ix1 $iy1 $rw $bulk $nport] ox0 oy0 ox1 oy1
+
+    # Dummies: both heads on Metal1 out to the ring.
+    if {[dict get $p dummies]} {
+        foreach {x0 x1} [list $ix0 [expr {$hb_x1}] [expr {$xlast + $hb_x0}] $ix1] {
+            errandtiles::paint_nm m1 $x0 $hb_y0 $x1 $hb_y1
+            errandtiles::paint_nm m1 $x0 $ht_y0 $x1 $ht_y1
+        }
+    }
+
+    # Nets of the heads: {side net x}. Segment j of a resistor: j even enters at the bottom and
+    # leaves at the top, j odd the reverse; its entry joins the previous segment's exit.
+    set heads {}
+    set lines {}
+    for {set r 0} {$r < [dict get $p resistors]} {incr r} {
+        set L [errandtiles::letter $r]
+        set c [string tolower $L]
+        set xs [dict get $chain $L]
+        set k [llength $xs]
+        for {set j 0} {$j < $k} {incr j} {
+            set x [lindex $xs $j]
+            set nin [expr {$j == 0 ? "${c}1" : "${c}_$j"}]
+            set nout [expr {$j == $k - 1 ? "${c}2" : "${c}_[expr {$j + 1}]"}]
+            set sin [expr {$j % 2 ? "t" : "b"}]
+            set sout [expr {$j % 2 ? "b" : "t"}]
+            lappend heads [list $sin $nin [expr {$x + $xc}]] [list $sout $nout [expr {$x + $xc}]]
+            lappend lines "XR${L}$j $nin $nout $bulk rppd w=[errandtiles::spice_m $w] l=[errandtiles::spice_m $l] b=0 m=1"
+        }
+    }
+
+    # Wiring: per side, nets onto track rows; stubs from each head to its row.
+    set ports [ports $p]
+    foreach side {b t} {
+        set xs [dict create]
+        foreach h $heads {
+            lassign $h s net x
+            if {$s eq $side} { dict lappend xs $net $x }
+        }
+        set spans {}
+        dict for {net list} $xs {
+            set lo [tcl::mathfunc::min {*}$list]
+            set hi [tcl::mathfunc::max {*}$list]
+            # A lone head (a port) gets a track of 600 nm: Metal3's least area is 0.144 um2.
+            if {$lo == $hi} { set lo [expr {$lo - 150}]; set hi [expr {$hi + 150}] }
+            lappend spans [list $net [expr {$lo - $track_w / 2}] [expr {$hi + $track_w / 2}]]
+        }
+        set row [rows $spans]
+        foreach sp $spans {
+            lassign $sp net x0 x1
+            set k [dict get $row $net]
+            if {$side eq "b"} {
+                set ty [expr {$oy0 - $track_pitch - $k * $track_pitch}]
+                set hy $yb
+            } else {
+                set ty [expr {$oy1 + $track_pitch + $k * $track_pitch}]
+                set hy $yt
+            }
+            errandtiles::paint_nm m3 $x0 [expr {$ty - $track_w / 2}] $x1 [expr {$ty + $track_w / 2}]
+            foreach x [dict get $xs $net] {
+                errandtiles::via_nm via1 $x $hy
+                errandtiles::paint_nm m2 [expr {$x - $track_w / 2}] $hy [expr {$x + $track_w / 2}] $ty
+                errandtiles::via_nm via2 $x $ty
+            }
+            set idx [lsearch -exact $ports $net]
+            if {$idx >= 0} {
+                errandtiles::port_nm $net m3 $x0 [expr {$ty - $track_w / 2}] $x1 \
+                    [expr {$ty + $track_w / 2}] [expr {$idx + 1}]
+            }
+        }
+    }
+    return [dict create layout gds ports $ports spice $lines]
+}

@@ -1,0 +1,1 @@
+garbage, not a Magic layout

@@ -1,0 +1,56 @@
+# checks/ring_lvs.py, the stand-in for signoff's lvs on device-free ring cells.
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] common.tcl]
+
+set cases [file join $::root tests cases ring_lvs]
+
+# A fresh ring_small (layout and schematic) from the generator, in a scratch folder.
+proc ring {dir} {
+    lassign [errandtiles_run guard_ring name=ring_small type=p w=1u h=1u out=$dir] status out
+    if {$status} { error $out }
+}
+
+proc ring_lvs {mag spice} {
+    set status [catch {exec python3 [file join $::root checks ring_lvs.py] $mag $spice ring_small 2>@1} out]
+    return [list [expr {$status ? 1 : 0}] [lindex [split $out \n] 0]]
+}
+
+test good {a generated ring passes: no device, the same port} -body {
+    set d [scratch ring-lvs-good]; ring $d
+    ring_lvs $d/ring_small.mag $d/ring_small.spice
+} -result {0 {PASS ring_small: no device on either side; ports sub}}
+
+test renamed {a schematic whose port has another name fails} -body {
+    set d [scratch ring-lvs-renamed]; ring $d
+    ring_lvs $d/ring_small.mag $cases/renamed_port.spice
+} -result {1 {FAIL ring_small: ports differ: schematic vss, layout sub}}
+
+test unlabelled {a layout whose port label is gone fails} -body {
+    set d [scratch ring-lvs-unlabelled]; ring $d
+    set f [open $d/ring_small.mag]; set t [read $f]; close $f
+    file mkdir $d/cut
+    set f [open $d/cut/ring_small.mag w]
+    puts -nonewline $f [join [lsearch -all -inline -not -regexp [split $t \n] {^(rlabel|port) }] \n]
+    close $f
+    lindex [ring_lvs $d/cut/ring_small.mag $d/ring_small.spice] 0
+} -result 1
+
+test device {a schematic with a device is refused: signoff's lvs must judge it} -body {
+    set d [scratch ring-lvs-device]; ring $d
+    ring_lvs $d/ring_small.mag $cases/with_device.spice
+} -result {1 {FAIL ring_small: the cell holds devices (schematic 1, layout 0): use signoff's lvs}}
+
+test garbled {a garbled layout fails} -body {
+    set d [scratch ring-lvs-garbled]; ring $d
+    file copy $cases/garbled.mag $d/garbled.mag
+    set r [ring_lvs $d/garbled.mag $d/ring_small.spice]
+    list [lindex $r 0] [string match {*could not extract*format error*} [lindex $r 1]]
+} -result {1 1}
+
+test missing {a missing layout fails} -body {
+    set d [scratch ring-lvs-missing]
+    ring_lvs $d/none.mag $cases/renamed_port.spice
+} -match glob -result {1 {FAIL ring_small: no file *none.mag}}
+
+cleanupTests

@@ -1,0 +1,58 @@
+# errandtiles
+
+errandtiles is a Tcl library of Magic layout generators for the open IHP SG13G2 kit. It draws
+small, matched analog primitives, each inside its own guard ring: interleaved rppd resistor
+arrays with dummies, and ptap guard rings, so far; cap_cmim unit arrays, common-centroid
+sg13_lv_nmos/pmos pairs and mirrors, and matched npn13G2 pairs come next. From them it will build
+the quadrature BFSK up-converter of a 902-928 MHz implant transmitter. The plan and what is still
+open are in `signoff/pending`.
+
+## Commands
+
+    make          draw every reference and gallery cell into build/cells
+    make test     the tests, then sign-off; the last line is "N passed, N failed"
+
+`make test` runs the Tcl tests (`tests/all.tcl`), the stand-in check of the ring cells
+(`make check-rings`), then `signoff run signoff/primitives.toml`, and prints `signoff/pending`.
+It fails when any test fails or when signoff ends in FAIL or ERROR.
+
+Also: `make bench` draws the gallery in one Magic session and prints cells per second;
+`make clean` removes build/.
+
+One cell by hand:
+
+    bin/errandtiles rppd_array name=r1 w=1u l=10u resistors=2 segments=4 order=auto out=build/x
+    bin/errandtiles guard_ring name=g1 type=p w=2u h=3u net=vss out=build/x
+
+It writes the layout (`NAME.gds`, or `NAME.mag` where no kit core is inside), the xschem symbol
+`NAME.sym` and the subcircuit `NAME.spice`, all three or none. A bad parameter is an error that
+names the key and the rule. Lengths take SI suffixes (`1u`, `1000n`) or plain microns (`1`).
+
+## Sign-off
+
+Sign-off is the machine's `signoff` command (`signoff help`). It runs the kit's KLayout DRC,
+Magic extraction with netgen LVS, parasitic extraction, and the project's benches on the
+extracted netlists at the locked corners and mismatch. Only a last line `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`; no
+release is cut while that list holds a row.
+
+The specification is locked: `signoff/*.limits.toml` are copies of the shared lock
+(`rsync -rl --exclude pending ../shared/lock/ .`), and `signoff run` compares them.
+
+## Tools
+
+Magic 8.3 with the kit's magicrc, netgen, KLayout (for the kit's PCells and its DRC deck),
+ngspice 45 with the kit's OSDI models, tclsh 8.6 with tcltest, python3, GNU make, and `signoff`.
+`PDK_ROOT` must hold `ihp-sg13g2`. `.ci/run` installs by name what the image lacks and runs
+`make test` with a private empty HOME.
+
+## Times
+
+Measured on this machine (Intel Xeon at 2.0 GHz) limited to two cores with `taskset -c 0,1`,
+on 2026-12-20, the run after commit "Item 1: skeleton, guard_ring, rppd_array, rppd_match":
+
+- `make` from an empty build/ (13 cells, one KLayout run for the 9 rppd core sizes): 7.7 s wall.
+- `signoff run signoff/primitives.toml` (13 cells: drc, lvs, pex; 40 mismatch runs of
+  `rppd_match`): 36.1 s wall.
+- `make bench`: 1.7 cells per second with an empty core cache (the kit's PCells drawn in
+  KLayout first), 27.8 cells per second with the cores cached.
