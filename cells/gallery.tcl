@@ -22,6 +22,29 @@ rppd_array name rppd_given w 1u l 3u resistors 2 segments 4 order ABABBABA
 # No dummies: the ring alone around the row.
 rppd_array name rppd_nodummy w 1u l 3u resistors 2 segments 2 dummies 0
 #
+# cmim_array
+# Smallest legal unit: MIM.a width 1.14 um, MIM.f area 1.3 um2 (1.14 x 1.15 = 1.311 um2).
+cmim_array name cmim_min w 1.14u l 1.15u units 2,2 rows 2 columns 2
+# A large unit, 30 um square, no dummy ring.
+cmim_array name cmim_large w 30u l 30u units 2,2 rows 2 columns 2 dummies 0
+# The kit's largest unit, MIM.g 5625 um2 (75 x 75 um), alone.
+cmim_array name cmim_max w 75u l 75u units 1 rows 1 columns 1 dummies 0
+# Three capacitors of two units.
+cmim_array name cmim_c3 w 5u l 5u units 2,2,2 rows 2 columns 3
+# Four capacitors of four units, a rectangular unit.
+cmim_array name cmim_c4 w 3u l 2u units 4,4,4,4 rows 4 columns 4
+# Unequal units 1:2:4 on a 3 x 3 grid: A in the middle, two empty slots hold dummies.
+cmim_array name cmim_124 w 5u l 5u units 1,2,4 rows 3 columns 3
+# No dummy ring.
+cmim_array name cmim_nodummy w 4u l 4u units 2,2 rows 2 columns 2 dummies 0
+# Order auto on a 3 x 4 grid, 6 units each.
+cmim_array name cmim_auto w 4u l 4u units 6,6 rows 3 columns 4 order auto
+# A given order.
+cmim_array name cmim_given w 5u l 5u units 4,4 rows 2 columns 4 order ABBA/BAAB
+# Unequal units in both orders, 1:2 and 2:1: mirrored placements (BAB, ABA), the same ratio.
+cmim_array name cmim_12 w 5u l 5u units 1,2 rows 1 columns 3
+cmim_array name cmim_21 w 5u l 5u units 2,1 rows 1 columns 3
+#
 # guard_ring (ptap)
 guard_ring name ring_small type p w 1u h 1u
 guard_ring name ring_wide type p w 20u h 5u ring 1u

@@ -4,3 +4,7 @@
 # rppd_match: R_A/R_B of an interleaved rppd pair, each 4 series segments of w=1u l=10u, dummies at
 # both ends.
 rppd_array name rppd_ref w 1u l 10u resistors 2 segments 4 order auto dummies 1
+#
+# cmim_match: C_A/C_B of a common-centroid cap_cmim pair, each 4 units of 10u x 10u, ringed by
+# dummy units.
+cmim_array name cmim_ref w 10u l 10u units 4,4 rows 2 columns 4 order auto dummies 1

@@ -62,4 +62,85 @@ echo \"r_b = \$&r_b\"
     expr {abs($err) < 2.0}
 } -result 1
 
+# Plate-to-plate capacitances of capacitors A and B of an extracted cmim_array cell, at tt and
+# 1 MHz: one top plate driven at a time, every other net on a 0 V source; C is the current into
+# the capacitor's bottom plate over 2 pi f. Returns {c_a_fF c_b_fF}.
+proc cmim_caps {cell ports} {
+    global models
+    set net [extracted $cell]
+    set d [scratch handcalc-$cell]
+    set src {}
+    foreach p $ports {
+        set ac [expr {$p eq "a_t" ? "{da}" : $p eq "b_t" ? "{db}" : "0"}]
+        lappend src "V$p $p 0 dc 0 ac $ac"
+    }
+    set v [ngspice_values $d "$cell plate-to-plate capacitances at tt
+.lib $models/cornerCAP.lib cap_typ
+.temp 27
+.include $net
+.param da=1 db=0
+Xdut [join $ports { }] $cell
+[join $src \n]
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let c_a = mag(i(Va_b)) / (2 * pi * 1e6) * 1e15
+alterparam da=0
+alterparam db=1
+reset
+ac lin 1 1meg 1meg
+let c_b = mag(ac2.i(Vb_b)) / (2 * pi * 1e6) * 1e15
+echo \"c_a = \$&ac1.c_a\"
+echo \"c_b = \$&c_b\"
+.endc
+.end"]
+    return [list [dict get $v c_a] [dict get $v c_b]]
+}
+
+# C_A of cmim_ref at tt. Hand: a unit is 10 um x 10 um of MIM at the kit's 1.5 fF/um2 (cap_typ,
+# cap_carea), 150 fF, plus the kit's sidewall term CJSW = 40 aF/um over its 40 um of edge,
+# 1.6 fF: 151.6 fF; four units: 606.4 fF. The extraction adds the wiring between A's own plates
+# (TopMetal1 over the Metal5 margin of each unit, the stubs across its own tracks), about 2 %;
+# a lost or doubled unit moves C_A by 25 % or more.
+test cmim-ref-ca {C_A of cmim_ref at tt, extracted, within 3 % of 4 x (1.5 x 100 + 0.04 x 40) = 606.4 fF} -body {
+    lassign [cmim_caps cmim_ref {a_t a_b b_t b_b dum}] ca cb
+    set hand [expr {4 * (1.5 * 100 + 0.040 * 40)}]
+    set err [expr {100.0 * ($ca / $hand - 1)}]
+    puts "cmim_ref C_A = $ca fF, hand $hand fF, [format %+.2f $err] %; C_B = $cb fF"
+    expr {abs($err) < 3.0}
+} -result 1
+
+# 1:2 and 2:1 (cmim_12: BAB, cmim_21: ABA): the larger over the smaller capacitor is the same
+# ratio in both, near 2, so a mirrored placement measures the same.
+test cmim-both-orders {cmim_12 and cmim_21 give the same ratio of larger to smaller, within 0.1 %} -body {
+    lassign [cmim_caps cmim_12 {a_t a_b b_t b_b dum}] a12 b12
+    lassign [cmim_caps cmim_21 {a_t a_b b_t b_b dum}] a21 b21
+    set r12 [expr {$b12 / $a12}]
+    set r21 [expr {$a21 / $b21}]
+    puts "cmim_12 C_B/C_A = $r12, cmim_21 C_A/C_B = $r21"
+    list [expr {abs($r12 / $r21 - 1) < 0.001}] [expr {abs($r12 - 2) < 0.05}]
+} -result {1 1}
+
+# The wiring capacitance that the cmim_match bench prints for each plate net (its driven current
+# less the plate-to-plate part), against a second reading: the sum of the extracted netlist's
+# wiring capacitors from that net to every net but its own other plate. Within 1 %.
+test cmim-wiring {the bench's wiring capacitance of each plate net of cmim_ref equals the extracted sum} -body {
+    set out [exec sh -c "cd '$::root' && signoff sim signoff/primitives.toml cmim_match --corner tt --samples 0" 2>@1]
+    set net [extracted cmim_ref]
+    set f [open $net]; set text [read $f]; close $f
+    set res {}
+    foreach {p other} {a_t a_b a_b a_t b_t b_b b_b b_t} {
+        if {![regexp "wire_${p}_ff=(\[-0-9.eE+\]+)" $out -> bench]} { error "no wire_${p}_ff in: $out" }
+        set sum 0.0
+        foreach {-> n1 n2 c} [regexp -all -inline -line {^Cw\S* (\S+) (\S+) (\S+)$} $text] {
+            if {($n1 eq $p && $n2 ne $other) || ($n2 eq $p && $n1 ne $other)} {
+                set sum [expr {$sum + $c * 1e15}]
+            }
+        }
+        puts "cmim_ref wiring of $p: bench $bench fF, extracted sum [format %.3f $sum] fF"
+        lappend res [expr {abs($bench / $sum - 1) < 0.01}]
+    }
+    set res
+} -result {1 1 1 1}
+
 cleanupTests

@@ -80,6 +80,7 @@ proc errandtiles::int_value {gen key text} {
 #     length {min_nm max_nm}   int {min max}   bool {}   enum {values}
 #     ints {min max}           (a list of integers, each in range)
 #     order {}                 (letters, or auto)
+#     text {}                  (one word, checked by the generator)
 #     name {}                  (a cell or net name)
 #   A default of {} with no value given is an error (a required key).
 # Returns a dict of parsed values. Nothing is drawn or written here.
@@ -168,6 +169,12 @@ proc errandtiles::parse_one {gen key s value} {
             if {$value eq "auto"} { return auto }
             if {![regexp {^[A-Z]+$} $value]} {
                 param_error $gen $key "'$value' is not an order (capital letters, one a device, or auto)"
+            }
+            return $value
+        }
+        text {
+            if {![regexp {^[^[:space:]]+$} $value]} {
+                param_error $gen $key "'$value' is empty or holds spaces"
             }
             return $value
         }

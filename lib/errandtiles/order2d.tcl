@@ -1,0 +1,188 @@
+# Orders of matched devices on a grid (rows x columns): checked or derived common-centroid
+# assignments. An order is written row by row from the top, rows separated by '/', a device a
+# capital letter (A is the first), '-' an empty slot that holds a dummy: "ABAB/BABA". A device's
+# centroid is the mean of its slots' (column, row) indices on equal pitches. Pure Tcl.
+
+# The grid of an order string: a list of rows, each a list of letters (top row first).
+proc errandtiles::grid_of {gen key order rows cols} {
+    set rl [split $order /]
+    if {[llength $rl] != $rows} {
+        param_error $gen $key "'$order' has [llength $rl] rows, not $rows"
+    }
+    set g {}
+    foreach r $rl {
+        if {![regexp {^[A-Z-]+$} $r]} {
+            param_error $gen $key "'$order' is not a grid order (rows of capital letters and -, separated by /)"
+        }
+        if {[string length $r] != $cols} {
+            param_error $gen $key "row '$r' of '$order' has [string length $r] slots, not $cols"
+        }
+        lappend g [split $r ""]
+    }
+    return $g
+}
+
+proc errandtiles::grid_string {g} {
+    return [join [lmap r $g {join $r ""}] /]
+}
+
+# Centroid offsets of each device from the grid's middle, in slots: dict letter -> {dx dy}
+# (dy upwards).
+proc errandtiles::grid_offsets {g} {
+    set rows [llength $g]
+    set cols [llength [lindex $g 0]]
+    set sx [dict create]; set sy [dict create]; set k [dict create]
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            set d [lindex $g $r $c]
+            if {$d eq "-"} continue
+            dict incr sx $d $c
+            dict incr sy $d [expr {$rows - 1 - $r}]
+            dict incr k $d
+        }
+    }
+    set out [dict create]
+    foreach d [lsort [dict keys $k]] {
+        set n [dict get $k $d]
+        dict set out $d [list [expr {double([dict get $sx $d]) / $n - ($cols - 1) / 2.0}] \
+                              [expr {double([dict get $sy $d]) / $n - ($rows - 1) / 2.0}]]
+    }
+    return $out
+}
+
+# True when every device's centroid is the grid's middle, exactly (integer sums).
+proc errandtiles::grid_is_cc {g} {
+    set rows [llength $g]
+    set cols [llength [lindex $g 0]]
+    set sx [dict create]; set sy [dict create]; set k [dict create]
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            set d [lindex $g $r $c]
+            if {$d eq "-"} continue
+            dict incr sx $d $c
+            dict incr sy $d $r
+            dict incr k $d
+        }
+    }
+    dict for {d n} $k {
+        if {2 * [dict get $sx $d] != $n * ($cols - 1)} { return 0 }
+        if {2 * [dict get $sy $d] != $n * ($rows - 1)} { return 0 }
+    }
+    return 1
+}
+
+proc errandtiles::grid_check {gen key order counts rows cols cc} {
+    set g [grid_of $gen $key $order $rows $cols]
+    set got [dict create]
+    foreach r $g { foreach d $r { if {$d ne "-"} { dict incr got $d } } }
+    set want [dict create]
+    set i 0
+    foreach k $counts { dict set want [letter $i] $k; incr i }
+    dict for {d n} $got {
+        if {![dict exists $want $d]} {
+            param_error $gen $key "'$d' names no device (devices are [join [dict keys $want] {}])"
+        }
+    }
+    dict for {d n} $want {
+        set h [expr {[dict exists $got $d] ? [dict get $got $d] : 0}]
+        if {$h != $n} { param_error $gen $key "device $d has $h slots in '$order' but $n are asked" }
+    }
+    if {$cc && ![grid_is_cc $g]} {
+        set offs {}
+        dict for {d o} [grid_offsets $g] {
+            lappend offs "$d [format %+.2f [lindex $o 0]] [format %+.2f [lindex $o 1]]"
+        }
+        param_error $gen $key "'$order' is not common-centroid (centroid offsets x y in slots: [join $offs {, }])"
+    }
+    return $g
+}
+
+# A point-symmetric assignment: each slot and its point reflection hold the same device, so every
+# centroid is the middle. Slots of the first half, row by row from the top left, take in turn the
+# device with most pairs left that differs from the slot's left and upper neighbours (ties by
+# letter); empty slots ('-') go first, to the corners. The odd device, if any, takes the middle.
+# Swapping two unequal counts swaps the two devices' places. Returns "" when no point-symmetric
+# assignment exists (an odd count on an even grid, or more than one odd count).
+proc errandtiles::grid_auto_cc {counts rows cols} {
+    set n [expr {$rows * $cols}]
+    set total 0
+    foreach k $counts { incr total $k }
+    set devs {}
+    set pairs [dict create]
+    set odd {}
+    set empty [expr {$n - $total}]
+    if {$empty > 0} { lappend devs - ; dict set pairs - [expr {$empty / 2}]; if {$empty % 2} { lappend odd - } }
+    set i 0
+    foreach k $counts {
+        set d [letter $i]
+        lappend devs $d
+        dict set pairs $d [expr {$k / 2}]
+        if {$k % 2} { lappend odd $d }
+        incr i
+    }
+    if {[llength $odd] > 1 || ([llength $odd] == 1) != ($n % 2 == 1)} { return "" }
+    set g [lrepeat $rows [lrepeat $cols ""]]
+    for {set idx 0} {$idx < $n / 2} {incr idx} {
+        set r [expr {$idx / $cols}]; set c [expr {$idx % $cols}]
+        set left [expr {$c > 0 ? [lindex $g $r [expr {$c - 1}]] : ""}]
+        set up [expr {$r > 0 ? [lindex $g [expr {$r - 1}] $c] : ""}]
+        set best ""
+        set bestkey ""
+        foreach d $devs {
+            set p [dict get $pairs $d]
+            if {$p == 0} continue
+            # Empty slots first; then most pairs left; then unlike the neighbours.
+            set like [expr {($d eq $left) + ($d eq $up)}]
+            set key [list [expr {$d eq "-" ? 0 : 1}] [expr {-$p}] $like]
+            if {$best eq "" || [key_less $key $bestkey]} {
+                set best $d
+                set bestkey $key
+            }
+        }
+        dict set pairs $best [expr {[dict get $pairs $best] - 1}]
+        lset g $r $c $best
+        set j [expr {$n - 1 - $idx}]
+        lset g [expr {$j / $cols}] [expr {$j % $cols}] $best
+    }
+    if {$n % 2} {
+        set m [expr {$n / 2}]
+        lset g [expr {$m / $cols}] [expr {$m % $cols}] [lindex $odd 0]
+    }
+    return $g
+}
+
+proc errandtiles::key_less {a b} {
+    foreach x $a y $b {
+        if {$x < $y} { return 1 }
+        if {$x > $y} { return 0 }
+    }
+    return 0
+}
+
+proc errandtiles::grid_auto {gen key counts rows cols cc} {
+    set total 0
+    foreach k $counts { incr total $k }
+    if {$total > $rows * $cols} {
+        param_error $gen units "$total units do not fit a $rows x $cols array"
+    }
+    set g [grid_auto_cc $counts $rows $cols]
+    if {$g ne ""} { return $g }
+    if {$cc} {
+        param_error $gen $key "no common-centroid order of units [join $counts :] fits a $rows x $cols array (an odd count needs an odd number of slots, and at most one count, empty slots included, may be odd; set cc 0 to accept one that is not)"
+    }
+    # Not common-centroid: round-robin, row by row.
+    set left $counts
+    set flat {}
+    while {[llength $flat] < $total} {
+        for {set i 0} {$i < [llength $left]} {incr i} {
+            if {[lindex $left $i] > 0} {
+                lappend flat [letter $i]
+                lset left $i [expr {[lindex $left $i] - 1}]
+            }
+        }
+    }
+    while {[llength $flat] < $rows * $cols} { lappend flat - }
+    set g {}
+    for {set r 0} {$r < $rows} {incr r} { lappend g [lrange $flat [expr {$r * $cols}] [expr {$r * $cols + $cols - 1}]] }
+    return $g
+}
