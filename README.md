@@ -1,9 +1,9 @@
 # errandtiles
 
 errandtiles is a Tcl library of Magic layout generators for the open IHP SG13G2 kit. It draws
-small, matched analog primitives, each inside its own guard ring: interleaved rppd resistor
-arrays with dummies, and ptap guard rings, so far; cap_cmim unit arrays, common-centroid
-sg13_lv_nmos/pmos pairs and mirrors, and matched npn13G2 pairs come next. From them it will build
+small, matched analog primitives: interleaved rppd resistor arrays with dummies inside their own
+ptap ring, cap_cmim unit arrays in common-centroid order with a dummy ring, and ptap guard rings,
+so far; common-centroid sg13_lv_nmos/pmos pairs and mirrors, and matched npn13G2 pairs come next. From them it will build
 the quadrature BFSK up-converter of a 902-928 MHz implant transmitter. The plan and what is still
 open are in `signoff/pending`.
 
@@ -22,6 +22,7 @@ Also: `make bench` draws the gallery in one Magic session and prints cells per s
 One cell by hand:
 
     bin/errandtiles rppd_array name=r1 w=1u l=10u resistors=2 segments=4 order=auto out=build/x
+    bin/errandtiles cmim_array name=c1 w=10u l=10u units=4,4 rows=2 columns=4 out=build/x
     bin/errandtiles guard_ring name=g1 type=p w=2u h=3u net=vss out=build/x
 
 It writes the layout (`NAME.gds`, or `NAME.mag` where no kit core is inside), the xschem symbol
