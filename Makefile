@@ -10,7 +10,12 @@ LIB := $(wildcard lib/errandtiles/*.tcl lib/errandtiles/*.py) bin/errandtiles
 # stands in (see signoff/pending).
 RING_CELLS = $(shell tclsh <<< 'foreach f {$(CELL_FILES)} { set h [open $$f]; foreach l [split [read $$h] \n] { if {[lindex $$l 0] eq "guard_ring"} { puts [dict get [lrange $$l 1 end] name] } }; close $$h }')
 
-.PHONY: all test bench check-rings clean
+# Common-centroid primitives (rppd_array, mos_pair): "name:cc" a cell, cc 0 where the cell line
+# turns common-centroid off, "name:one" for an rppd_array of one resistor (nothing to match).
+CC_CELLS = $(shell tclsh <<< 'foreach f {$(CELL_FILES)} { set h [open $$f]; foreach l [split [read $$h] \n] { if {[lindex $$l 0] in {rppd_array mos_pair}} { set p [lrange $$l 1 end]; set cc [expr {[dict exists $$p cc] ? [dict get $$p cc] : 1}]; if {[lindex $$l 0] eq "rppd_array" && (([dict exists $$p resistors] && [dict get $$p resistors] == 1) || (![dict exists $$p resistors] && [llength [split [dict get $$p segments] ,]] == 1))} { set cc one }; puts "[dict get $$p name]:$$cc" } }; close $$h }')
+PYTHON_EXE ?= python3
+
+.PHONY: all test bench check-rings check-centroids clean
 all: build/cells/.stamp
 
 build/cells/.stamp: $(CELL_FILES) $(LIB)
@@ -25,6 +30,17 @@ test: all
 check-rings: all
 	@fail=0; for c in $(RING_CELLS); do \
 	  python3 checks/ring_lvs.py build/cells/$$c.mag build/cells/$$c.spice $$c || fail=1; \
+	done; exit $$fail
+
+# Every common-centroid cell must pass; a cell drawn with cc 0 is reported with its offset; a
+# one-resistor array is not judged, and says so.
+check-centroids: all
+	@fail=0; for e in $(CC_CELLS); do c=$${e%:*}; cc=$${e#*:}; \
+	  case $$cc in \
+	    one) echo "NOT JUDGED $$c: one resistor, no centroid to match"; continue ;; \
+	    0) out=$$($(PYTHON_EXE) checks/centroids.py build/cells/$$c.gds --report); rc=$$? ;; \
+	    *) out=$$($(PYTHON_EXE) checks/centroids.py build/cells/$$c.gds); rc=$$? ;; \
+	  esac; echo "$$out" | tail -n 1; [ $$rc -eq 0 ] || fail=1; \
 	done; exit $$fail
 
 # Cold: an empty core cache, so each rppd size is drawn by the kit's PCell in KLayout first.

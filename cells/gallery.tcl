@@ -45,7 +45,34 @@ cmim_array name cmim_given w 5u l 5u units 4,4 rows 2 columns 4 order ABBA/BAAB
 cmim_array name cmim_12 w 5u l 5u units 1,2 rows 1 columns 3
 cmim_array name cmim_21 w 5u l 5u units 2,1 rows 1 columns 3
 #
+# mos_pair, nmos and pmos alike. The smallest legal finger (the kit's wmin 0.15 um, lmin 0.13 um).
+mos_pair name nmos_min type nmos w 0.15u l 0.13u fingers 2
+mos_pair name pmos_min type pmos w 0.15u l 0.13u fingers 2
+# A long gate.
+mos_pair name nmos_long type nmos w 1u l 5u fingers 2
+mos_pair name pmos_long type pmos w 1u l 5u fingers 2
+# Four fingers a device, the order derived (ABBAABBA, one island).
+mos_pair name nmos_f4 type nmos w 1u l 0.5u fingers 4
+mos_pair name pmos_f4 type pmos w 1u l 0.5u fingers 4
+# Eight fingers a device.
+mos_pair name nmos_f8 type nmos w 0.5u l 0.25u fingers 8
+mos_pair name pmos_f8 type pmos w 0.5u l 0.25u fingers 8
+# ABAB interleave, common-centroid: the diffusion breaks into three islands, in a mirror pair.
+mos_pair name nmos_abab type nmos w 1u l 0.5u fingers 4 order ABABBABA
+mos_pair name pmos_abab type pmos w 1u l 0.5u fingers 4 order ABABBABA
+# ABBA given.
+mos_pair name nmos_abba type nmos w 1u l 0.5u fingers 2 order ABBA
+mos_pair name pmos_abba type pmos w 1u l 0.5u fingers 2 order ABBA
+# Twice the fingers on B (2:4, BABBAB): the drain-current ratio test.
+mos_pair name nmos_ratio type nmos w 1u l 0.5u fingers 2,4
+# Deliberately not common-centroid (AABB, cc off): the centroid check reports its offset.
+mos_pair name nmos_aabb type nmos w 1u l 0.5u fingers 2 order AABB cc 0
+#
 # guard_ring (ptap)
 guard_ring name ring_small type p w 1u h 1u
 guard_ring name ring_wide type p w 20u h 5u ring 1u
 guard_ring name ring_tall type p w 2u h 30u ring 0.3u net vss
+# guard_ring: an ntap ring in n-well, and the two double rings.
+guard_ring name ring_n type n w 4u h 3u
+guard_ring name ring_pn type pn w 5u h 4u
+guard_ring name ring_np type np w 5u h 4u nnet vdd

@@ -143,4 +143,32 @@ test cmim-wiring {the bench's wiring capacitance of each plate net of cmim_ref e
     set res
 } -result {1 1 1 1}
 
+# The drain-current ratio of nmos_ratio (A 2 fingers, B 4 fingers, each 1 um x 0.5 um) at equal
+# Vgs and Vds, in saturation at tt: B has twice A's width, so I_B / I_A = 2.0 by hand; within 2 %.
+# A swapped or lost finger moves it to 1.0, 0.5 or 1.5.
+test nmos-ratio {I_B / I_A of nmos_ratio at equal Vgs = 0.7 V, Vds = 0.6 V, within 2 % of 2.0} -body {
+    set net [extracted nmos_ratio]
+    set d [scratch handcalc-nmos-ratio]
+    set v [ngspice_values $d "nmos_ratio drain currents at tt
+.lib $models/cornerMOSlv.lib mos_tt
+.temp 27
+.include $net
+Xdut d_a g d_b g 0 0 nmos_ratio
+Vg g 0 0.7
+Va d_a 0 0.6
+Vb d_b 0 0.6
+.control
+set num_threads=1
+op
+let ratio = i(Vb) / i(Va)
+let i_a_ua = -i(Va) * 1e6
+echo \"ratio = \$&ratio\"
+echo \"i_a_ua = \$&i_a_ua\"
+.endc
+.end"]
+    set r [dict get $v ratio]
+    puts "nmos_ratio I_B/I_A = $r (I_A = [dict get $v i_a_ua] uA), hand 2.0"
+    expr {abs($r / 2.0 - 1) < 0.02}
+} -result 1
+
 cleanupTests

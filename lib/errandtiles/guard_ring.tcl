@@ -1,38 +1,85 @@
-# guard_ring: a closed tap ring around an inner box. Type p: a ptap ring (p+ Activ on the
-# substrate, a contact strip, Metal1 over the whole ring) whose net is a labelled port. The ntap
-# ring in n-well comes with the pmos pair.
+# guard_ring: closed tap rings around an inner box, each net a labelled port.
+#   type p:  a ptap ring (p+ Activ on the substrate, a contact strip, Metal1 over the whole ring).
+#   type n:  an ntap ring (n+ Activ) in a ring of n-well.
+#   type pn: a ptap ring inside an ntap ring; np: an ntap ring inside a ptap ring. npn_pair uses
+#            these double rings.
 #
-# draw_ring is also the ring of every other primitive, so every device sits in a ring of its own
-# cell.
+# draw_ring and draw_rings are also the rings of every other primitive, so every device sits in a
+# ring of its own cell.
 
 namespace eval errandtiles::guard_ring {
     namespace path ::errandtiles
     # Kit minima: Activ around a contact 0.07 um on each side of a 0.16 um contact (Cnt.c).
     variable spec {
         name   {name {}}
-        type   {enum p {p}}
+        type   {enum p {p n pn np}}
         w      {length {} {300 1000000}}
         h      {length {} {300 1000000}}
         ring   {length 0.36 {300 10000}}
-        net    {name sub}
+        net    {text -}
+        nnet   {text -}
     }
 }
 
 proc errandtiles::guard_ring::parse {params} {
     variable spec
-    return [errandtiles::parse_params guard_ring $spec $params]
+    set p [errandtiles::parse_params guard_ring $spec $params]
+    # The single ring's net is `net` (default sub for p, nw for n); a double ring names its ptap
+    # net `net` (default sub) and its ntap net `nnet` (default nw).
+    set t [dict get $p type]
+    if {[dict get $p net] eq "-"} { dict set p net [expr {$t eq "n" ? "nw" : "sub"}] }
+    if {[dict get $p nnet] eq "-"} { dict set p nnet nw }
+    if {$t eq "n" && [dict exists $params nnet]} {
+        errandtiles::param_error guard_ring nnet "a single n ring takes its net from net, not nnet"
+    }
+    foreach k {net nnet} {
+        errandtiles::parse_one guard_ring $k {name {}} [dict get $p $k]
+    }
+    if {$t in {pn np} && [dict get $p net] eq [dict get $p nnet]} {
+        errandtiles::param_error guard_ring nnet "the two rings of a double ring need two nets"
+    }
+    return $p
 }
 
 proc errandtiles::guard_ring::cores {p} { return {} }
 
-# Draw a ring in the edit cell around the inner box (x0 y0)-(x1 y1), nm, ring width rw.
-# The contact strip runs along the middle of the ring, 0.16 um wide; Metal1 covers the ring.
-# A port label of the net sits on the middle of the bottom side. Returns the outer box.
+namespace eval errandtiles {
+    # Rings in nm: n-well around an ntap's Activ (NW.e asks 0.24 um), and the gap between the two
+    # rings of a double ring, Activ to Activ (each ring's Activ 0.31 um or more from the n-well
+    # edge between them: NW.f asks 0.24 um to a ptap).
+    variable nwell_enc 310
+    variable ring_gap 700
+}
+
+# Draw a tap ring in the edit cell around the inner box (x0 y0)-(x1 y1), nm, ring width rw;
+# type p (ptap) or n (ntap in a ring of n-well). The contact strip runs along the middle of the
+# ring, 0.16 um wide; Metal1 covers the ring. A port label of the net sits on the middle of the
+# bottom side. Returns the outer box of the ring's Activ.
 proc errandtiles::draw_ring {type x0 y0 x1 y1 rw net index} {
-    if {$type ne "p"} { error "internal: ring type $type" }
+    variable nwell_enc
+    switch -- $type {
+        p { set diff psd; set cont psc }
+        n { set diff nsd; set cont nsc }
+        default { error "internal: ring type $type" }
+    }
     set ox0 [expr {$x0 - $rw}]; set oy0 [expr {$y0 - $rw}]
     set ox1 [expr {$x1 + $rw}]; set oy1 [expr {$y1 + $rw}]
-    foreach layer {psd m1} {
+    if {$type eq "n"} {
+        set e $nwell_enc
+        set wx0 [expr {$ox0 - $e}]; set wy0 [expr {$oy0 - $e}]
+        set wx1 [expr {$ox1 + $e}]; set wy1 [expr {$oy1 + $e}]
+        set ix0 [expr {$x0 + $e}]; set iy0 [expr {$y0 + $e}]
+        set ix1 [expr {$x1 - $e}]; set iy1 [expr {$y1 - $e}]
+        if {$ix0 >= $ix1 || $iy0 >= $iy1} {
+            paint_nm nwell $wx0 $wy0 $wx1 $wy1
+        } else {
+            paint_nm nwell $wx0 $wy0 $wx1 $iy0
+            paint_nm nwell $wx0 $iy1 $wx1 $wy1
+            paint_nm nwell $wx0 $iy0 $ix0 $iy1
+            paint_nm nwell $ix1 $iy0 $wx1 $iy1
+        }
+    }
+    foreach layer [list $diff m1] {
         paint_nm $layer $ox0 $oy0 $ox1 $y0
         paint_nm $layer $ox0 $y1 $ox1 $oy1
         paint_nm $layer $ox0 $y0 $x0 $y1
@@ -42,20 +89,45 @@ proc errandtiles::draw_ring {type x0 y0 x1 y1 rw net index} {
     set c [expr {(($rw - 160) / 2) / 5 * 5}]
     set cx0 [expr {$ox0 + $c}]; set cy0 [expr {$oy0 + $c}]
     set cx1 [expr {$ox1 - $c}]; set cy1 [expr {$oy1 - $c}]
-    paint_nm psc $cx0 $cy0 $cx1 [expr {$cy0 + 160}]
-    paint_nm psc $cx0 [expr {$cy1 - 160}] $cx1 $cy1
-    paint_nm psc $cx0 $cy0 [expr {$cx0 + 160}] $cy1
-    paint_nm psc [expr {$cx1 - 160}] $cy0 $cx1 $cy1
+    paint_nm $cont $cx0 $cy0 $cx1 [expr {$cy0 + 160}]
+    paint_nm $cont $cx0 [expr {$cy1 - 160}] $cx1 $cy1
+    paint_nm $cont $cx0 $cy0 [expr {$cx0 + 160}] $cy1
+    paint_nm $cont [expr {$cx1 - 160}] $cy0 $cx1 $cy1
     set mx [expr {($x0 + $x1) / 2 / 5 * 5}]
     port_nm $net m1 [expr {$mx - 100}] $oy0 [expr {$mx + 100}] $y0 $index
     return [list $ox0 $oy0 $ox1 $oy1]
 }
 
-# The guard_ring cell: the ring alone, inner box at the origin; its one port is the net.
+# One ring or two around the inner box. types: p, n, pn (ptap inside, ntap outside) or np.
+# nets: the ring nets from the inside out; index: the first ring's port index.
+# Returns the outer box of the outermost ring's Activ.
+proc errandtiles::draw_rings {types x0 y0 x1 y1 rw nets index} {
+    variable nwell_enc
+    variable ring_gap
+    set box [list $x0 $y0 $x1 $y1]
+    set i 0
+    foreach t [split $types ""] net $nets {
+        if {$i > 0} {
+            lassign $box bx0 by0 bx1 by1
+            set g $ring_gap
+            set box [list [expr {$bx0 - $g}] [expr {$by0 - $g}] [expr {$bx1 + $g}] [expr {$by1 + $g}]]
+        }
+        set box [draw_ring $t {*}$box $rw $net [expr {$index + $i}]]
+        incr i
+    }
+    return $box
+}
+
+# The guard_ring cell: the ring or rings alone, inner box at the origin; ports: the nets from the
+# inside out.
 proc errandtiles::guard_ring::draw {p} {
     errandtiles::new_cell [dict get $p name]
-    set w [dict get $p w]
-    set h [dict get $p h]
-    errandtiles::draw_ring [dict get $p type] 0 0 $w $h [dict get $p ring] [dict get $p net] 1
-    return [dict create layout mag ports [list [dict get $p net]] spice {}]
+    set t [dict get $p type]
+    switch -- $t {
+        p - n { set nets [list [dict get $p net]] }
+        pn    { set nets [list [dict get $p net] [dict get $p nnet]] }
+        np    { set nets [list [dict get $p nnet] [dict get $p net]] }
+    }
+    errandtiles::draw_rings $t 0 0 [dict get $p w] [dict get $p h] [dict get $p ring] $nets 1
+    return [dict create layout mag ports $nets spice {}]
 }

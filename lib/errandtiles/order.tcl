@@ -180,3 +180,82 @@ proc errandtiles::order_auto {gen key counts cc} {
     }
     return $o
 }
+
+# Diffusion islands of a row of MOS fingers that share diffusion with a common source. Each
+# finger has a source side and a drain side; a source region may join fingers of any device, a
+# drain region only fingers of one device. islands_valid: can the fingers i..j (an island) get
+# sides so that every shared drain joins one device? Returns the island's first finger's left side
+# (S or D), or "" when none works.
+proc errandtiles::island_start {order i j} {
+    foreach start {D S} {
+        set ok 1
+        # Boundary b lies between fingers b and b+1; with start S, boundaries i, i+2, ... are drains.
+        for {set b $i} {$b < $j} {incr b} {
+            set drain [expr {(($b - $i) % 2 == 0) == ($start eq "S")}]
+            if {$drain && [string index $order $b] ne [string index $order [expr {$b + 1}]]} {
+                set ok 0
+                break
+            }
+        }
+        if {$ok} { return $start }
+    }
+    return ""
+}
+
+# The fewest diffusion breaks that make every island valid, as a sorted list of boundaries (a
+# break at b separates fingers b and b+1). For an order that reads the same both ways, the breaks
+# are chosen in mirror pairs, so the islands, and with them the finger positions, stay
+# symmetric and the centroids stay where the order puts them. Searched by increasing count,
+# limited by a count of tried sets.
+proc errandtiles::island_breaks {order} {
+    variable order_search_limit
+    set n [string length $order]
+    if {$n <= 1} { return {} }
+    set sym [expr {$order eq [string reverse $order]}]
+    # The choices: a boundary, or a mirror pair of boundaries.
+    set vars {}
+    for {set b 0} {$b < $n - 1} {incr b} {
+        set m [expr {$n - 2 - $b}]
+        if {$sym && $m < $b} continue
+        lappend vars [lsort -integer -unique [expr {$sym ? [list $b $m] : [list $b]}]]
+    }
+    set ::errandtiles::_tries 0
+    for {set k 0} {$k <= [llength $vars]} {incr k} {
+        set r [island_combos $order $n $vars $k 0 {}]
+        if {$r ne "none"} { return $r }
+    }
+    error "internal: no island split for $order"
+}
+
+proc errandtiles::island_combos {order n vars k from chosen} {
+    variable order_search_limit
+    if {$k == 0} {
+        if {[incr ::errandtiles::_tries] > $order_search_limit} {
+            error "errandtiles: the island search for '$order' passed its limit of $order_search_limit sets"
+        }
+        set breaks [lsort -integer [concat {*}$chosen]]
+        set i 0
+        foreach b [concat $breaks [expr {$n - 1}]] {
+            if {[island_start $order $i $b] eq ""} { return none }
+            set i [expr {$b + 1}]
+        }
+        return $breaks
+    }
+    for {set v $from} {$v <= [llength $vars] - $k} {incr v} {
+        set r [island_combos $order $n $vars [expr {$k - 1}] [expr {$v + 1}] [concat $chosen [list [lindex $vars $v]]]]
+        if {$r ne "none"} { return $r }
+    }
+    return none
+}
+
+# The islands of an order: a list of {first last start}, start the first finger's left side.
+proc errandtiles::islands {order} {
+    set out {}
+    set i 0
+    set n [string length $order]
+    foreach b [concat [island_breaks $order] [expr {$n - 1}]] {
+        lappend out [list $i $b [island_start $order $i $b]]
+        set i [expr {$b + 1}]
+    }
+    return $out
+}

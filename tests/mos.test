@@ -1,0 +1,62 @@
+# mos_pair: diffusion islands (pure Tcl) and the generator's errors through bin/errandtiles.
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] common.tcl]
+
+test islands-1 {ABBA and ABBAABBA lie on one diffusion (drain ends, common source inside)} -body {
+    list [errandtiles::islands ABBA] [errandtiles::islands ABBAABBA]
+} -result {{{0 3 D}} {{0 7 D}}}
+
+test islands-2 {AABB lies on one diffusion from a source end} -body {
+    errandtiles::islands AABB
+} -result {{0 3 S}}
+
+test islands-3 {ABABBABA needs two breaks, a mirror pair: AB | ABBA | BA} -body {
+    errandtiles::islands ABABBABA
+} -result {{0 1 D} {2 5 D} {6 7 D}}
+
+test islands-4 {BABBAB (2:4) breaks symmetrically: B | ABBA | B} -body {
+    errandtiles::islands BABBAB
+} -result {{0 0 D} {1 4 D} {5 5 D}}
+
+test islands-5 {a non-mirror order gets the fewest breaks, not mirrored: ABAB} -body {
+    errandtiles::islands ABAB
+} -result {{0 1 D} {2 3 D}}
+
+test islands-6 {an island start is valid only where every shared drain joins one device} -body {
+    list [errandtiles::island_start ABBA 0 3] [errandtiles::island_start ABAB 0 3] [errandtiles::island_start AB 0 1]
+} -result {D {} D}
+
+set good {mos_pair name=t type=nmos w=1u l=0.5u fingers=2}
+foreach {id what extra pattern} {
+    wmin    {a finger under the kit's least width}  {w=0.145u}     {*w: 0.145 um is under the kit's minimum of 0.150 um*}
+    lmin    {a length under the kit's least length} {l=0.125u}     {*l: 0.125 um is under the kit's minimum of 0.130 um*}
+    wmax    {a finger over the generator's bound}   {w=10.005u}    {*w: 10.005 um is over the maximum of 10.000 um*}
+    odd     {odd finger counts that can't be common-centroid} {fingers=3} {*order: no common-centroid order exists for counts 3:3*}
+    type    {an unknown type}                       {type=nfet}    {*type: 'nfet' is not one of: nmos, pmos*}
+    notcc   {a given order that is not common-centroid} {order=AABB} {*order: 'AABB' is not common-centroid*}
+    three   {three finger counts for a pair}        {fingers=2,2,2} {*fingers: a pair has two devices*}
+    garbled {a garbled finger count}                {fingers=2x}   {*fingers: '2x' is not an integer*}
+} {
+    test error-$id "$what fails, names the rule, and leaves no file" -body {
+        set d [scratch mos-error-$id]
+        lassign [errandtiles_run {*}$good {*}$extra out=$d] status out
+        list $status [string match $pattern $out] [files_in $d]
+    } -result {1 1 {}}
+}
+
+test odd-ok {an odd count with cc off builds (3:3 interleaved)} -body {
+    set d [scratch mos-odd-ok]
+    lassign [errandtiles_run {*}$good fingers=3 cc=0 out=$d] status out
+    list $status [files_in $d]
+} -result {0 {t.gds t.spice t.sym}}
+
+test build-pmos {a pmos pair builds: two devices, total width, the bulk a port} -body {
+    set d [scratch mos-build]
+    lassign [errandtiles_run mos_pair name=p type=pmos w=2u l=1u fingers=2 out=$d] status out
+    set f [open [file join $d p.spice]]; set sp [read $f]; close $f
+    list $status [regexp -all -line {^XM[AB] d_[ab] g_[ab] s b sg13_lv_pmos w=4.000e-6 l=1.000e-6 ng=2 m=1$} $sp] \
+        [regexp -line {^\.subckt p d_a g_a d_b g_b s b$} $sp]
+} -result {0 2 1}
+
+cleanupTests
