@@ -2,8 +2,10 @@
 
 errandtiles is a Tcl library of Magic layout generators for the open IHP SG13G2 kit. It draws
 small, matched analog primitives: interleaved rppd resistor arrays with dummies inside their own
-ptap ring, cap_cmim unit arrays in common-centroid order with a dummy ring, and ptap guard rings,
-so far; common-centroid sg13_lv_nmos/pmos pairs and mirrors, and matched npn13G2 pairs come next. From them it will build
+ptap ring, cap_cmim unit arrays in common-centroid order with a dummy ring, common-centroid
+sg13_lv_nmos and sg13_lv_pmos pairs with shorted dummies inside their own tap ring, and guard
+rings (ptap, ntap, and the two double rings), so far; mirrors and matched npn13G2 pairs come
+next. From them it will build
 the quadrature BFSK up-converter of a 902-928 MHz implant transmitter. The plan and what is still
 open are in `signoff/pending`.
 
@@ -13,7 +15,9 @@ open are in `signoff/pending`.
     make test     the tests, then sign-off; the last line is "N passed, N failed"
 
 `make test` runs the Tcl tests (`tests/all.tcl`), the stand-in check of the ring cells
-(`make check-rings`), then `signoff run signoff/primitives.toml`, and prints `signoff/pending`.
+(`make check-rings`), the centroid check of the common-centroid cells (`make check-centroids`),
+then `signoff run signoff/primitives.toml`, and prints `signoff/pending`. Datasheets of the
+generators are in docs/.
 It fails when any test fails or when signoff ends in FAIL or ERROR.
 
 Also: `make bench` draws the gallery in one Magic session and prints cells per second;
@@ -23,6 +27,7 @@ One cell by hand:
 
     bin/errandtiles rppd_array name=r1 w=1u l=10u resistors=2 segments=4 order=auto out=build/x
     bin/errandtiles cmim_array name=c1 w=10u l=10u units=4,4 rows=2 columns=4 out=build/x
+    bin/errandtiles mos_pair name=m1 type=nmos w=2u l=1u fingers=2 order=auto out=build/x
     bin/errandtiles guard_ring name=g1 type=p w=2u h=3u net=vss out=build/x
 
 It writes the layout (`NAME.gds`, or `NAME.mag` where no kit core is inside), the xschem symbol
