@@ -67,6 +67,26 @@ mos_pair name pmos_abba type pmos w 1u l 0.5u fingers 2 order ABBA
 mos_pair name nmos_ratio type nmos w 1u l 0.5u fingers 2,4
 # Deliberately not common-centroid (AABB, cc off): the centroid check reports its offset.
 mos_pair name nmos_aabb type nmos w 1u l 0.5u fingers 2 order AABB cc 0
+# A pair on two rows (ABBA/BAAB-like, point-symmetric).
+mos_pair name nmos_pair2row type nmos w 1u l 0.5u fingers 4 rows 2
+#
+# mos_pair mirrors: a reference (A, gate on drain) and outputs in integer ratios of fingers.
+# 1:1, 1:2, 1:4 (the mirror_ratio bench's cell), 2:3 (odd counts: B in the middle), a long l,
+# two outputs (1:1:2), 2:1 (1:2 in the other order), and 1:2 on two rows.
+mos_pair name nmos_mir11 type nmos mode mirror ratio 1:1 w 1u l 0.5u fingers 2
+mos_pair name pmos_mir11 type pmos mode mirror ratio 1:1 w 1u l 0.5u fingers 2
+mos_pair name nmos_mir12 type nmos mode mirror ratio 1:2 w 1u l 0.5u fingers 2
+mos_pair name pmos_mir12 type pmos mode mirror ratio 1:2 w 1u l 0.5u fingers 2
+mos_pair name nmos_mir14 type nmos mode mirror ratio 1:4 w 2u l 1u fingers 2
+mos_pair name pmos_mir14 type pmos mode mirror ratio 1:4 w 2u l 1u fingers 2
+mos_pair name nmos_mir23 type nmos mode mirror ratio 2:3 w 1u l 0.5u fingers 1
+mos_pair name pmos_mir23 type pmos mode mirror ratio 2:3 w 1u l 0.5u fingers 1
+mos_pair name nmos_mirlong type nmos mode mirror ratio 1:2 w 1u l 4u fingers 2
+mos_pair name pmos_mirlong type pmos mode mirror ratio 1:2 w 1u l 4u fingers 2
+mos_pair name nmos_mir112 type nmos mode mirror ratio 1:1:2 w 1u l 0.5u fingers 2
+mos_pair name pmos_mir112 type pmos mode mirror ratio 1:1:2 w 1u l 0.5u fingers 2
+mos_pair name nmos_mir21 type nmos mode mirror ratio 2:1 w 1u l 0.5u fingers 2
+mos_pair name nmos_mir2row type nmos mode mirror ratio 1:2 w 1u l 0.5u fingers 2 rows 2
 #
 # guard_ring (ptap)
 guard_ring name ring_small type p w 1u h 1u

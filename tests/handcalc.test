@@ -171,4 +171,54 @@ echo \"i_a_ua = \$&i_a_ua\"
     expr {abs($r / 2.0 - 1) < 0.02}
 } -result 1
 
+# Corners as the specification sets them: process, supply, temperature.
+set corners {tt {mos_tt 1.2 27} slow_hot {mos_ss 1.08 85} slow_cold {mos_ss 1.08 -20} fast_hot {mos_ff 1.32 85}}
+
+# I_out / (n I_ref) - 1, in %, of an extracted nmos mirror at a corner: I_ref = 10 uA into the
+# reference, the output held at the reference's drain voltage.
+proc mirror_err {cell n corner} {
+    global models corners
+    lassign [dict get $corners $corner] lib vdd temp
+    set net [extracted $cell]
+    set d [scratch handcalc-$cell-$corner]
+    set v [ngspice_values $d "$cell ratio at $corner
+.lib $models/cornerMOSlv.lib $lib
+.temp $temp
+.include $net
+Xdut d_a d_b 0 0 $cell
+Vdd vdd 0 $vdd
+Iref vdd d_a 10u
+Eout d_b 0 d_a 0 1
+.control
+set num_threads=1
+op
+let err = (-i(Eout) / ($n * 10e-6) - 1) * 100
+echo \"err = \$&err\"
+.endc
+.end"]
+    return [dict get $v err]
+}
+
+# nmos_mir14 (reference 2 fingers, output 8, w=2u l=1u): at equal Vds the output carries 4 times
+# the reference's 10 uA by width. Within 2 % at tt; printed at every corner. A lost or swapped
+# finger moves it by 12 % or more.
+test mirror-14 {nmos_mir14: I_out within 2 % of 4 x I_ref at tt, equal Vds; the error at every corner printed} -body {
+    set errs {}
+    foreach c {tt slow_hot slow_cold fast_hot} {
+        set e [mirror_err nmos_mir14 4 $c]
+        puts "nmos_mir14 at $c: I_out / (4 I_ref) - 1 = [format %+.4f $e] %"
+        dict set errs $c $e
+    }
+    expr {abs([dict get $errs tt]) < 2.0}
+} -result 1
+
+# 1:2 and 2:1 (nmos_mir12, nmos_mir21): each output's error against its ratio is the same in
+# both orders, within 0.01 % (of the ratio).
+test mirror-both-orders {nmos_mir12 and nmos_mir21 measure the same ratio error, within 0.01 %} -body {
+    set e12 [mirror_err nmos_mir12 2 tt]
+    set e21 [mirror_err nmos_mir21 0.5 tt]
+    puts "nmos_mir12 error [format %+.5f $e12] %, nmos_mir21 error [format %+.5f $e21] %"
+    expr {abs($e12 - $e21) < 0.01}
+} -result 1
+
 cleanupTests

@@ -59,4 +59,34 @@ test build-pmos {a pmos pair builds: two devices, total width, the bulk a port} 
         [regexp -line {^\.subckt p d_a g_a d_b g_b s b$} $sp]
 } -result {0 2 1}
 
+set mgood {mos_pair name=t type=nmos mode=mirror w=1u l=0.5u fingers=1}
+foreach {id what extra pattern} {
+    zero     {a ratio with a zero (1:0)}             {ratio=1:0}            {*ratio: '1:0' gives a device 0 units*}
+    negative {a ratio with a negative count}        {ratio=1:-2}           {*ratio: '1:-2' gives a device -2 units*}
+    rows     {a ratio whose fingers exceed the rows} {ratio=1:4 rows=1 columns=4} {*fingers: 5 fingers do not fit 1 row(s) of 4*}
+    single   {a ratio of one device}                {ratio=4}              {*ratio: '4' is not a ratio*}
+    noratio  {a mirror with no ratio}               {}                     {*ratio: a mirror needs a ratio*}
+    garbled  {a garbled ratio}                      {ratio=1:x}            {*ratio: 'x' is not an integer*}
+    pairratio {a pair given a ratio}                {mode=pair ratio=1:2}  {*ratio: a pair takes fingers, not a ratio*}
+} {
+    test mirror-error-$id "$what fails, names the rule, and leaves no file" -body {
+        set d [scratch mirror-error-$id]
+        lassign [errandtiles_run {*}$mgood {*}$extra out=$d] status out
+        list $status [string match $pattern $out] [files_in $d]
+    } -result {1 1 {}}
+}
+
+test mirror-both-orders {1:2 and 2:1 derive mirrored orders (the letters swapped)} -body {
+    list [errandtiles::order_auto g order {2 4} 1] [errandtiles::order_auto g order {4 2} 1]
+} -result {BABBAB ABAABA}
+
+test mirror-build {a 1:4 mirror builds: the reference's gate on its drain, the output on that gate} -body {
+    set d [scratch mirror-build]
+    lassign [errandtiles_run mos_pair name=m type=nmos mode=mirror ratio=1:4 w=2u l=1u fingers=2 out=$d] status out
+    set f [open [file join $d m.spice]]; set sp [read $f]; close $f
+    list $status [regexp -line {^\.subckt m d_a d_b s b$} $sp] \
+        [regexp -line {^XMA d_a d_a s b sg13_lv_nmos w=4.000e-6 l=1.000e-6 ng=2 m=1$} $sp] \
+        [regexp -line {^XMB d_b d_a s b sg13_lv_nmos w=16.000e-6 l=1.000e-6 ng=8 m=1$} $sp]
+} -result {0 1 1 1}
+
 cleanupTests
