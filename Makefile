@@ -10,9 +10,9 @@ LIB := $(wildcard lib/errandtiles/*.tcl lib/errandtiles/*.py) bin/errandtiles
 # stands in (see signoff/pending).
 RING_CELLS = $(shell tclsh <<< 'foreach f {$(CELL_FILES)} { set h [open $$f]; foreach l [split [read $$h] \n] { if {[lindex $$l 0] eq "guard_ring"} { puts [dict get [lrange $$l 1 end] name] } }; close $$h }')
 
-# Common-centroid primitives (rppd_array, mos_pair): "name:cc" a cell, cc 0 where the cell line
+# Common-centroid primitives (rppd_array, mos_pair, npn_pair): "name:cc" a cell, cc 0 where the cell line
 # turns common-centroid off, "name:one" for an rppd_array of one resistor (nothing to match).
-CC_CELLS = $(shell tclsh <<< 'foreach f {$(CELL_FILES)} { set h [open $$f]; foreach l [split [read $$h] \n] { if {[lindex $$l 0] in {rppd_array mos_pair}} { set p [lrange $$l 1 end]; set cc [expr {[dict exists $$p cc] ? [dict get $$p cc] : 1}]; if {[lindex $$l 0] eq "rppd_array" && (([dict exists $$p resistors] && [dict get $$p resistors] == 1) || (![dict exists $$p resistors] && [llength [split [dict get $$p segments] ,]] == 1))} { set cc one }; puts "[dict get $$p name]:$$cc" } }; close $$h }')
+CC_CELLS = $(shell tclsh <<< 'foreach f {$(CELL_FILES)} { set h [open $$f]; foreach l [split [read $$h] \n] { if {[lindex $$l 0] in {rppd_array mos_pair npn_pair}} { set p [lrange $$l 1 end]; set cc [expr {[dict exists $$p cc] ? [dict get $$p cc] : 1}]; if {[lindex $$l 0] eq "rppd_array" && (([dict exists $$p resistors] && [dict get $$p resistors] == 1) || (![dict exists $$p resistors] && [llength [split [dict get $$p segments] ,]] == 1))} { set cc one }; puts "[dict get $$p name]:$$cc" } }; close $$h }')
 PYTHON_EXE ?= python3
 
 .PHONY: all test bench check-rings check-centroids clean

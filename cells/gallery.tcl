@@ -88,6 +88,20 @@ mos_pair name pmos_mir112 type pmos mode mirror ratio 1:1:2 w 1u l 0.5u fingers 
 mos_pair name nmos_mir21 type nmos mode mirror ratio 2:1 w 1u l 0.5u fingers 2
 mos_pair name nmos_mir2row type nmos mode mirror ratio 1:2 w 1u l 0.5u fingers 2 rows 2
 #
+# npn_pair: npn13G2 cores of the kit's PCell, inside a ptap ring inside an ntap ring.
+# One device a side (A B, not common-centroid: cc off; the centroid check reports its offset).
+npn_pair name npn_single nx 1 devices 1 cc 0
+# Nx=2, two devices a side, cross-quad.
+npn_pair name npn_nx2 nx 2 devices 2
+# Four devices a side (ABAB/BABA-like, point-symmetric).
+npn_pair name npn_quad4 nx 1 devices 4
+# A common-emitter pair (a differential pair's form), two a side.
+npn_pair name npn_ce nx 1 devices 2 emitters common
+# Common emitter, four a side.
+npn_pair name npn_ce4 nx 1 devices 4 emitters common
+# Split emitters with the cross-quad given (AB/BA).
+npn_pair name npn_split nx 1 devices 2 emitters split order AB/BA
+#
 # guard_ring (ptap)
 guard_ring name ring_small type p w 1u h 1u
 guard_ring name ring_wide type p w 20u h 5u ring 1u

@@ -13,3 +13,7 @@ cmim_array name cmim_ref w 10u l 10u units 4,4 rows 2 columns 4 order auto dummi
 # (2 um a finger), diode-connected at 10 uA.
 mos_pair name nmos_ref type nmos w 2u l 1u fingers 2 order auto dummies 1
 mos_pair name pmos_ref type pmos w 2u l 1u fingers 2 order auto dummies 1
+#
+# npn_match: Vbe_A - Vbe_B of a cross-quad npn13G2 pair, two Nx=1 devices a side,
+# diode-connected at 100 uA a side.
+npn_pair name npn_ref nx 1 devices 2 order auto emitters split

@@ -2,13 +2,16 @@
 """Centroids of the matched devices of a primitive, from its GDS.
 
 For every device of the cell it takes the area of what matches (a MOS gate: GatPoly over Activ;
-an rppd body: PolyRes) and finds, by connectivity through the layout's own wiring and labels,
-which device each piece belongs to:
+an rppd body: PolyRes; an npn13G2 emitter: EmWind) and finds, by connectivity through the
+layout's own wiring and labels, which device each piece belongs to:
   - a MOS finger belongs to the device named by its gate net and its two source/drain nets;
     fingers whose gate and both source/drain nets are one net (shorted dummies) are left out;
   - an rppd body belongs to the resistor whose chain of bodies it is in, the chain following
     unlabelled nets from one labelled net to another; bodies with both heads on one net (shorted
-    dummies) are left out.
+    dummies) are left out;
+  - an npn13G2 emitter belongs to the device named by its collector, base and emitter nets, read
+    on Metal1 at the emitter and at the kit core's collector and base strips (1.13 um above and
+    1.14 um below the emitter's centre in the kit's npn13G2 PCell).
 It prints each device's area-weighted centroid and the largest difference between any two
 devices' centroids, in x and in y. A common-centroid cell passes when that difference is under
 half the 5 nm grid step in both x and y (2.5 nm): on the grid the centroids are one point. So a
@@ -30,7 +33,7 @@ LIMIT_NM = 2.5  # half the 5 nm grid step
 L = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
     "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
-    "polyres": (128, 0),
+    "polyres": (128, 0), "emwind": (33, 0),
 }
 TEXTS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25)}
 
@@ -70,6 +73,7 @@ def netlister(db, ly, top):
     sd = lay["activ"] - lay["poly"]
     l2n.register(sd, "sd")
     stack = ["poly", "cont", "m1", "via1", "m2", "via2", "m3", "via3", "m4", "via4", "m5"]
+    # EmWind is no conductor here: registered only to be read as the emitters' area.
     for k in stack:
         l2n.connect(lay[k])
     l2n.connect(sd)
@@ -184,6 +188,23 @@ def rppd_devices(db, ly, top, l2n, lay):
     return devs
 
 
+# Where the kit's npn13G2 core puts its collector and base Metal1 strips, from the emitter centre.
+NPN_C_DY, NPN_B_DY = 1130, -1140
+
+
+def npn_devices(db, ly, top, l2n, lay):
+    devs = {}
+    for em in lay["emwind"].merged().each():
+        c = em.bbox().center()
+        nets = [net_at(db, l2n, lay["m1"], c.x, c.y + dy) for dy in (NPN_C_DY, NPN_B_DY, 0)]
+        names = [n.name if n is not None else None for n in nets]
+        if None in names:
+            raise CannotRun("emitter at (%.3f, %.3f) um: no named net on its %s" % (
+                c.x / 1e3, c.y / 1e3, "/".join(t for t, n in zip(("collector", "base", "emitter"), names) if n is None)))
+        devs.setdefault("c=%s,b=%s,e=%s" % tuple(names), []).append(em)
+    return devs
+
+
 def check(path, cell):
     db, ly, top = load(path, cell)
     if ly.dbu != 0.001:
@@ -191,6 +212,8 @@ def check(path, cell):
     l2n, lay, sd = netlister(db, ly, top)
     if not lay["polyres"].is_empty():
         kind, devs = "rppd body", rppd_devices(db, ly, top, l2n, lay)
+    elif not lay["emwind"].is_empty():
+        kind, devs = "emitter", npn_devices(db, ly, top, l2n, lay)
     else:
         kind, devs = "gate", mos_devices(db, ly, top, l2n, lay, sd)
     if len(devs) < 2:

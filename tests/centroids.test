@@ -63,6 +63,25 @@ test rppd-moved {rppd bodies: one body moved one grid step fails} -body {
     list $code [dx_of $line]
 } -result {1 0.0025}
 
+test npn-quad {npn emitters: a symmetric cross-quad passes} -body {
+    lassign [centroids $cases/npn_quad.gds] code line
+    list $code [string match {*2 devices by emitter area*} $line] [dx_of $line]
+} -result {0 1 0.0000}
+
+test npn-moved {npn emitters: one emitter moved one grid step fails} -body {
+    lassign [centroids $cases/npn_move5.gds] code line
+    list $code [dx_of $line]
+} -result {1 0.0025}
+
+test built-npn-ref {the built npn_ref passes} -body {
+    lindex [centroids [file join $::root build cells npn_ref.gds]] 0
+} -result 0
+
+test built-npn-single {the built npn_single (one a side, cc 0) is reported with an offset of 7.3 um} -body {
+    lassign [centroids [file join $::root build cells npn_single.gds] --report] code line
+    list $code [dx_of $line]
+} -result {0 7.3000}
+
 test unnamed {a gate on a net without a name can't be judged: error} -body {
     lassign [centroids $cases/unnamed.gds] code line
     list $code [string match {ERROR*a net without a name*} $line]

@@ -221,4 +221,33 @@ test mirror-both-orders {nmos_mir12 and nmos_mir21 measure the same ratio error,
     expr {abs($e12 - $e21) < 0.01}
 } -result 1
 
+# Vbe_A - Vbe_B of npn_ref with 20 uA forced into side A and 10 uA into side B, each side
+# diode-connected, at tt and 27 C: (kT/q) ln 2 = 25.852 mV x 0.6931 = 17.92 mV by hand, within
+# 1 mV. At these currents the ohmic drops stay under 0.3 mV. A swapped side gives -17.9 mV; a side
+# with twice the emitters gives 0 mV or 35.8 mV.
+test npn-ref-dvbe {npn_ref: Vbe_A - Vbe_B at 20 uA and 10 uA, tt, within 1 mV of (kT/q) ln 2 = 17.92 mV} -body {
+    set net [extracted npn_ref]
+    set d [scratch handcalc-npn-ref]
+    set v [ngspice_values $d "npn_ref delta Vbe at tt
+.lib $models/cornerHBT.lib hbt_typ
+.temp 27
+.include $net
+Xdut c_a c_a 0 c_b c_b 0 0 vdd npn_ref
+Vdd vdd 0 1.2
+Ia vdd c_a 20u
+Ib vdd c_b 10u
+.control
+set num_threads=1
+op
+let dvbe_mv = (v(c_a) - v(c_b)) * 1000
+echo \"dvbe_mv = \$&dvbe_mv\"
+.endc
+.end"]
+    set kt [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set hand [expr {$kt * log(2) * 1000}]
+    set dv [dict get $v dvbe_mv]
+    puts "npn_ref Vbe_A - Vbe_B = $dv mV, hand [format %.2f $hand] mV"
+    expr {abs($dv - $hand) < 1.0}
+} -result 1
+
 cleanupTests

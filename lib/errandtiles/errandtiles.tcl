@@ -3,10 +3,10 @@
 
 namespace eval errandtiles {
     variable libdir [file dirname [file normalize [info script]]]
-    variable generators {guard_ring rppd_array cmim_array mos_pair}
+    variable generators {guard_ring rppd_array cmim_array mos_pair npn_pair}
 }
 
-foreach f {params order order2d writers magic kitcore guard_ring rppd_array cmim_array mos_pair} {
+foreach f {params order order2d writers magic kitcore guard_ring rppd_array cmim_array mos_pair npn_pair} {
     source [file join $::errandtiles::libdir $f.tcl]
 }
 

@@ -9,8 +9,12 @@ import os
 import sys
 import pya
 
-LAYERS = {"metal1": (8, 0), "body": (128, 0), "extblock": (111, 0), "poly": (5, 0), "psd": (14, 0),
-          "salblock": (28, 0), "cont": (6, 0)}
+# The layers measured for each kind of core; a core that lacks one of them is refused.
+LAYERS = {
+    "rppd": {"metal1": (8, 0), "body": (128, 0), "extblock": (111, 0), "poly": (5, 0), "psd": (14, 0),
+             "salblock": (28, 0), "cont": (6, 0)},
+    "npn13G2": {"metal1": (8, 0), "metal2": (10, 0), "emwind": (33, 0), "activ": (1, 0), "psd": (14, 0)},
+}
 
 
 def fail(msg):
@@ -28,13 +32,19 @@ def core(lib, kind, name, out, params):
         fail("the kit has no PCell %s" % kind)
     top.insert(pya.CellInstArray(pc.cell_index(), pya.Trans()))
     top.flatten(True)
-    # Texts of the PCell would become labels, and so net names, in Magic: drop them.
+    # Texts of the PCell would become labels, and so net names, in Magic: drop them, but for the
+    # texts on TEXT (63/0), by which the kit's DRC deck recognises an npn13G2 (its TRANS
+    # interacting with the text "npn13G2", its emitter pin with "E") and applies the device's own
+    # rules.
     for li in ly.layer_indexes():
+        info = ly.get_info(li)
         for s in list(top.shapes(li).each()):
-            if s.is_text():
+            if s.is_text() and (info.layer, info.datatype) != (63, 0):
                 top.shapes(li).erase(s)
     meta = {}
-    for key, (layer, dt) in LAYERS.items():
+    if kind not in LAYERS:
+        fail("no layers known for PCell %s" % kind)
+    for key, (layer, dt) in LAYERS[kind].items():
         li = ly.find_layer(layer, dt)
         if li is None:
             fail("PCell %s %s drew no layer %d/%d" % (kind, params, layer, dt))
@@ -65,6 +75,8 @@ def main(request):
         if len(words) < 3 or not words[2].endswith(".gds"):
             fail("garbled request line: %s" % " ".join(words))
         params = dict(w.split("=", 1) for w in words[3:])
+        # Integer parameters (npn13G2's Nx) go to the PCell as integers, the rest as strings.
+        params = {k: int(v) if v.isdigit() else v for k, v in params.items()}
         core(lib, words[0], words[1], words[2], params)
 
 

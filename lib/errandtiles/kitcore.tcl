@@ -22,10 +22,13 @@ proc errandtiles::cache_dir {} {
 proc errandtiles::make_cores {cores} {
     set dir [cache_dir]
     set req {}
+    # A cached core older than the script that draws cores is drawn again.
+    set script_time [file mtime [file join $::errandtiles::libdir kit_core.py]]
     foreach c $cores {
         lassign $c kind cell pp
         set gds [file join $dir $cell.gds]
-        if {[file exists $gds] && [file exists [file join $dir $cell.tcl]]} continue
+        if {[file exists $gds] && [file exists [file join $dir $cell.tcl]]
+            && [file mtime $gds] >= $script_time} continue
         set words [list $kind $cell $gds]
         dict for {k v} $pp { lappend words $k=$v }
         lappend req [join $words " "]

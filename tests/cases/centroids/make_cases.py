@@ -129,6 +129,29 @@ def rppd(path, order, moves=None):
     ly.write(path)
 
 
+EMW = (33, 0)
+
+
+def npn(path, grid, moves=None):
+    """npn13G2-like devices on a grid (rows top first, "AB/BA"): an emitter window 70 nm by
+    900 nm, a Metal1 emitter strip over it, the collector strip 1.01..1.25 um above its centre
+    and the base strip 1.02..1.26 um below, as the kit's core draws them, each strip labelled
+    with its side's net. moves: {(row, column): dx nm}."""
+    moves = moves or {}
+    ly, top = new()
+    rows = grid.split("/")
+    for r, row in enumerate(rows):
+        for c, d in enumerate(row):
+            x = c * 7000 + moves.get((r, c), 0)
+            y = (len(rows) - 1 - r) * 8000
+            s = d.lower()
+            box(ly, top, EMW, x - 35, y - 450, x + 35, y + 450)
+            for (y0, y1, net) in ((-785, 770, "e_" + s), (1010, 1250, "c_" + s), (-1260, -1020, "b_" + s)):
+                box(ly, top, M1, x - 350, y + y0, x + 350, y + y1)
+                label(ly, top, net, x, y + (y0 + y1) // 2)
+    ly.write(path)
+
+
 def main(out):
     os.makedirs(out, exist_ok=True)
     p = lambda n: os.path.join(out, n + ".gds")
@@ -145,6 +168,8 @@ def main(out):
     mos(p("single"), "AA")
     rppd(p("rppd_abba"), "-ABBA-")
     rppd(p("rppd_move5"), "-ABBA-", moves={1: -5})     # one body of A one grid step: 2.5 nm
+    npn(p("npn_quad"), "AB/BA")
+    npn(p("npn_move5"), "AB/BA", moves={(0, 0): -5})   # one of A's two emitters one grid step
     ly, top = new()
     ly.write(p("empty"))
     with open(os.path.join(out, "garbled.gds"), "w") as f:
