@@ -4,8 +4,8 @@ errandtiles is a Tcl library of Magic layout generators for the open IHP SG13G2 
 small, matched analog primitives: interleaved rppd resistor arrays with dummies inside their own
 ptap ring, cap_cmim unit arrays in common-centroid order with a dummy ring, common-centroid
 sg13_lv_nmos and sg13_lv_pmos pairs and current mirrors with shorted dummies inside their own
-tap ring, and guard rings (ptap, ntap, and the two double rings), so far; matched npn13G2 pairs
-come next. From them it will build
+tap ring, cross-quad npn13G2 pairs inside a double ring, and guard rings (ptap, ntap, and the
+two double rings). From them it will build
 the quadrature BFSK up-converter of a 902-928 MHz implant transmitter. The plan and what is still
 open are in `signoff/pending`.
 
@@ -29,6 +29,7 @@ One cell by hand:
     bin/errandtiles cmim_array name=c1 w=10u l=10u units=4,4 rows=2 columns=4 out=build/x
     bin/errandtiles mos_pair name=m1 type=nmos w=2u l=1u fingers=2 order=auto out=build/x
     bin/errandtiles mos_pair name=m2 type=nmos mode=mirror ratio=1:4 w=2u l=1u fingers=2 out=build/x
+    bin/errandtiles npn_pair name=q1 nx=1 devices=2 emitters=split out=build/x
     bin/errandtiles guard_ring name=g1 type=p w=2u h=3u net=vss out=build/x
 
 It writes the layout (`NAME.gds`, or `NAME.mag` where no kit core is inside), the xschem symbol

@@ -14,7 +14,7 @@ test, run or item of the order of work that covers each. "Item N" is the plan's 
 | DR5 `NAME:*` rows covered nothing | one pending row a failing item | item 1: `signoff/pending` lists `primitives:spec:cmim_match` ... `npn_match` one row each; `signoff run` ends OPEN on them and `signoff lock` passes | met |
 | DR6 F1 broke the build or moved nothing | F1 halves an output-stage resistor; `rppd_array` takes unequal counts with a derived order | item 1: `tests/generate.test` build-4424 (counts 4 4 2 4, order auto), `tests/order.test` auto-1 and auto-2; gallery cell `rppd_unequal` passes drc, lvs and pex. F1 itself is item 6 (`fault:ppf_half_resistor`) | generator part met; F1 open |
 | DR7 driver tail headroom at slow_cold | Vbe-replica bias; slow_cold a locked corner | item 8 (`block:driver`); the corner is in both locked limit files | open |
-| DR8 guard-ring check masked by other rings | each cell's own closed ring of the right type | items 3 to 5 and 11; every `rppd_array` cell draws its own ptap ring and every `mos_pair` cell its own ptap (nmos) or ntap (pmos) ring, drc-clean in every gallery cell; the double rings for `npn_pair` are gallery cells `ring_pn`, `ring_np` | open (`check:guard_rings`) |
+| DR8 guard-ring check masked by other rings | each cell's own closed ring of the right type | items 3 to 5 and 11; every `rppd_array` cell draws its own ptap ring and every `mos_pair` cell its own ptap (nmos) or ntap (pmos) ring, drc-clean in every gallery cell; every `npn_pair` cell draws its own double ring (ptap inside ntap) | open (`check:guard_rings`) |
 | DR9 edge figure placement | each edge at a peak of Q, each direction its own reference | item 14 (`bench:edge`) | open |
 | DR10 modulator in Q only | identical always-on gates in I; the `ppf` bench loaded by the mixers' operating impedance | items 6, 7 and 10 | open |
 | DR11 MOS dummies were transistors | dummies on their own diffusion, tied to the bulk | item 3: `mos_pair` draws a one-finger dummy on its own diffusion at each end, gate, source and drain on the bulk; signoff's lvs matches every mos_pair cell with two devices (the dummies dropped as shorted) and the schematic lists none | met |
