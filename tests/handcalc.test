@@ -144,7 +144,8 @@ test cmim-wiring {the bench's wiring capacitance of each plate net of cmim_ref e
 } -result {1 1 1 1}
 
 # The drain-current ratio of nmos_ratio (A 2 fingers, B 4 fingers, each 1 um x 0.5 um) at equal
-# Vgs and Vds, in saturation at tt: B has twice A's width, so I_B / I_A = 2.0 by hand; within 2 %.
+# Vgs and Vds, in saturation at tt: B has twice A's width, so the widths alone give I_B / I_A =
+# 2.0; within 2 %.
 # A swapped or lost finger moves it to 1.0, 0.5 or 1.5.
 test nmos-ratio {I_B / I_A of nmos_ratio at equal Vgs = 0.7 V, Vds = 0.6 V, within 2 % of 2.0} -body {
     set net [extracted nmos_ratio]
@@ -222,8 +223,8 @@ test mirror-both-orders {nmos_mir12 and nmos_mir21 measure the same ratio error,
 } -result 1
 
 # Vbe_A - Vbe_B of npn_ref with 20 uA forced into side A and 10 uA into side B, each side
-# diode-connected, at tt and 27 C: (kT/q) ln 2 = 25.852 mV x 0.6931 = 17.92 mV by hand, within
-# 1 mV. At these currents the ohmic drops stay under 0.3 mV. A swapped side gives -17.9 mV; a side
+# diode-connected, at tt and 27 C: the closed form (kT/q) ln 2 = 25.852 mV x 0.6931 = 17.92 mV,
+# within 1 mV. At these currents the ohmic drops stay under 0.3 mV. A swapped side gives -17.9 mV; a side
 # with twice the emitters gives 0 mV or 35.8 mV.
 test npn-ref-dvbe {npn_ref: Vbe_A - Vbe_B at 20 uA and 10 uA, tt, within 1 mV of (kT/q) ln 2 = 17.92 mV} -body {
     set net [extracted npn_ref]

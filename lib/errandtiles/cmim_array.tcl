@@ -61,15 +61,8 @@ proc errandtiles::cmim_array::parse {params} {
     if {$area > $max_area_nm2} {
         errandtiles::param_error cmim_array l "unit area [format %.1f [expr {$area / 1e6}]] um2 is over the kit's maximum of 5625 um2 (MIM.g)"
     }
-    set units [dict get $p units]
-    set n [dict get $p caps]
-    if {[llength $units] == 1 && $n > 1} {
-        set units [lrepeat $n [lindex $units 0]]
-    } elseif {$n == 0} {
-        set n [llength $units]
-    } elseif {$n != [llength $units]} {
-        errandtiles::param_error cmim_array units "[llength $units] counts given for $n capacitors"
-    }
+    set units [errandtiles::expand_counts cmim_array units [dict get $p units] [dict get $p caps] capacitors]
+    set n [llength $units]
     dict set p caps $n
     dict set p units $units
     set rows [dict get $p rows]

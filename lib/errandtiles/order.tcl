@@ -9,16 +9,22 @@ namespace eval errandtiles {
 
 proc errandtiles::letter {i} { return [format %c [expr {65 + $i}]] }
 
-# True when every device's mean slot equals the middle slot: 2*sum(slots) == k*(n-1), exact.
-proc errandtiles::order_is_cc {order} {
-    set n [string length $order]
+# Sums of each device's slot indices in a row order: {sums counts}, two dicts letter -> value.
+proc errandtiles::order_sums {order} {
     set sums [dict create]
     set cnt [dict create]
-    for {set i 0} {$i < $n} {incr i} {
+    for {set i 0} {$i < [string length $order]} {incr i} {
         set c [string index $order $i]
         dict incr sums $c $i
         dict incr cnt $c
     }
+    return [list $sums $cnt]
+}
+
+# True when every device's mean slot equals the middle slot: 2*sum(slots) == k*(n-1), exact.
+proc errandtiles::order_is_cc {order} {
+    set n [string length $order]
+    lassign [order_sums $order] sums cnt
     dict for {c k} $cnt {
         if {2 * [dict get $sums $c] != $k * ($n - 1)} { return 0 }
     }
@@ -28,13 +34,7 @@ proc errandtiles::order_is_cc {order} {
 # Offset of each device's centroid from the middle, in slots: a dict letter -> offset.
 proc errandtiles::order_offsets {order} {
     set n [string length $order]
-    set sums [dict create]
-    set cnt [dict create]
-    for {set i 0} {$i < $n} {incr i} {
-        set c [string index $order $i]
-        dict incr sums $c $i
-        dict incr cnt $c
-    }
+    lassign [order_sums $order] sums cnt
     set out [dict create]
     dict for {c k} $cnt {
         dict set out $c [expr {double([dict get $sums $c]) / $k - ($n - 1) / 2.0}]

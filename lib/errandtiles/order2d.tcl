@@ -26,35 +26,12 @@ proc errandtiles::grid_string {g} {
     return [join [lmap r $g {join $r ""}] /]
 }
 
-# Centroid offsets of each device from the grid's middle, in slots: dict letter -> {dx dy}
-# (dy upwards).
-proc errandtiles::grid_offsets {g} {
+# Sums of each device's slot indices: {sx sy k}, three dicts letter -> sum of columns, sum of
+# rows counted from the top, count.
+proc errandtiles::grid_sums {g} {
+    set sx [dict create]; set sy [dict create]; set k [dict create]
     set rows [llength $g]
     set cols [llength [lindex $g 0]]
-    set sx [dict create]; set sy [dict create]; set k [dict create]
-    for {set r 0} {$r < $rows} {incr r} {
-        for {set c 0} {$c < $cols} {incr c} {
-            set d [lindex $g $r $c]
-            if {$d eq "-"} continue
-            dict incr sx $d $c
-            dict incr sy $d [expr {$rows - 1 - $r}]
-            dict incr k $d
-        }
-    }
-    set out [dict create]
-    foreach d [lsort [dict keys $k]] {
-        set n [dict get $k $d]
-        dict set out $d [list [expr {double([dict get $sx $d]) / $n - ($cols - 1) / 2.0}] \
-                              [expr {double([dict get $sy $d]) / $n - ($rows - 1) / 2.0}]]
-    }
-    return $out
-}
-
-# True when every device's centroid is the grid's middle, exactly (integer sums).
-proc errandtiles::grid_is_cc {g} {
-    set rows [llength $g]
-    set cols [llength [lindex $g 0]]
-    set sx [dict create]; set sy [dict create]; set k [dict create]
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $cols} {incr c} {
             set d [lindex $g $r $c]
@@ -64,6 +41,29 @@ proc errandtiles::grid_is_cc {g} {
             dict incr k $d
         }
     }
+    return [list $sx $sy $k]
+}
+
+# Centroid offsets of each device from the grid's middle, in slots: dict letter -> {dx dy}
+# (dy upwards).
+proc errandtiles::grid_offsets {g} {
+    set rows [llength $g]
+    set cols [llength [lindex $g 0]]
+    lassign [grid_sums $g] sx sy k
+    set out [dict create]
+    foreach d [lsort [dict keys $k]] {
+        set n [dict get $k $d]
+        dict set out $d [list [expr {double([dict get $sx $d]) / $n - ($cols - 1) / 2.0}] \
+                              [expr {($rows - 1) / 2.0 - double([dict get $sy $d]) / $n}]]
+    }
+    return $out
+}
+
+# True when every device's centroid is the grid's middle, exactly (integer sums).
+proc errandtiles::grid_is_cc {g} {
+    set rows [llength $g]
+    set cols [llength [lindex $g 0]]
+    lassign [grid_sums $g] sx sy k
     dict for {d n} $k {
         if {2 * [dict get $sx $d] != $n * ($cols - 1)} { return 0 }
         if {2 * [dict get $sy $d] != $n * ($rows - 1)} { return 0 }

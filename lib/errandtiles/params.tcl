@@ -189,3 +189,13 @@ proc errandtiles::parse_one {gen key s value} {
         }
     }
 }
+
+# Counts a device: one count for all n devices (`resistors 2 segments 4`), or a list of one count a
+# device (`segments 4,4,2,4`), whose length is n when n is given (n 0: not given).
+proc errandtiles::expand_counts {gen key counts n what} {
+    if {[llength $counts] == 1 && $n > 1} { return [lrepeat $n [lindex $counts 0]] }
+    if {$n != 0 && $n != [llength $counts]} {
+        param_error $gen $key "[llength $counts] counts given for $n $what"
+    }
+    return $counts
+}

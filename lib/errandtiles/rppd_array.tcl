@@ -42,16 +42,9 @@ proc errandtiles::rppd_array::parse {params} {
         dict set s resistors {int 0 {0 26}}
     }
     set p [errandtiles::parse_params rppd_array $s $params]
-    set segs [dict get $p segments]
-    set n [dict get $p resistors]
-    if {[llength $segs] == 1 && $n > 1} {
-        set segs [lrepeat $n [lindex $segs 0]]
-    } elseif {$n == 0} {
-        set n [llength $segs]
-    } elseif {$n != [llength $segs]} {
-        errandtiles::param_error rppd_array segments \
-            "[llength $segs] counts given for $n resistors"
-    }
+    set segs [errandtiles::expand_counts rppd_array segments [dict get $p segments] \
+                  [dict get $p resistors] resistors]
+    set n [llength $segs]
     if {$n > 26} { errandtiles::param_error rppd_array segments "at most 26 resistors" }
     dict set p resistors $n
     dict set p segments $segs
