@@ -138,7 +138,12 @@ proc errandtiles::mos_pair::gate_net {p d} {
 # intervals (the channel, nfet/pfet), left to right; the Metal1 x intervals over the gate
 # contacts and over the source/drain contacts; and the y middles of those two Metal1 bands.
 proc errandtiles::mos_pair::island {type w l nf} {
+    variable islands_seen
     set cell et_${type}_w${w}_l${l}_nf${nf}
+    # Measured once a session: the cell, once drawn, does not change.
+    if {[info exists islands_seen($cell)] && [cellname list exists $cell] ne "0"} {
+        return [list $cell $islands_seen($cell)]
+    }
     if {[cellname list exists $cell] eq "0"} {
         load $cell -silent
         box values 0 0 0 0
@@ -170,6 +175,7 @@ proc errandtiles::mos_pair::island {type w l nf} {
             [llength [dict get $g gate_m1]] gate contacts and [llength [dict get $g sd_m1]]\
             source/drain contacts, not $nf, $nf and [expr {$nf + 1}]"
     }
+    set islands_seen($cell) $g
     return [list $cell $g]
 }
 
@@ -192,11 +198,13 @@ proc errandtiles::mos_pair::probe {layer x0 y0 x1 y1 {whole 0}} {
 }
 
 # The x intervals, left to right, where `layer` lies within the band y0..y1 between x0 and x1:
-# windows 50 nm wide, each clipped exactly, the touching ones merged.
+# windows 150 nm wide, each clipped exactly, the touching ones merged. A window narrower than the
+# least space between two shapes of these layers (0.18 um: Metal1, GatPoly) never holds parts of
+# two of them, so the intervals are exact.
 proc errandtiles::mos_pair::intervals {layer x0 x1 y0 y1} {
     set out {}
-    for {set x $x0} {$x < $x1} {incr x 50} {
-        set b [probe $layer $x $y0 [expr {min($x + 50, $x1)}] $y1]
+    for {set x $x0} {$x < $x1} {incr x 150} {
+        set b [probe $layer $x $y0 [expr {min($x + 150, $x1)}] $y1]
         if {$b eq ""} continue
         lassign $b a - c -
         if {[llength $out] && [lindex $out end 1] >= $a} {
