@@ -56,11 +56,15 @@ ngspice 45 with the kit's OSDI models, tclsh 8.6 with tcltest, python3, GNU make
 
 ## Times
 
-Measured on this machine (Intel Xeon at 2.0 GHz) limited to two cores with `taskset -c 0,1`,
-on 2026-12-20, the run after commit "Item 1: skeleton, guard_ring, rppd_array, rppd_match":
+Measured on this machine (Intel Xeon at 2.0 GHz) limited to two cores with `taskset -c 0,1`, on
+2026-12-20:
 
-- `make` from an empty build/ (13 cells, one KLayout run for the 9 rppd core sizes): 7.7 s wall.
-- `signoff run signoff/primitives.toml` (13 cells: drc, lvs, pex; 40 mismatch runs of
-  `rppd_match`): 36.1 s wall.
-- `make bench`: 1.7 cells per second with an empty core cache (the kit's PCells drawn in
-  KLayout first), 27.8 cells per second with the cores cached.
+- `bash .ci/run` in a fresh clone of commit b68014c (66 cells; 131 Tcl tests, the ring and
+  centroid checks, `signoff run signoff/primitives.toml`): 185 s wall.
+- `make` from an empty build/ (66 cells, one KLayout run for the 11 kit cores), commit 5880063:
+  11.9 s wall.
+- `signoff run signoff/primitives.toml` (66 cells: drc, lvs, pex; 5 mismatch rows of 40 runs
+  and the mirror row at four corners), commit 142210c: 64.8 s wall.
+- `make bench` (the 61 gallery cells, one Magic session), commit 5880063: 7.5 cells per second
+  with an empty core cache (the kit's PCells drawn in KLayout first), 17.0 cells per second with
+  the cores cached.

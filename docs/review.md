@@ -7,7 +7,7 @@ test, run or item of the order of work that covers each. "Item N" is the plan's 
 
 | finding | what it asks | covered by | state |
 |---|---|---|---|
-| DR1 CI past 60 minutes | a counted CI budget; the first tt sideband run timed | item 1: `make test` timed on two cores (README, section "Times"); the sideband timing is item 10 | open until item 10 |
+| DR1 CI past 60 minutes | a counted CI budget; the first tt sideband run timed | items 1 to 5: `bash .ci/run` timed on two cores, 185 s for the primitive library (README, section "Times"); the sideband timing is item 10 | open until item 10 |
 | DR2 items that can't close their own rows | benches hold the cells their item builds | item 1: `rppd_match` runs on `rppd_ref` alone and passes in `signoff run signoff/primitives.toml`; later items close their own rows | met for item 1 |
 | DR3 PPF area line | area plan of 34000 um2, S1 unmet until drawn | items 6 and 9 (`block:ppf`, `block:bfsk_upconv` in `signoff/pending`) | open |
 | DR4 static current cancelling | sum of max(0, current delivered) | item 7 (`block:mixer` in `signoff/pending`) | open |
