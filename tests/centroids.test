@@ -77,6 +77,7 @@ test built-npn-ref {the built npn_ref passes} -body {
     lindex [centroids [file join $::root build cells npn_ref.gds]] 0
 } -result 0
 
+# A B on one row: one core pitch apart, the core's 6.70 um frame and the 0.60 um gap: 7.30 um.
 test built-npn-single {the built npn_single (one a side, cc 0) is reported with an offset of 7.3 um} -body {
     lassign [centroids [file join $::root build cells npn_single.gds] --report] code line
     list $code [dx_of $line]
@@ -114,6 +115,8 @@ test built-nmos-ref {the built nmos_ref passes} -body {
     lindex [centroids [file join $::root build cells nmos_ref.gds]] 0
 } -result 0
 
+# AABB: A's mean slot 0.5, B's 2.5, two slots apart; a slot is the finger pitch on shared
+# diffusion, l + 2 x 0.19 um = 0.88 um for l = 0.5 um: 1.76 um.
 test built-aabb {the built nmos_aabb (cc 0) is reported with an offset of 1.76 um} -body {
     lassign [centroids [file join $::root build cells nmos_aabb.gds] --report] code line
     list $code [dx_of $line]

@@ -251,4 +251,23 @@ echo \"dvbe_mv = \$&dvbe_mv\"
     expr {abs($dv - $hand) < 1.0}
 } -result 1
 
+# The area measure of benches/kit_pair_area.py (the box of every drawn shape in the GDS), which
+# the datasheet applies to the kit-drawn devices, against a second reading of the same measure on
+# one of our cells: signoff's LVS figure area_um2 of nmos_ref (tests/cases/area/nmos_ref.toml).
+# Within 0.1 %. The kit devices themselves are drawn and measured once here too.
+test kit-area {benches/kit_pair_area.py reads nmos_ref's area as signoff does, within 0.1 %} -body {
+    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    exec sh -c "cd '$::root' && signoff run tests/cases/area/nmos_ref.toml --only lvs" 2>@1
+    set f [open [file join $::root build signoff nmos_ref report.json]]; set rep [read $f]; close $f
+    if {![regexp {"nmos_ref.area_um2": ([0-9.]+)} $rep -> signoff_area]} { error "no area in signoff's report" }
+    set out [exec $py [file join $::root benches kit_pair_area.py] [file join $::root build cells nmos_ref.gds]]
+    regexp {nmos_ref_area_um2 = ([0-9.]+)} $out -> ours
+    set d [scratch handcalc-kit-area]
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    exec env KIT_AREA_GDS=$d magic -dnull -noconsole -rcfile $rc [file join $::root benches kit_pair_area.tcl] </dev/null >/dev/null 2>@1
+    set kit [exec $py [file join $::root benches kit_pair_area.py] $d/kit_nmos.gds $d/kit_pmos.gds]
+    puts "nmos_ref area: signoff $signoff_area um2, benches/kit_pair_area.py $ours um2; kit devices: [join [split $kit \n] {, }]"
+    expr {abs($ours / $signoff_area - 1) < 0.001}
+} -result 1
+
 cleanupTests

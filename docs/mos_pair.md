@@ -32,11 +32,22 @@ Both rows are met. The pmos cell is larger by its n-well around the ntap ring.
 ## Area against the kit's own drawing
 
 `benches/kit_pair_area.tcl` (Magic 8.3.629, the kit's sg13g2::sg13_lv_nmos_draw and _pmos_draw,
-w=2u a finger, 2 fingers, l=1u, guard ring on) gives 19.27 um2 a device for nmos and for pmos;
-two such devices, each in its own ring, take 38.54 um2. nmos_ref takes 109.14 um2, 2.83 times as
-much, and pmos_ref 140.71 um2, 3.65 times. What mos_pair adds: the two dummies, seven bus rows
-(four source/drain, three gate) at 0.6 um pitch, and 0.6 um between the row, the buses and the
-ring. The kit's two devices have neither a common centroid nor dummies.
+w=2u a finger, 2 fingers, l=1u, guard ring on) writes one device of each type as GDS, and
+`benches/kit_pair_area.py` measures it as signoff's LVS figure `area_um2` measures our cells (the
+box of every drawn shape; tests/handcalc.test, kit-area, holds the two measures equal on
+nmos_ref). Run on the tree of commit 5880063 with the datasheet change:
+
+| | one kit device in its ring | two kit devices, each in its ring | our cell | ratio |
+|---|---|---|---|---|
+| nmos | 14.66 um2 | 29.31 um2 | nmos_ref 109.14 um2 | 3.72 |
+| pmos | 19.27 um2 | 38.54 um2 | pmos_ref 140.71 um2 | 3.65 |
+
+What mos_pair adds: the two dummies, seven bus rows (four source/drain, three gate) at 0.6 um
+pitch, and 0.6 um between the row, the buses and the ring. The kit's two devices have neither a
+common centroid nor dummies, and no wiring between their terminals.
+
+An earlier version of this table (commit 3416be5) took Magic's selection box of the kit device,
+19.27 um2 for nmos, which holds the label boxes too; the measure above replaces it.
 
 ## Checks on the gallery
 
