@@ -35,7 +35,7 @@ Both rows are met. The pmos cell is larger by its n-well around the ntap ring.
 w=2u a finger, 2 fingers, l=1u, guard ring on) writes one device of each type as GDS, and
 `benches/kit_pair_area.py` measures it as signoff's LVS figure `area_um2` measures our cells (the
 box of every drawn shape; tests/handcalc.test, kit-area, holds the two measures equal on
-nmos_ref). Run on the tree of commit 5880063 with the datasheet change:
+nmos_ref). Run on the tree of commit 85250e6 ("Kit-pair area: ..."):
 
 | | one kit device in its ring | two kit devices, each in its ring | our cell | ratio |
 |---|---|---|---|---|
