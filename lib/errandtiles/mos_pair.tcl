@@ -291,7 +291,6 @@ proc errandtiles::mos_pair::draw {p} {
     set gates {}
     set strips {}
     set fingers_xy {}
-    set buses {}
     for {set r 0} {$r < $R} {incr r} {
         set rr [expr {$R - 1 - $r}]
         set oy [expr {$rr * $pitch + $zbot - $cy0}]
