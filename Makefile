@@ -7,12 +7,10 @@ SHELL := /bin/bash
 CELL_FILES := cells/reference.tcl cells/gallery.tcl
 LIB := $(wildcard lib/errandtiles/*.tcl lib/errandtiles/*.py) bin/errandtiles
 # Cells that hold no device (lone guard rings): signoff's lvs can't judge them, checks/ring_lvs.py
-# stands in (see signoff/pending).
-RING_CELLS = $(shell tclsh <<< 'foreach f {$(CELL_FILES)} { set h [open $$f]; foreach l [split [read $$h] \n] { if {[lindex $$l 0] eq "guard_ring"} { puts [dict get [lrange $$l 1 end] name] } }; close $$h }')
-
-# Common-centroid primitives (rppd_array, mos_pair, npn_pair): "name:cc" a cell, cc 0 where the cell line
-# turns common-centroid off, "name:one" for an rppd_array of one resistor (nothing to match).
-CC_CELLS = $(shell tclsh <<< 'foreach f {$(CELL_FILES)} { set h [open $$f]; foreach l [split [read $$h] \n] { if {[lindex $$l 0] in {rppd_array mos_pair npn_pair}} { set p [lrange $$l 1 end]; set cc [expr {[dict exists $$p cc] ? [dict get $$p cc] : 1}]; if {[lindex $$l 0] eq "rppd_array" && (([dict exists $$p resistors] && [dict get $$p resistors] == 1) || (![dict exists $$p resistors] && [llength [split [dict get $$p segments] ,]] == 1))} { set cc one }; puts "[dict get $$p name]:$$cc" } }; close $$h }')
+# stands in (see signoff/pending). Common-centroid cells as "name:cc" ("one": a single device).
+# Both lists come from the generators' own parsers (cells/list.tcl).
+RING_CELLS = $(shell tclsh cells/list.tcl rings $(CELL_FILES))
+CC_CELLS = $(shell tclsh cells/list.tcl centroids $(CELL_FILES))
 PYTHON_EXE ?= python3
 
 .PHONY: all test bench check-rings check-centroids clean
@@ -33,11 +31,11 @@ check-rings: all
 	done; exit $$fail
 
 # Every common-centroid cell must pass; a cell drawn with cc 0 is reported with its offset; a
-# one-resistor array is not judged, and says so.
+# cell of one device is not judged, and says so.
 check-centroids: all
 	@fail=0; for e in $(CC_CELLS); do c=$${e%:*}; cc=$${e#*:}; \
 	  case $$cc in \
-	    one) echo "NOT JUDGED $$c: one resistor, no centroid to match"; continue ;; \
+	    one) echo "NOT JUDGED $$c: one device, no centroid to match"; continue ;; \
 	    0) out=$$($(PYTHON_EXE) checks/centroids.py build/cells/$$c.gds --report); rc=$$? ;; \
 	    *) out=$$($(PYTHON_EXE) checks/centroids.py build/cells/$$c.gds); rc=$$? ;; \
 	  esac; echo "$$out" | tail -n 1; [ $$rc -eq 0 ] || fail=1; \

@@ -72,8 +72,8 @@ def netlister(db, ly, top):
         lay[k] = l2n.make_layer(idx, k) if idx is not None else l2n.make_layer(k)
     sd = lay["activ"] - lay["poly"]
     l2n.register(sd, "sd")
+    # EmWind and PolyRes are made layers above only to be read as areas; they conduct nothing here.
     stack = ["poly", "cont", "m1", "via1", "m2", "via2", "m3", "via3", "m4", "via4", "m5"]
-    # EmWind is no conductor here: registered only to be read as the emitters' area.
     for k in stack:
         l2n.connect(lay[k])
     l2n.connect(sd)
@@ -90,10 +90,8 @@ def netlister(db, ly, top):
 
 
 def net_at(db, l2n, layer, x, y):
-    net = l2n.probe_net(layer, db.DPoint(x / 1000.0, y / 1000.0))
-    if net is None:
-        return None
-    return net
+    """The net under a point (nm) on a layer, or None."""
+    return l2n.probe_net(layer, db.DPoint(x / 1000.0, y / 1000.0))
 
 
 def same(a, b):
@@ -108,8 +106,8 @@ def name_of(net):
 def centroid_of(polys):
     a = sx = sy = 0.0
     for p in polys:
-        # Area-weighted centre of each polygon's own centroid: for the rectangles drawn here the
-        # box centre is the centroid; other shapes are split into boxes first.
+        # Area-weighted centre: a non-box polygon is split into trapezoids, which for the
+        # Manhattan shapes drawn here are rectangles, each centred on its box.
         for box in p.decompose_trapezoids() if not p.is_box() else [p]:
             ba = box.area()
             bc = box.bbox().center()

@@ -102,7 +102,6 @@ proc errandtiles::draw_ring {type x0 y0 x1 y1 rw net index} {
 # nets: the ring nets from the inside out; index: the first ring's port index.
 # Returns the outer box of the outermost ring's Activ.
 proc errandtiles::draw_rings {types x0 y0 x1 y1 rw nets index} {
-    variable nwell_enc
     variable ring_gap
     set box [list $x0 $y0 $x1 $y1]
     set i 0

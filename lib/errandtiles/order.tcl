@@ -183,7 +183,7 @@ proc errandtiles::order_auto {gen key counts cc} {
 
 # Diffusion islands of a row of MOS fingers that share diffusion with a common source. Each
 # finger has a source side and a drain side; a source region may join fingers of any device, a
-# drain region only fingers of one device. islands_valid: can the fingers i..j (an island) get
+# drain region only fingers of one device. island_start: can the fingers i..j (an island) get
 # sides so that every shared drain joins one device? Returns the island's first finger's left side
 # (S or D), or "" when none works.
 proc errandtiles::island_start {order i j} {
