@@ -1,10 +1,12 @@
 cmim_match: capacitance mismatch of the two capacitors of cmim_ref
-* AC at 1 MHz on the extracted cmim_ref (2 capacitors of 4 units, 10u x 10u, dummy ring). One
-* plate net at a time is driven (1 V AC on the DC level {vdd}); every other net, dum too, sits on
-* a 0 V source that reads its current. C_A is the current into a_b with a_t driven, over 2 pi f:
-* the plate-to-plate capacitance with the wiring between A's own plates, and none of the wiring to
-* other nets. ratio_err_pct = (C_A / C_B - 1) * 100. The wiring capacitance of a plate net is its
-* driven current over 2 pi f less its plate-to-plate capacitance.
+* ------------------------------------------------------------------------------
+* cmim_match.sp
+* Capacitor mismatch and plate wiring of cmim_ref
+* ------------------------------------------------------------------------------
+
+* One plate net is driven at a time and every other net, dum too, sits on a 0 V source that
+* reads its current. C_A is the current into a_b with a_t driven, over 2 pi f, so it holds the
+* wiring between A's own plates and none of the wiring to other nets.
 .param f=1meg dat=1 dab=0 dbt=0 dbb=0
 Xdut a_t a_b b_t b_b dum cmim_ref
 Vat a_t 0 dc {vdd} ac {dat}
@@ -12,28 +14,39 @@ Vab a_b 0 dc 0 ac {dab}
 Vbt b_t 0 dc {vdd} ac {dbt}
 Vbb b_b 0 dc 0 ac {dbb}
 Vdum dum 0 dc 0
+
 .control
 set num_threads=1
 let w = 2 * pi * 1e6
+
+* a_t driven
 ac lin 1 1meg 1meg
 let c_a = mag(i(Vab)) / w
 let at_tot = mag(i(Vat)) / w
+
+* b_t driven
 alterparam dat=0
 alterparam dbt=1
 reset
 ac lin 1 1meg 1meg
 let c_b = mag(ac2.i(Vbb)) / w
 let bt_tot = mag(ac2.i(Vbt)) / w
+
+* a_b driven
 alterparam dbt=0
 alterparam dab=1
 reset
 ac lin 1 1meg 1meg
 let ab_tot = mag(ac3.i(Vab)) / w
+
+* b_b driven
 alterparam dab=0
 alterparam dbb=1
 reset
 ac lin 1 1meg 1meg
 let bb_tot = mag(ac4.i(Vbb)) / w
+
+* Figures
 let ratio_err_pct = (ac1.c_a / ac2.c_b - 1) * 100
 let c_a_ff = ac1.c_a * 1e15
 let c_b_ff = ac2.c_b * 1e15

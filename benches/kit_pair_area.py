@@ -1,3 +1,7 @@
+# ------------------------------------------------------------------------------
+# kit_pair_area.py
+# Drawn-shape box area of GDS cells
+# ------------------------------------------------------------------------------
 """Area of a cell as signoff's LVS figure `area_um2` gives it for the project's cells: the
 bounding box of every drawn shape in the GDS, texts left out. Prints "NAME_area_um2 = N" for each
 GDS given. Used for the kit-drawn devices of benches/kit_pair_area.tcl; tests/handcalc.test holds
@@ -5,11 +9,13 @@ this measure against signoff's figure on nmos_ref.
 
 usage: python3 benches/kit_pair_area.py FILE.gds ...
 """
+
 import os
 import sys
 import klayout.db as db
 
 
+# Box of every drawn shape, texts left out
 def area_um2(path):
     ly = db.Layout()
     ly.read(path)

@@ -1,11 +1,15 @@
 nmos_match: offset of the diode-connected sg13_lv_nmos pair nmos_ref
-* Each device of the extracted nmos_ref (w=4u l=1u in 2 fingers, ABBA, dummies) is
-* diode-connected, its gate on its drain, and fed 10 uA from the supply {vdd}; source and bulk
-* at ground. vos_mv = Vgs_A - Vgs_B.
+* ------------------------------------------------------------------------------
+* nmos_match.sp
+* Offset of the nmos_ref pair
+* ------------------------------------------------------------------------------
+
+* Both devices diode-connected at 10 uA
 Xdut d_a d_a d_b d_b 0 0 nmos_ref
 Vdd vdd 0 {vdd}
 Ia vdd d_a 10u
 Ib vdd d_b 10u
+
 .control
 set num_threads=1
 op

@@ -1,11 +1,15 @@
 npn_match: offset of the diode-connected npn13G2 pair npn_ref
-* Each side of the extracted npn_ref (cross-quad, two Nx=1 devices a side, emitters split) is
-* diode-connected, its base on its collector, and fed 100 uA from the supply {vdd}; emitters and
-* the ptap ring at ground, the ntap ring on {vdd}. vbe_offset_mv = Vbe_A - Vbe_B.
+* ------------------------------------------------------------------------------
+* npn_match.sp
+* Vbe offset of the npn_ref pair
+* ------------------------------------------------------------------------------
+
+* Both sides diode-connected at 100 uA, ntap ring on vdd
 Xdut c_a c_a 0 c_b c_b 0 0 vdd npn_ref
 Vdd vdd 0 {vdd}
 Ia vdd c_a 100u
 Ib vdd c_b 100u
+
 .control
 set num_threads=1
 op

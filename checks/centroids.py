@@ -1,4 +1,8 @@
 #!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# centroids.py
+# Centroid match of the devices of a GDS cell
+# ------------------------------------------------------------------------------
 """Centroids of the matched devices of a primitive, from its GDS.
 
 For every device of the cell it takes the area of what matches (a MOS gate: GatPoly over Activ;
@@ -24,23 +28,28 @@ usage: checks/centroids.py LAYOUT.gds [CELL] [--report]
 Exit 0: pass (or --report); 1: not common-centroid; 2: the check could not run (missing or
 garbled layout, no devices, a device net without a name). Run with a Python that has klayout.db.
 """
+
 import os
 import sys
 
 LIMIT_NM = 2.5  # half the 5 nm grid step
 
-# IHP SG13G2 GDS layers (layer, datatype).
+# SG13G2 GDS layers
 L = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
     "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
     "polyres": (128, 0), "emwind": (33, 0),
 }
+
+# Label layers
 TEXTS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25)}
 
 
 class CannotRun(Exception):
     pass
 
+
+# ---- Layout and connectivity -------------------------------------------------
 
 def load(path, cell):
     import klayout.db as db
@@ -63,8 +72,8 @@ def load(path, cell):
     return db, ly, top
 
 
+# Connectivity of the wiring stack and source/drain Activ
 def netlister(db, ly, top):
-    """LayoutToNetlist over the wiring stack, with source/drain Activ (Activ not under poly)."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
     lay = {}
     for k, (a, b) in L.items():
@@ -72,7 +81,8 @@ def netlister(db, ly, top):
         lay[k] = l2n.make_layer(idx, k) if idx is not None else l2n.make_layer(k)
     sd = lay["activ"] - lay["poly"]
     l2n.register(sd, "sd")
-    # EmWind and PolyRes are made layers above only to be read as areas; they conduct nothing here.
+
+    # EmWind and PolyRes are read as areas only, so they stay out of the stack.
     stack = ["poly", "cont", "m1", "via1", "m2", "via2", "m3", "via3", "m4", "via4", "m5"]
     for k in stack:
         l2n.connect(lay[k])
@@ -89,13 +99,13 @@ def netlister(db, ly, top):
     return l2n, lay, sd
 
 
+# Net under a point (nm), or None
 def net_at(db, l2n, layer, x, y):
-    """The net under a point (nm) on a layer, or None."""
     return l2n.probe_net(layer, db.DPoint(x / 1000.0, y / 1000.0))
 
 
+# Two pieces under one label count as one net, because LVS joins them by name.
 def same(a, b):
-    """One net: one cluster, or two pieces under one label (LVS joins them by name)."""
     return a.cluster_id == b.cluster_id or (a.name and a.name == b.name)
 
 
@@ -103,11 +113,11 @@ def name_of(net):
     return net.name if net.name else None
 
 
+# Area-weighted centroid
 def centroid_of(polys):
     a = sx = sy = 0.0
     for p in polys:
-        # Area-weighted centre: a non-box polygon is split into trapezoids, which for the
-        # Manhattan shapes drawn here are rectangles, each centred on its box.
+        # Non-box polygons are split into trapezoids, which are rectangles for Manhattan shapes.
         for box in p.decompose_trapezoids() if not p.is_box() else [p]:
             ba = box.area()
             bc = box.bbox().center()
@@ -119,6 +129,9 @@ def centroid_of(polys):
     return sx / a, sy / a, a
 
 
+# ---- Devices -----------------------------------------------------------------
+
+# MOS fingers by gate and source/drain nets
 def mos_devices(db, ly, top, l2n, lay, sd):
     gates = (lay["poly"] & lay["activ"]).merged()
     devs = {}
@@ -141,13 +154,14 @@ def mos_devices(db, ly, top, l2n, lay, sd):
     return devs
 
 
+# rppd bodies chained into resistors
 def rppd_devices(db, ly, top, l2n, lay):
     bodies = lay["polyres"].merged()
     edges = []
     for body in bodies.each():
         b = body.bbox()
         cx = b.center().x
-        # The heads are GatPoly beyond the body's short ends (a body runs along y or x).
+        # Heads are GatPoly beyond the short ends
         if b.height() >= b.width():
             ends = [(cx, b.bottom - 20), (cx, b.top + 20)]
         else:
@@ -158,7 +172,8 @@ def rppd_devices(db, ly, top, l2n, lay):
         if same(nets[0], nets[1]):
             continue  # a shorted dummy
         edges.append((nets[0], nets[1], body))
-    # Chains: bodies joined through unnamed nets form one resistor.
+
+    # Chains through unnamed nets
     parent = list(range(len(edges)))
 
     def find(i):
@@ -166,6 +181,7 @@ def rppd_devices(db, ly, top, l2n, lay):
             parent[i] = parent[parent[i]]
             i = parent[i]
         return i
+
     by_net = {}
     for i, (n1, n2, _) in enumerate(edges):
         for n in (n1, n2):
@@ -174,6 +190,7 @@ def rppd_devices(db, ly, top, l2n, lay):
     for ids in by_net.values():
         for j in ids[1:]:
             parent[find(j)] = find(ids[0])
+
     devs = {}
     groups = {}
     for i in range(len(edges)):
@@ -186,10 +203,11 @@ def rppd_devices(db, ly, top, l2n, lay):
     return devs
 
 
-# Where the kit's npn13G2 core puts its collector and base Metal1 strips, from the emitter centre.
+# Collector and base Metal1 strips of the kit's npn13G2 core, from the emitter centre (nm)
 NPN_C_DY, NPN_B_DY = 1130, -1140
 
 
+# npn emitters by collector, base and emitter nets
 def npn_devices(db, ly, top, l2n, lay):
     devs = {}
     for em in lay["emwind"].merged().each():
@@ -203,6 +221,8 @@ def npn_devices(db, ly, top, l2n, lay):
     return devs
 
 
+# ---- Check -------------------------------------------------------------------
+
 def check(path, cell):
     db, ly, top = load(path, cell)
     if ly.dbu != 0.001:
@@ -214,10 +234,13 @@ def check(path, cell):
         kind, devs = "emitter", npn_devices(db, ly, top, l2n, lay)
     else:
         kind, devs = "gate", mos_devices(db, ly, top, l2n, lay, sd)
+
     if len(devs) < 2:
         raise CannotRun("found %d matched device(s) in %s; a centroid check needs two or more" % (len(devs), top.name))
     cents = {k: centroid_of(v) for k, v in sorted(devs.items())}
     keys = sorted(cents)
+
+    # Largest difference over every pair
     dx = dy = 0.0
     worst = None
     for i, a in enumerate(keys):

@@ -1,4 +1,8 @@
 #!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# ring_lvs.py
+# LVS stand-in for device-free guard ring cells
+# ------------------------------------------------------------------------------
 """Stand-in for signoff's lvs on cells that hold no device (a lone guard ring).
 
 signoff's lvs fails such a cell ("the schematic holds no device"), and netgen, given two empty
@@ -9,6 +13,7 @@ subcircuit CELL with no device, with the same ports. Anything it can't run or re
 
 usage: checks/ring_lvs.py LAYOUT.mag SCHEMATIC.spice CELL
 """
+
 import os
 import re
 import shutil
@@ -16,11 +21,11 @@ import subprocess
 import sys
 import tempfile
 
-TIMEOUT = 120  # seconds Magic may take: a guard, not a measure; a time-out fails
+TIMEOUT = 120  # s, Magic extraction guard
 
 
+# Ports and devices of one subcircuit
 def subckt(path, cell):
-    """Ports and device lines of subcircuit `cell` in a SPICE file (continuations joined)."""
     lines, cur = [], ""
     for raw in open(path):
         raw = raw.rstrip("\n")
@@ -32,6 +37,7 @@ def subckt(path, cell):
         cur = raw
     if cur:
         lines.append(cur)
+
     ports, devices, inside = None, [], False
     for line in lines:
         words = line.split()
@@ -51,6 +57,7 @@ def subckt(path, cell):
     return ports, devices
 
 
+# Magic extraction of the layout
 def extract(layout, cell):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -67,6 +74,8 @@ def extract(layout, cell):
                                stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT)
         except (OSError, subprocess.TimeoutExpired) as e:
             raise RuntimeError("Magic did not run: %s" % e)
+
+        # A garbled .mag or an empty cell shows only in Magic's log, so the log is searched too.
         bad = re.search(r"^.*(format error|extract failed|nothing here to extract).*$", p.stdout, re.M)
         if p.returncode != 0 or bad:
             raise RuntimeError("Magic could not extract %s: %s" % (layout, bad.group(0) if bad else p.returncode))
@@ -76,12 +85,14 @@ def extract(layout, cell):
         return subckt(out, cell)
 
 
+# Comparison
 def check(layout, schematic, cell):
     for f in (layout, schematic):
         if not os.path.isfile(f):
             raise RuntimeError("no file %s" % f)
     if not layout.endswith(".mag"):
         raise RuntimeError("layout %s is not a .mag" % layout)
+
     s_ports, s_dev = subckt(schematic, cell)
     l_ports, l_dev = extract(layout, cell)
     if s_dev or l_dev:

@@ -1,40 +1,159 @@
-Design review cases
-===================
+Design review findings
+======================
 
-Cases from the second review of the plan that held when tried here. Each names the shortest run
-that showed it, what it showed, and where the fix stands. The first review's findings and the
-tests or runs that cover them are in ``docs/review.md``.
+Every finding of the plan's design review (DR1 to DR16, rounds 1 and 3) and both cases of the
+second review of the plan are listed below with their severity, their fix and the test, run or
+open row of ``signoff/pending`` that covers them. Severity is high where a binding row or a
+planted fault would pass wrongly or fail, medium where a figure or check is off but caught
+elsewhere, and low otherwise.
 
-Case 1: a ring joined to ground only through the substrate
------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 7 27 22
 
-Magic joins every ptap ring to the substrate node, so a ring with no metal route to ``vss``
-still extracts onto ``vss``. LVS, extraction and a guard-ring check that only looks for a closed
-ring all pass, while on silicon that ring's local substrate is not held at ground and any current
-it carries returns through the substrate.
-
-Run: ``tests/cases/review/substrate_join.tcl`` (Magic 8.3.629, the kit's magicrc, two
-``ring_small`` rings in one parent, one routed to a ``vss`` label in Metal1, one not routed).
-The extraction merges the unrouted ring into ``vss``: ``merge "x2/sub" "x1/sub"``,
-``merge "x1/sub" "sub!"``, ``merge "sub!" "vss"``.
-
-Status: not built yet. The guard-ring check is item 11 of the order of work. Its row in
-``signoff/pending`` (``check:guard_rings``) now carries the rule: trace every ptap ring to the
-top's ``vss`` pin through metal and vias only, ignoring the substrate, and fail this case.
-
-Case 2: the tone's common mode and amplitude are not fixed
-----------------------------------------------------------
-
-The tone pins are DC-coupled and the plan leaves their common mode to the source. That level
-reaches the modulator and mixer switches through the PPF resistors. For an nmos switch at
-slow_cold, a mid-supply common mode leaves too little gate drive.
-
-Run: ``tests/cases/review/switch_ron_cm.sp`` (ngspice 45, mos_ss, -20 C, one sg13_lv_nmos
-w=4u l=0.13u, gate at 1.08 V, bulk at 0). On-resistance: 351 ohm at a 0.2 V common mode,
-1.36 kohm at 0.4 V, 162 kohm at 0.6 V. At mid-supply the switch is nearly off.
-
-Status: not built yet. The mixer, the block and its sideband bench are items 7 to 10. Their rule
-now stands in ``signoff/pending``: the tone's common-mode range and amplitude go into the pin
-list before the switches are sized (``block:mixer``); every bench drives the stated amplitude; and
-a row of the project's configuration runs the sideband bench at both ends of that range at
-slow_cold (``bfsk_upconv:spec:sideband_tone_cm``).
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR1, CI past 60 minutes
+     - 24 transients at 915 MHz at an untimed 120 s each take 48 minutes on one core before DRC,
+       LVS, PEX and the primitives.
+     - medium
+     - A counted CI budget, the edge bench as one transient a corner, the fewest points per LO
+       period that a synthetic test allows, and the first tt sideband run timed once the block
+       exists.
+     - ``bash .ci/run`` timed on two cores, 185 s for the primitive library (the README, section
+       Times). The sideband timing waits for the sideband bench, ``block:bfsk_upconv``.
+   * - DR2, items that could not close their own rows
+     - B1, B2 and B4 were measured on the whole block, so the PPF item could hold them only to
+       schematics and F1 could not be caught in its own item.
+     - medium
+     - Benches hold the cells their item builds, and the order of work has 14 items, each ending
+       on a signoff run.
+     - ``rppd_match`` runs on ``rppd_ref`` alone and passes in
+       ``signoff run signoff/primitives.toml``. Later items close their own rows.
+   * - DR3, PPF area line
+     - The PPF's R and C with dummy and guard rings need about 34000 um2 against a 20000 um2 line,
+       which puts the top at about 48000 um2, over S1.
+     - medium
+     - The area plan states 34000 um2 and names the way to about 20000 um2 (w=0.5u, one shared
+       cap array). S1 stays unmet until the layout meets it.
+     - ``block:ppf``, ``block:bfsk_upconv``
+   * - DR4, static current could cancel
+     - At fast_hot with LO_I high, one LO pin sources gate current and the other sinks tunnelling
+       current, so a signed sum cancels them and can fall below zero.
+     - high
+     - B4 is the sum of max(0, current delivered) over vdd_sw, data and the four LO sources,
+       checked once against a hand sum of the kit's off-currents.
+     - ``block:mixer``
+   * - DR5, ``NAME:*`` pending rows covered nothing
+     - signoff ignores a row whose check is ``*``, so the unbuilt rows ``cmim_match`` to
+       ``npn_match`` fail uncovered at the first item and CI fails.
+     - high
+     - The project's copy lists one row a failing item, a check-wide row only while nothing under
+       it is built, and deletes a row in the commit that meets it.
+     - Met at the first item, where ``signoff/pending`` listed ``primitives:spec:cmim_match`` to
+       ``npn_match`` one row each, ``signoff run`` ended OPEN on them and ``signoff lock`` passed.
+   * - DR6, F1 hardly moved the phase or broke the build
+     - Halving a first-stage resistor moves B1 only from +1.41 to +1.13 deg at tt, and halving a
+       segment count without a new order made the generator refuse the patched build.
+     - high
+     - F1 halves a resistor of the output stage (about 10 deg at tt, written in the patch), and
+       ``rppd_array`` accepts unequal resistors with a derived order.
+     - tests/generate.test build-4424 (counts 4 4 2 4, order auto), tests/order.test auto-1 and
+       auto-2, and the gallery cell ``rppd_unequal``, which passes drc, lvs and pex. F1 itself
+       is ``fault:ppf_half_resistor``.
+   * - DR7, driver tail headroom at slow_cold
+     - At ss, 1.08 V and -20 C, a corner that was not run, an rppd base divider leaves the tail
+       about 35 mV of Vds, the mirror enters triode and the output collapses.
+     - high
+     - Base bias from a Vbe replica, slow_cold a locked corner in place of fast_cold, and the
+       other crossings run in ``make datasheet``.
+     - The corner is in both locked limit files. The driver is ``block:driver``.
+   * - DR8, guard-ring check masked by other rings
+     - Deleting one ring of ``npn_pair``'s double ring leaves every emitter inside the other, and
+       a block-wide ring would mask any deletion, so F3 could pass.
+     - high
+     - Every cell instance with devices holds its own closed ring of the required type (both for
+       npn13G2), rings of other cells do not count, and F3 deletes the single ptap ring of an
+       nmos pair whose substrate is tapped elsewhere.
+     - Every ``rppd_array`` and ``mos_pair`` cell draws its own ring and every ``npn_pair`` cell
+       its own double ring, drc-clean in every gallery cell. The check and F3 are
+       ``check:guard_rings`` and ``fault:guard_ring_deleted``.
+   * - DR9, edge figure depended on the edge's place
+     - An edge at a zero of Q reads near perfect and one at a peak reads worst, and one settled
+       reference for both directions makes the other direction read about +3 dBc.
+     - low
+     - Each edge is placed at a peak of Q, and each direction is measured against its own settled
+       segment.
+     - ``bench:edge``
+   * - DR10, modulator in the Q path only
+     - With the LO running, a gate of R_on in Q only turns the I/Q phase by about 5 deg and drops
+       rejection from 38 dB to 26-31 dB, while an AC bench with the LO frozen reads +1.4 deg
+       whatever R_on is.
+     - high
+     - Identical always-on gates in the I path, and the ``ppf`` bench loaded with the mixers'
+       operating input impedance, held within 0.5 deg of the new locked row B1o.
+     - ``block:ppf``, ``block:modulator``, ``block:mixer``
+   * - DR11, MOS dummies were transistors
+     - In ABBA with 2 fingers a side the row ends on A's drain, so a dummy gate beyond it is an
+       off transistor that netgen keeps, and LVS fails or only A's drain carries the extra junction.
+     - high
+     - Dummies on their own diffusion with every terminal on the bulk, so that netgen drops them
+       as shorted.
+     - Met. ``mos_pair`` draws a one-finger dummy on its own diffusion at each end, and signoff's
+       lvs matches every ``mos_pair`` cell with the dummies dropped and none in the schematic.
+   * - DR12, T1 hid a factor of 2
+     - Equation 3.8 puts -dphi on one term and +dphi on the other, so on a dphi axis B1's 3 deg of
+       I/Q error reads as 6 deg.
+     - low
+     - T1 is plotted against the I/Q error and checked against the closed form (0.541 V at 45 deg,
+       1.00 V at 90 deg, 1.41 V at 180 deg) and against tan(dphi) (-31.6 dB at 3 deg).
+     - ``study:sensitivity_sweep``
+   * - DR13, output level nobody planned
+     - A PPF of about 250 kohm driving the mixers' 2.7 kohm operating load loses about 35-39 dB,
+       so the wanted tone at the driver can fall under S3's 10 mV.
+     - medium
+     - The PPF impedance, coupling capacitance and driver input are chosen together by a written
+       hand calculation before the PPF is drawn, and S3 records the result.
+     - ``block:ppf``
+   * - DR14, Vbe replica left the tail no headroom
+     - A replica on vss leaves the tail about 24 mV of Vds at slow_cold, a stacked one needs about
+       1.43 V from a 1.08 V supply, and B3 still reads about 38 dB.
+     - high
+     - The replica's emitter sits on an rppd carrying a current derived from the reference, and
+       the sideband bench prints the tail's Vds margin and the pair's Vbc, held by binding rows of
+       the project's own at every corner.
+     - ``block:driver``
+   * - DR15, LO images fold onto the sidebands
+     - At 3 points an LO period the square LO's 5th and 7th images fold onto 914.5 MHz, so B3
+       cannot tell pass from fail near 25 dB.
+     - high
+     - The synthetic test uses the same square LO with its images, and the points per LO period
+       are a multiple of 4 and at least 16, so images fold only onto the wanted bin.
+     - The sideband bench is not written yet, ``bfsk_upconv:*`` and ``block:bfsk_upconv``.
+   * - DR16, a named corner crossing was missing
+     - The specification asks for the shortest bench at ff, 85 C and 1.08 V, which the plan's
+       crossings left out, so the corners could not count as closed.
+     - medium
+     - ff at 85 C and 1.08 V, with each set of passives, joins the crossings.
+     - The crossings run with the ppf bench, ``block:ppf``.
+   * - Case 1, ring grounded only through the substrate
+     - Magic joins every ptap ring to the substrate node, so a ring with no metal route to
+       ``vss`` still extracts onto ``vss`` and passes LVS, extraction and a closed-ring check.
+     - high
+     - The guard-ring check traces every ptap ring to the top's ``vss`` pin through metal and vias
+       only, ignoring the substrate, and fails this case.
+     - Shown by tests/cases/review/substrate_join.tcl (Magic 8.3.629, two ``ring_small`` rings,
+       one unrouted, merged into ``vss``). The check is ``check:guard_rings``.
+   * - Case 2, tone common mode and amplitude not fixed
+     - The DC-coupled tone pins leave the common mode to the source, and at slow_cold an nmos
+       switch gated at 1.08 V has 351 ohm at a 0.2 V common mode, 1.36 kohm at 0.4 V and
+       162 kohm at 0.6 V.
+     - high
+     - The tone's common-mode range and amplitude go into the pin list before the switches are
+       sized, every bench drives the stated amplitude, and a row runs the sideband bench at both
+       ends of the range at slow_cold.
+     - Shown by tests/cases/review/switch_ron_cm.sp (ngspice 45, mos_ss, -20 C, one sg13_lv_nmos
+       w=4u l=0.13u). The rule is ``block:mixer`` and ``bfsk_upconv:spec:sideband_tone_cm``.

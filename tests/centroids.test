@@ -1,13 +1,18 @@
-# checks/centroids.py: synthetic layouts (tests/cases/centroids/make_cases.py) and built cells.
+# ------------------------------------------------------------------------------
+# centroids.test
+# Tests of checks/centroids.py
+# ------------------------------------------------------------------------------
+
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] common.tcl]
 
+# Synthetic layouts
 set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 set cases [scratch centroid-cases]
 exec $py [file join $::root tests cases centroids make_cases.py] $cases
 
-# Run the check; returns {exit-code last-line}.
+# Run the check, return {exit-code last-line}
 proc centroids {path args} {
     set status [catch {exec $::py [file join $::root checks centroids.py] $path {*}$args 2>@1} out opts]
     set code [expr {$status ? [lindex [dict get $opts -errorcode] 2] : 0}]
@@ -15,11 +20,13 @@ proc centroids {path args} {
     return [list $code [lindex $lines end]]
 }
 
-# The largest centroid difference, in um, from a result line.
+# Largest x difference (um) of a result line
 proc dx_of {line} {
     regexp {dx ([0-9.]+) um} $line -> dx
     return $dx
 }
+
+# ---- Synthetic cases ---------------------------------------------------------
 
 test symmetric {a symmetric ABBA passes with no difference} -body {
     lassign [centroids $cases/abba.gds] code line
@@ -73,15 +80,19 @@ test npn-moved {npn emitters: one emitter moved one grid step fails} -body {
     list $code [dx_of $line]
 } -result {1 0.0025}
 
+# ---- Built npn cells ---------------------------------------------------------
+
 test built-npn-ref {the built npn_ref passes} -body {
     lindex [centroids [file join $::root build cells npn_ref.gds]] 0
 } -result 0
 
-# A B on one row: one core pitch apart, the core's 6.70 um frame and the 0.60 um gap: 7.30 um.
+# One core pitch apart, the 6.70 um core frame plus the 0.60 um gap
 test built-npn-single {the built npn_single (one a side, cc 0) is reported with an offset of 7.3 um} -body {
     lassign [centroids [file join $::root build cells npn_single.gds] --report] code line
     list $code [dx_of $line]
 } -result {0 7.3000}
+
+# ---- Errors and --report -----------------------------------------------------
 
 test unnamed {a gate on a net without a name can't be judged: error} -body {
     lassign [centroids $cases/unnamed.gds] code line
@@ -111,12 +122,13 @@ test report {--report prints the offset of a cell not meant to be common-centroi
     list $code [string match {REPORT case: not common-centroid*dx 2.0000 um*} $line]
 } -result {0 1}
 
+# ---- Built nmos cells --------------------------------------------------------
+
 test built-nmos-ref {the built nmos_ref passes} -body {
     lindex [centroids [file join $::root build cells nmos_ref.gds]] 0
 } -result 0
 
-# AABB: A's mean slot 0.5, B's 2.5, two slots apart; a slot is the finger pitch on shared
-# diffusion, l + 2 x 0.19 um = 0.88 um for l = 0.5 um: 1.76 um.
+# Two slots apart (mean slots 0.5 and 2.5) at a pitch of l + 2 x 0.19 um = 0.88 um
 test built-aabb {the built nmos_aabb (cc 0) is reported with an offset of 1.76 um} -body {
     lassign [centroids [file join $::root build cells nmos_aabb.gds] --report] code line
     list $code [dx_of $line]

@@ -1,10 +1,17 @@
-# cmim_array: grid orders (pure Tcl) and the generator's errors through bin/errandtiles.
+# ------------------------------------------------------------------------------
+# cmim.test
+# Grid orders, errors and build of cmim_array
+# ------------------------------------------------------------------------------
+
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] common.tcl]
 source [file join $::root lib errandtiles order2d.tcl]
 
+# Grid as a string
 proc gs {g} { errandtiles::grid_string $g }
+
+# ---- Grid orders -------------------------------------------------------------
 
 test grid-cc-1 {ABAB/BABA and ABBA/BAAB are common-centroid} -body {
     list [errandtiles::grid_is_cc {{A B A B} {B A B A}}] [errandtiles::grid_is_cc {{A B B A} {B A A B}}]
@@ -44,16 +51,18 @@ test grid-garbled-1 {a grid order with a wrong row count or a stray character is
          [catch {errandtiles::grid_check g order A?/BA {2 2} 2 2 1} e2] $e2
 } -result {1 {g: order: 'AB/BA/AB' has 3 rows, not 2} 1 {g: order: 'A?/BA' is not a grid order (rows of capital letters and -, separated by /)}}
 
+# ---- Generator ---------------------------------------------------------------
+
 set good {cmim_array name=t w=5u l=5u units=4,4 rows=2 columns=4}
 foreach {id what extra pattern} {
-    fit      {an array too small for its units}     {columns=3}         {*units: 8 units do not fit a 2 x 3 array*}
-    wmin     {a unit width under the kit's minimum} {w=1.13u}           {*w: 1.130 um is under the kit's minimum of 1.140 um*}
-    area     {a unit area under the kit's minimum}  {w=1.14u l=1.14u}   {*unit area 1.2996 um2 is under the kit's minimum of 1.3 um2 (MIM.f)*}
-    areamax  {a unit area over the kit's maximum}   {w=50u l=112.52u}   {*unit area 5626.0 um2 is over the kit's maximum of 5625 um2 (MIM.g)*}
-    step     {a unit size off the 10 nm step}       {w=5.005u}          {*w: 5.005 um is not on the 10 nm step*}
-    garbled  {a garbled unit count}                 {units=4,x}         {*units: 'x' is not an integer*}
-    order    {a given order that is not common-centroid} {order=AABB/AABB} {*'AABB/AABB' is not common-centroid*}
-    gridstr  {a garbled grid order}                 {order=AB/B}        {*order: row 'AB' of 'AB/B' has 2 slots, not 4*}
+    fit      {an array too small for its units}           {columns=3}        {*units: 8 units do not fit a 2 x 3 array*}
+    wmin     {a unit width under the kit's minimum}       {w=1.13u}          {*w: 1.130 um is under the kit's minimum of 1.140 um*}
+    area     {a unit area under the kit's minimum}        {w=1.14u l=1.14u}  {*unit area 1.2996 um2 is under the kit's minimum of 1.3 um2 (MIM.f)*}
+    areamax  {a unit area over the kit's maximum}         {w=50u l=112.52u}  {*unit area 5626.0 um2 is over the kit's maximum of 5625 um2 (MIM.g)*}
+    step     {a unit size off the 10 nm step}             {w=5.005u}         {*w: 5.005 um is not on the 10 nm step*}
+    garbled  {a garbled unit count}                       {units=4,x}        {*units: 'x' is not an integer*}
+    order    {a given order that is not common-centroid}  {order=AABB/AABB}  {*'AABB/AABB' is not common-centroid*}
+    gridstr  {a garbled grid order}                       {order=AB/B}       {*order: row 'AB' of 'AB/B' has 2 slots, not 4*}
 } {
     test error-$id "$what fails, names the rule, and leaves no file" -body {
         set d [scratch cmim-error-$id]

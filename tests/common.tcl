@@ -1,10 +1,15 @@
-# Shared by the test files: paths, a scratch folder a test, and a runner of bin/errandtiles.
+# ------------------------------------------------------------------------------
+# common.tcl
+# Paths and helpers shared by the test files
+# ------------------------------------------------------------------------------
+
+# Project root and library
 set ::root [file dirname [file dirname [file normalize [info script]]]]
 lappend ::auto_path [file join $::root lib]
 source [file join $::root lib errandtiles params.tcl]
 source [file join $::root lib errandtiles order.tcl]
 
-# A new empty folder under build/tests for one test.
+# Empty scratch folder under build/tests
 proc scratch {name} {
     set d [file join $::root build tests $name]
     file delete -force $d
@@ -12,14 +17,14 @@ proc scratch {name} {
     return $d
 }
 
-# Run bin/errandtiles; returns {status output}.
+# Run bin/errandtiles, return {status output}
 proc errandtiles_run {args} {
     set status [catch {exec [file join $::root bin errandtiles] {*}$args 2>@1} out]
     return [list [expr {$status ? 1 : 0}] $out]
 }
 
-# Files and folders in a folder, hidden ones too (a leftover stage is a hidden folder), with
-# what those folders hold.
+# Recursive listing of a folder. Hidden entries are listed too, because a leftover stage
+# folder is hidden.
 proc files_in {dir {prefix ""}} {
     set out {}
     foreach e [glob -nocomplain -tails -directory $dir * .*] {

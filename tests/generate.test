@@ -1,19 +1,24 @@
-# The generators through bin/errandtiles (Magic in batch): every error class leaves no file, a
-# 4:4:2:4 array builds with a derived order, a failure mid-draw leaves no partial view.
+# ------------------------------------------------------------------------------
+# generate.test
+# Generator errors, builds and forced failures
+# ------------------------------------------------------------------------------
+
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] common.tcl]
 
+# ---- Errors ------------------------------------------------------------------
+
 set good {rppd_array name=t w=1u l=10u resistors=2 segments=4}
 
 foreach {id what extra pattern} {
-    unknown  {an unknown key}              {colour=red}  {*colour: unknown key*}
-    number   {a bad number}                {w=1x}        {*w: '1x' is not a number*}
-    grid     {a value off the 5 nm grid}   {l=10.002u}   {*l: 10.002 um is off the 5 nm grid*}
-    minimum  {a value under the kit's minimum} {w=0.495u} {*w: 0.495 um is under the kit's minimum of 0.500 um*}
-    order    {an order that is not common-centroid} {order=AABBABAB} {*order: 'AABBABAB' is not common-centroid*}
-    count    {an order with a wrong count}  {order=ABBAABB} {*device A has 3 slots*}
-    kit      {a wrong kit}                  {kit=nokit}   {*kit: 'nokit' is not a kit*}
+    unknown  {an unknown key}                        {colour=red}      {*colour: unknown key*}
+    number   {a bad number}                          {w=1x}            {*w: '1x' is not a number*}
+    grid     {a value off the 5 nm grid}             {l=10.002u}       {*l: 10.002 um is off the 5 nm grid*}
+    minimum  {a value under the kit's minimum}       {w=0.495u}        {*w: 0.495 um is under the kit's minimum of 0.500 um*}
+    order    {an order that is not common-centroid}  {order=AABBABAB}  {*order: 'AABBABAB' is not common-centroid*}
+    count    {an order with a wrong count}           {order=ABBAABB}   {*device A has 3 slots*}
+    kit      {a wrong kit}                           {kit=nokit}       {*kit: 'nokit' is not a kit*}
 } {
     test error-$id "$what fails, names the key and the rule, and leaves no file" -body {
         set d [scratch error-$id]
@@ -33,6 +38,8 @@ test error-counts {segment counts that disagree with the resistor count fail} -b
     lassign [errandtiles_run rppd_array name=t w=1u l=2u resistors=3 segments=4,4 out=$d] status out
     list $status [string match {*segments: 2 counts given for 3 resistors*} $out] [files_in $d]
 } -result {1 1 {}}
+
+# ---- Builds ------------------------------------------------------------------
 
 test build-4424 {segment counts 4 4 2 4 build with a derived order: four resistors, 14 segments} -body {
     set d [scratch build-4424]
@@ -58,6 +65,9 @@ test build-replace {regenerating a cell as another layout kind leaves one layout
     list $status [files_in $d]
 } -result {0 {x.gds x.spice x.sym}}
 
+# ---- Forced failures ---------------------------------------------------------
+
+# Fail the generator at one step, in Magic
 proc forced {step} {
     set d [scratch forced-$step]
     set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]

@@ -1,10 +1,15 @@
-# Hand calculations against the extracted netlists (signoff extract), simulated here in ngspice
-# with the kit's typical models. Needs the cells built (make).
+# ------------------------------------------------------------------------------
+# handcalc.test
+# Hand calculations against the extracted netlists
+# ------------------------------------------------------------------------------
+
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] common.tcl]
 
-# Extract CELL with signoff (the netlist that its checks simulate); returns the netlist's path.
+# ---- Helpers -----------------------------------------------------------------
+
+# signoff's extraction of a built cell (run make first)
 proc extracted {cell} {
     exec sh -c "cd '$::root' && signoff extract signoff/primitives.toml $cell" 2>@1
     set f [file join $::root build extracted $cell.spice]
@@ -12,8 +17,8 @@ proc extracted {cell} {
     return $f
 }
 
-# Run a deck in a scratch folder with the kit's OSDI models; returns the values it echoes as
-# "name = number", as a dict. A run that prints none of them, or that ngspice fails, is an error.
+# Run a deck with the kit's OSDI models, return its "name = number" lines as a dict.
+# A run that prints no value, or whose log holds "error", fails.
 proc ngspice_values {dir deck} {
     set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
     set f [open [file join $dir .spiceinit] w]
@@ -31,11 +36,10 @@ proc ngspice_values {dir deck} {
 
 set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 
-# R_A of rppd_ref at tt. Hand: a segment is w = 1 um, l = 10 um, so 10 squares at the kit's
-# 260 ohm/sq (rppd sheet resistance) = 2600 ohm, plus two heads of rzspec / w = 35e-6 ohm m /
-# 1 um = 35 ohm each (the kit's rppd subcircuit): 2670 ohm; four segments in series: 10680 ohm.
-# The model's 6 nm width bias (weff = w + 6 nm) is what leaves it about 1 % under the hand
-# value; a dropped or doubled segment, or a wrong w or l, moves it by 25 % or more.
+# ---- rppd --------------------------------------------------------------------
+
+# A segment is 10 squares at 260 ohm/sq plus two heads of rzspec / w = 35 ohm. The model's
+# 6 nm width bias leaves R_A about 1 % low, and a lost segment moves it by 25 % or more.
 test rppd-ref-ra {R_A of rppd_ref at tt, extracted, within 2 % of 4 x (260 x 10 + 2 x 35) = 10680 ohm} -body {
     set net [extracted rppd_ref]
     set d [scratch handcalc-rppd]
@@ -62,9 +66,9 @@ echo \"r_b = \$&r_b\"
     expr {abs($err) < 2.0}
 } -result 1
 
-# Plate-to-plate capacitances of capacitors A and B of an extracted cmim_array cell, at tt and
-# 1 MHz: one top plate driven at a time, every other net on a 0 V source; C is the current into
-# the capacitor's bottom plate over 2 pi f. Returns {c_a_fF c_b_fF}.
+# ---- cmim --------------------------------------------------------------------
+
+# Plate-to-plate C_A and C_B (fF) at tt and 1 MHz, one top plate driven at a time
 proc cmim_caps {cell ports} {
     global models
     set net [extracted $cell]
@@ -97,11 +101,8 @@ echo \"c_b = \$&c_b\"
     return [list [dict get $v c_a] [dict get $v c_b]]
 }
 
-# C_A of cmim_ref at tt. Hand: a unit is 10 um x 10 um of MIM at the kit's 1.5 fF/um2 (cap_typ,
-# cap_carea), 150 fF, plus the kit's sidewall term CJSW = 40 aF/um over its 40 um of edge,
-# 1.6 fF: 151.6 fF; four units: 606.4 fF. The extraction adds the wiring between A's own plates
-# (TopMetal1 over the Metal5 margin of each unit, the stubs across its own tracks), about 2 %;
-# a lost or doubled unit moves C_A by 25 % or more.
+# A unit is 100 um2 at 1.5 fF/um2 (cap_carea) plus 40 um of edge at 40 aF/um (CJSW). The
+# wiring between A's own plates adds about 2 %, and a lost unit moves C_A by 25 % or more.
 test cmim-ref-ca {C_A of cmim_ref at tt, extracted, within 3 % of 4 x (1.5 x 100 + 0.04 x 40) = 606.4 fF} -body {
     lassign [cmim_caps cmim_ref {a_t a_b b_t b_b dum}] ca cb
     set hand [expr {4 * (1.5 * 100 + 0.040 * 40)}]
@@ -110,8 +111,7 @@ test cmim-ref-ca {C_A of cmim_ref at tt, extracted, within 3 % of 4 x (1.5 x 100
     expr {abs($err) < 3.0}
 } -result 1
 
-# 1:2 and 2:1 (cmim_12: BAB, cmim_21: ABA): the larger over the smaller capacitor is the same
-# ratio in both, near 2, so a mirrored placement measures the same.
+# Mirrored placements (cmim_12 BAB, cmim_21 ABA)
 test cmim-both-orders {cmim_12 and cmim_21 give the same ratio of larger to smaller, within 0.1 %} -body {
     lassign [cmim_caps cmim_12 {a_t a_b b_t b_b dum}] a12 b12
     lassign [cmim_caps cmim_21 {a_t a_b b_t b_b dum}] a21 b21
@@ -121,9 +121,8 @@ test cmim-both-orders {cmim_12 and cmim_21 give the same ratio of larger to smal
     list [expr {abs($r12 / $r21 - 1) < 0.001}] [expr {abs($r12 - 2) < 0.05}]
 } -result {1 1}
 
-# The wiring capacitance that the cmim_match bench prints for each plate net (its driven current
-# less the plate-to-plate part), against a second reading: the sum of the extracted netlist's
-# wiring capacitors from that net to every net but its own other plate. Within 1 %.
+# The second reading sums the extracted wiring capacitors from a plate net to every net but
+# its own other plate.
 test cmim-wiring {the bench's wiring capacitance of each plate net of cmim_ref equals the extracted sum} -body {
     set out [exec sh -c "cd '$::root' && signoff sim signoff/primitives.toml cmim_match --corner tt --samples 0" 2>@1]
     set net [extracted cmim_ref]
@@ -143,10 +142,9 @@ test cmim-wiring {the bench's wiring capacitance of each plate net of cmim_ref e
     set res
 } -result {1 1 1 1}
 
-# The drain-current ratio of nmos_ratio (A 2 fingers, B 4 fingers, each 1 um x 0.5 um) at equal
-# Vgs and Vds, in saturation at tt: B has twice A's width, so the widths alone give I_B / I_A =
-# 2.0; within 2 %.
-# A swapped or lost finger moves it to 1.0, 0.5 or 1.5.
+# ---- MOS ---------------------------------------------------------------------
+
+# B has 4 fingers to A's 2, so a lost or swapped finger moves the ratio to 1.5, 1.0 or 0.5.
 test nmos-ratio {I_B / I_A of nmos_ratio at equal Vgs = 0.7 V, Vds = 0.6 V, within 2 % of 2.0} -body {
     set net [extracted nmos_ratio]
     set d [scratch handcalc-nmos-ratio]
@@ -172,11 +170,17 @@ echo \"i_a_ua = \$&i_a_ua\"
     expr {abs($r / 2.0 - 1) < 0.02}
 } -result 1
 
-# Corners as the specification sets them: process, supply, temperature.
-set corners {tt {mos_tt 1.2 27} slow_hot {mos_ss 1.08 85} slow_cold {mos_ss 1.08 -20} fast_hot {mos_ff 1.32 85}}
+# ---- Mirrors -----------------------------------------------------------------
 
-# I_out / (n I_ref) - 1, in %, of an extracted nmos mirror at a corner: I_ref = 10 uA into the
-# reference, the output held at the reference's drain voltage.
+# Corners: model, supply, temperature
+set corners {
+    tt        {mos_tt 1.2  27}
+    slow_hot  {mos_ss 1.08 85}
+    slow_cold {mos_ss 1.08 -20}
+    fast_hot  {mos_ff 1.32 85}
+}
+
+# Mirror error I_out / (n I_ref) - 1 (%) at one corner
 proc mirror_err {cell n corner} {
     global models corners
     lassign [dict get $corners $corner] lib vdd temp
@@ -200,9 +204,7 @@ echo \"err = \$&err\"
     return [dict get $v err]
 }
 
-# nmos_mir14 (reference 2 fingers, output 8, w=2u l=1u): at equal Vds the output carries 4 times
-# the reference's 10 uA by width. Within 2 % at tt; printed at every corner. A lost or swapped
-# finger moves it by 12 % or more.
+# A lost or swapped finger of nmos_mir14 moves the error by 12 % or more.
 test mirror-14 {nmos_mir14: I_out within 2 % of 4 x I_ref at tt, equal Vds; the error at every corner printed} -body {
     set errs {}
     foreach c {tt slow_hot slow_cold fast_hot} {
@@ -213,8 +215,7 @@ test mirror-14 {nmos_mir14: I_out within 2 % of 4 x I_ref at tt, equal Vds; the 
     expr {abs([dict get $errs tt]) < 2.0}
 } -result 1
 
-# 1:2 and 2:1 (nmos_mir12, nmos_mir21): each output's error against its ratio is the same in
-# both orders, within 0.01 % (of the ratio).
+# Mirrored orders (nmos_mir12, nmos_mir21)
 test mirror-both-orders {nmos_mir12 and nmos_mir21 measure the same ratio error, within 0.01 %} -body {
     set e12 [mirror_err nmos_mir12 2 tt]
     set e21 [mirror_err nmos_mir21 0.5 tt]
@@ -222,10 +223,10 @@ test mirror-both-orders {nmos_mir12 and nmos_mir21 measure the same ratio error,
     expr {abs($e12 - $e21) < 0.01}
 } -result 1
 
-# Vbe_A - Vbe_B of npn_ref with 20 uA forced into side A and 10 uA into side B, each side
-# diode-connected, at tt and 27 C: the closed form (kT/q) ln 2 = 25.852 mV x 0.6931 = 17.92 mV,
-# within 1 mV. At these currents the ohmic drops stay under 0.3 mV. A swapped side gives -17.9 mV; a side
-# with twice the emitters gives 0 mV or 35.8 mV.
+# ---- npn ---------------------------------------------------------------------
+
+# The ohmic drops stay under 0.3 mV at these currents. A swapped side gives -17.9 mV, and a
+# side with twice the emitters 0 mV or 35.8 mV.
 test npn-ref-dvbe {npn_ref: Vbe_A - Vbe_B at 20 uA and 10 uA, tt, within 1 mV of (kT/q) ln 2 = 17.92 mV} -body {
     set net [extracted npn_ref]
     set d [scratch handcalc-npn-ref]
@@ -251,10 +252,9 @@ echo \"dvbe_mv = \$&dvbe_mv\"
     expr {abs($dv - $hand) < 1.0}
 } -result 1
 
-# The area measure of benches/kit_pair_area.py (the box of every drawn shape in the GDS), which
-# the datasheet applies to the kit-drawn devices, against a second reading of the same measure on
-# one of our cells: signoff's LVS figure area_um2 of nmos_ref (tests/cases/area/nmos_ref.toml).
-# Within 0.1 %. The kit devices themselves are drawn and measured once here too.
+# ---- Area --------------------------------------------------------------------
+
+# The kit devices are drawn and measured here too, only to print their areas.
 test kit-area {benches/kit_pair_area.py reads nmos_ref's area as signoff does, within 0.1 %} -body {
     set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     exec sh -c "cd '$::root' && signoff run tests/cases/area/nmos_ref.toml --only lvs" 2>@1

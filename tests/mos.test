@@ -1,7 +1,13 @@
-# mos_pair: diffusion islands (pure Tcl) and the generator's errors through bin/errandtiles.
+# ------------------------------------------------------------------------------
+# mos.test
+# Diffusion islands, errors and builds of mos_pair
+# ------------------------------------------------------------------------------
+
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] common.tcl]
+
+# ---- Diffusion islands -------------------------------------------------------
 
 test islands-1 {ABBA and ABBAABBA lie on one diffusion (drain ends, common source inside)} -body {
     list [errandtiles::islands ABBA] [errandtiles::islands ABBAABBA]
@@ -27,16 +33,18 @@ test islands-6 {an island start is valid only where every shared drain joins one
     list [errandtiles::island_start ABBA 0 3] [errandtiles::island_start ABAB 0 3] [errandtiles::island_start AB 0 1]
 } -result {D {} D}
 
+# ---- Pairs -------------------------------------------------------------------
+
 set good {mos_pair name=t type=nmos w=1u l=0.5u fingers=2}
 foreach {id what extra pattern} {
-    wmin    {a finger under the kit's least width}  {w=0.145u}     {*w: 0.145 um is under the kit's minimum of 0.150 um*}
-    lmin    {a length under the kit's least length} {l=0.125u}     {*l: 0.125 um is under the kit's minimum of 0.130 um*}
-    wmax    {a finger over the generator's bound}   {w=10.005u}    {*w: 10.005 um is over the maximum of 10.000 um*}
-    odd     {odd finger counts that can't be common-centroid} {fingers=3} {*order: no common-centroid order exists for counts 3:3*}
-    type    {an unknown type}                       {type=nfet}    {*type: 'nfet' is not one of: nmos, pmos*}
-    notcc   {a given order that is not common-centroid} {order=AABB} {*order: 'AABB' is not common-centroid*}
-    three   {three finger counts for a pair}        {fingers=2,2,2} {*fingers: a pair has two devices*}
-    garbled {a garbled finger count}                {fingers=2x}   {*fingers: '2x' is not an integer*}
+    wmin     {a finger under the kit's least width}             {w=0.145u}       {*w: 0.145 um is under the kit's minimum of 0.150 um*}
+    lmin     {a length under the kit's least length}            {l=0.125u}       {*l: 0.125 um is under the kit's minimum of 0.130 um*}
+    wmax     {a finger over the generator's bound}              {w=10.005u}      {*w: 10.005 um is over the maximum of 10.000 um*}
+    odd      {odd finger counts that can't be common-centroid}  {fingers=3}      {*order: no common-centroid order exists for counts 3:3*}
+    type     {an unknown type}                                  {type=nfet}      {*type: 'nfet' is not one of: nmos, pmos*}
+    notcc    {a given order that is not common-centroid}        {order=AABB}     {*order: 'AABB' is not common-centroid*}
+    three    {three finger counts for a pair}                   {fingers=2,2,2}  {*fingers: a pair has two devices*}
+    garbled  {a garbled finger count}                           {fingers=2x}     {*fingers: '2x' is not an integer*}
 } {
     test error-$id "$what fails, names the rule, and leaves no file" -body {
         set d [scratch mos-error-$id]
@@ -59,15 +67,17 @@ test build-pmos {a pmos pair builds: two devices, total width, the bulk a port} 
         [regexp -line {^\.subckt p d_a g_a d_b g_b s b$} $sp]
 } -result {0 2 1}
 
+# ---- Mirrors -----------------------------------------------------------------
+
 set mgood {mos_pair name=t type=nmos mode=mirror w=1u l=0.5u fingers=1}
 foreach {id what extra pattern} {
-    zero     {a ratio with a zero (1:0)}             {ratio=1:0}            {*ratio: '1:0' gives a device 0 units*}
-    negative {a ratio with a negative count}        {ratio=1:-2}           {*ratio: '1:-2' gives a device -2 units*}
-    rows     {a ratio whose fingers exceed the rows} {ratio=1:4 rows=1 columns=4} {*fingers: 5 fingers do not fit 1 row(s) of 4*}
-    single   {a ratio of one device}                {ratio=4}              {*ratio: '4' is not a ratio*}
-    noratio  {a mirror with no ratio}               {}                     {*ratio: a mirror needs a ratio*}
-    garbled  {a garbled ratio}                      {ratio=1:x}            {*ratio: 'x' is not an integer*}
-    pairratio {a pair given a ratio}                {mode=pair ratio=1:2}  {*ratio: a pair takes fingers, not a ratio*}
+    zero       {a ratio with a zero (1:0)}              {ratio=1:0}                   {*ratio: '1:0' gives a device 0 units*}
+    negative   {a ratio with a negative count}          {ratio=1:-2}                  {*ratio: '1:-2' gives a device -2 units*}
+    rows       {a ratio whose fingers exceed the rows}  {ratio=1:4 rows=1 columns=4}  {*fingers: 5 fingers do not fit 1 row(s) of 4*}
+    single     {a ratio of one device}                  {ratio=4}                     {*ratio: '4' is not a ratio*}
+    noratio    {a mirror with no ratio}                 {}                            {*ratio: a mirror needs a ratio*}
+    garbled    {a garbled ratio}                        {ratio=1:x}                   {*ratio: 'x' is not an integer*}
+    pairratio  {a pair given a ratio}                   {mode=pair ratio=1:2}         {*ratio: a pair takes fingers, not a ratio*}
 } {
     test mirror-error-$id "$what fails, names the rule, and leaves no file" -body {
         set d [scratch mirror-error-$id]

@@ -1,17 +1,21 @@
-# npn_pair through bin/errandtiles: errors leave no file; a cross-quad pair builds.
+# ------------------------------------------------------------------------------
+# npn.test
+# Errors and builds of npn_pair
+# ------------------------------------------------------------------------------
+
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] common.tcl]
 
 set good {npn_pair name=t nx=1 devices=2}
 foreach {id what extra pattern} {
-    nxmax    {an Nx the kit's PCell does not draw (11)}     {nx=11}       {*nx: 11 is over the maximum of 10*}
-    nxzero   {Nx 0}                                         {nx=0}        {*nx: 0 is under the minimum of 1*}
-    single   {one device a side with common-centroid asked} {devices=1}   {*devices: one device a side can't be common-centroid*}
-    odd      {three a side cannot be cross-quad on two rows} {devices=3}  {*order: no common-centroid order of units 3:3 fits a 2 x 3 array*}
-    order    {a given order that is not common-centroid}     {order=AA/BB} {*order: 'AA/BB' is not common-centroid*}
-    emitters {an unknown emitter wiring}                     {emitters=joined} {*emitters: 'joined' is not one of: split, common*}
-    garbled  {a garbled device count}                        {devices=2x}  {*devices: '2x' is not an integer*}
+    nxmax     {an Nx the kit's PCell does not draw (11)}       {nx=11}            {*nx: 11 is over the maximum of 10*}
+    nxzero    {Nx 0}                                           {nx=0}             {*nx: 0 is under the minimum of 1*}
+    single    {one device a side with common-centroid asked}   {devices=1}        {*devices: one device a side can't be common-centroid*}
+    odd       {three a side cannot be cross-quad on two rows}  {devices=3}        {*order: no common-centroid order of units 3:3 fits a 2 x 3 array*}
+    order     {a given order that is not common-centroid}      {order=AA/BB}      {*order: 'AA/BB' is not common-centroid*}
+    emitters  {an unknown emitter wiring}                      {emitters=joined}  {*emitters: 'joined' is not one of: split, common*}
+    garbled   {a garbled device count}                         {devices=2x}       {*devices: '2x' is not an integer*}
 } {
     test error-$id "$what fails, names the rule, and leaves no file" -body {
         set d [scratch npn-error-$id]

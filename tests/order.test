@@ -1,7 +1,13 @@
-# Common-centroid orders: checked and derived. Pure Tcl.
+# ------------------------------------------------------------------------------
+# order.test
+# Checked and derived common-centroid orders
+# ------------------------------------------------------------------------------
+
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] common.tcl]
+
+# ---- Checks ------------------------------------------------------------------
 
 test cc-1 {ABBA and ABBAABBA are common-centroid} -body {
     list [errandtiles::order_is_cc ABBA] [errandtiles::order_is_cc ABBAABBA]
@@ -30,6 +36,8 @@ test cc-6 {an order with the wrong count of a device is an error} -body {
 test cc-7 {an order naming no device is an error} -body {
     errandtiles::order_check rppd_array order ABCA {2 1} 0
 } -returnCodes error -match glob -result {rppd_array: order: 'C' names no device*}
+
+# ---- Derived orders ----------------------------------------------------------
 
 test auto-1 {4:4:2:4 derives a common-centroid order with the right counts} -body {
     set o [errandtiles::order_auto rppd_array order {4 4 2 4} 1]

@@ -1,7 +1,13 @@
-# Parameter strings: suffixes, grid, minima, unknown keys, the kit. Pure Tcl.
+# ------------------------------------------------------------------------------
+# params.test
+# Parameter parsing and checks
+# ------------------------------------------------------------------------------
+
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] common.tcl]
+
+# ---- Lengths -----------------------------------------------------------------
 
 test suffixes-1 {a length in every suffix parses to the same nanometres} -body {
     set out {}
@@ -23,7 +29,15 @@ test garbled-2 {an empty or sign-only value is an error} -body {
     list [catch {errandtiles::length_nm g w {}}] [catch {errandtiles::length_nm g w -}] [catch {errandtiles::length_nm g w .}]
 } -result {1 1 1}
 
-set spec {name {name {}} w {length {} {500 100000}} n {int 2 {1 8}} cc {bool 1}}
+# ---- Parameter specs ---------------------------------------------------------
+
+# Spec of a test generator
+set spec {
+    name {name   {}}
+    w    {length {} {500 100000}}
+    n    {int    2  {1 8}}
+    cc   {bool   1}
+}
 
 test grid-1 {a value off the 5 nm grid is an error naming the rule} -body {
     errandtiles::parse_params g $spec {name x w 1.002}
@@ -81,6 +95,8 @@ test name-1 {a cell name must be a plain lower-case name} -body {
 test bool-1 {a boolean that is neither 0 nor 1 is an error} -body {
     errandtiles::parse_params g $spec {name x w 1 cc maybe}
 } -returnCodes error -match glob -result {g: cc: 'maybe' is not a boolean*}
+
+# ---- Printing ----------------------------------------------------------------
 
 test um-1 {nanometres print as exact microns} -body {
     list [errandtiles::um 1000] [errandtiles::um 505] [errandtiles::um -5] [errandtiles::spice_m 10000]

@@ -1,16 +1,21 @@
-# checks/ring_lvs.py, the stand-in for signoff's lvs on device-free ring cells.
+# ------------------------------------------------------------------------------
+# ring_lvs.test
+# Tests of checks/ring_lvs.py
+# ------------------------------------------------------------------------------
+
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] common.tcl]
 
 set cases [file join $::root tests cases ring_lvs]
 
-# A fresh ring_small (layout and schematic) from the generator, in a scratch folder.
+# Fresh ring_small in a scratch folder
 proc ring {dir} {
     lassign [errandtiles_run guard_ring name=ring_small type=p w=1u h=1u out=$dir] status out
     if {$status} { error $out }
 }
 
+# Run the check, return {status first-line}
 proc ring_lvs {mag spice} {
     set status [catch {exec python3 [file join $::root checks ring_lvs.py] $mag $spice ring_small 2>@1} out]
     return [list [expr {$status ? 1 : 0}] [lindex [split $out \n] 0]]

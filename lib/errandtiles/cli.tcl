@@ -1,8 +1,9 @@
-# Batch driver of bin/errandtiles, run inside Magic. Reads its request from the file named by
-# ERRANDTILES_REQUEST: first line the output folder, then one cell a line as a Tcl list
-# "GENERATOR key value ...". Exits 0 after a last line "errandtiles: done N cells" when every
-# cell was written, else 1 after the first error, which goes to stderr naming the cell.
-# Magic goes on to its prompt after an error in a script, so everything runs inside one catch.
+# ------------------------------------------------------------------------------
+# cli.tcl
+# Batch driver of bin/errandtiles inside Magic
+# ------------------------------------------------------------------------------
+# Magic goes on to its prompt after an error in a script, so everything runs inside one catch,
+# and bin/errandtiles trusts only the last line "errandtiles: done N cells".
 
 proc errandtiles_cli_main {} {
     global env
@@ -16,14 +17,23 @@ proc errandtiles_cli_main {} {
     set stats [expr {[info exists env(ERRANDTILES_STATS)] && $env(ERRANDTILES_STATS) eq "1"}]
     set n 0
     set t0 [::tcl::clock::milliseconds]
+    set source [expr {[info exists env(ERRANDTILES_SOURCE)] ? $env(ERRANDTILES_SOURCE) : "request"}]
+
+    # Every line must read as a Tcl list before anything is drawn
     set cells {}
+    set number 0
     foreach line [lrange $lines 1 end] {
+        incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![string is list $line]} {
+            if {![catch {llength $line} why]} { set why "not a list" }
+            error "$source:$number: $why"
+        }
         lappend cells $line
     }
-    # The kit cores of every cell in one KLayout run (a cell with bad parameters is skipped here
-    # and fails below, in its turn).
+    # Kit cores of every cell in one KLayout run. A cell with bad parameters is skipped here and
+    # fails below, in its turn.
     set cores {}
     foreach line $cells {
         catch { lappend cores {*}[errandtiles::cores_of [lindex $line 0] [lrange $line 1 end]] }

@@ -1,24 +1,12 @@
-# cmim_array: unit cap_cmim capacitors on a grid, units assigned to capacitors in a
-# common-centroid order, ringed by dummy units.
-#
-# A unit is drawn once a size by the kit's sg13g2::cap_cmim_draw (MIM between Metal5 and
-# TopMetal1) into a cell of its own, and placed on one pitch. Every unit, dummies too, has the
-# same wiring: below its row runs a channel, and each unit drops the same two stubs across the
-# whole channel, its bottom plate on Metal5 and its top plate on TopMetal1 then Metal5 (TopVia1).
-# In the channel each capacitor has one Metal4 track (bottom plates) and one Metal3 track (top
-# plates) across the whole row; a stub lands on its own capacitor's track only. The tracks end on
-# Metal5 spines, one a net, where the ports are labelled: bottom-plate spines left of the array,
-# top-plate spines right of it. So every unit of every capacitor sees the same stubs and the same
-# tracks; only the via positions differ.
-# Dummy units have both plates on the net dum, so they are shorted devices.
-# Ports: a_t a_b (top and bottom plate of capacitor A), b_t b_b, ..., then dum if there is a
-# dummy.
+# ------------------------------------------------------------------------------
+# cmim_array.tcl
+# Common-centroid cap_cmim unit arrays with a dummy ring
+# ------------------------------------------------------------------------------
 
 namespace eval errandtiles::cmim_array {
     namespace path ::errandtiles
-    # Kit limits of cap_cmim: MIM.a width >= 1.14 um, MIM.f area >= 1.3 um2, MIM.g area <=
-    # 5625 um2 (the side's 1000 um bound is only a sanity bound; MIM.g is the one that binds).
-    # Sizes step by 10 nm, so a unit centred on its origin stays on the 5 nm grid.
+    # MIM.a width 1.14 um, MIM.f area 1.3 um2, MIM.g area 5625 um2. The 1000 um side bound is
+    # only a sanity bound. Sizes step by 10 nm, so a unit centred on its origin stays on grid.
     variable spec {
         name     {name {}}
         w        {length {} {1140 1000000}}
@@ -33,14 +21,16 @@ namespace eval errandtiles::cmim_array {
     }
     variable min_area_nm2 1300000
     variable max_area_nm2 5625000000
-    # Channel geometry, nm (see the header): plate to TopVia1 landing, landing, track pitch.
-    variable g0 600
-    variable land 620
-    variable pitch 600
+    # Channel geometry in nm
+    variable g0      600
+    variable land    620
+    variable pitch   600
     variable track_w 300
-    variable stub_w 300
+    variable stub_w  300
     variable tm1_min 1640
 }
+
+# ---- Parameters --------------------------------------------------------------
 
 proc errandtiles::cmim_array::parse {params} {
     variable spec
@@ -83,7 +73,9 @@ proc errandtiles::cmim_array::parse {params} {
 
 proc errandtiles::cmim_array::cores {p} { return {} }
 
-# The grid as drawn, top row first: the order's grid inside a ring of dummies ('-').
+# ---- Geometry ----------------------------------------------------------------
+
+# Order grid inside its ring of dummies
 proc errandtiles::cmim_array::full_grid {p} {
     set g [dict get $p grid]
     if {![dict get $p dummies]} { return $g }
@@ -105,15 +97,14 @@ proc errandtiles::cmim_array::ports {p} {
     return $out
 }
 
-# The unit cell of this size, drawn once a session by the kit's proc, MIM centred on (0, 0).
+# Unit cell, drawn once a session, MIM centred on the origin
 proc errandtiles::cmim_array::unit_cell {w l} {
     set cell et_cmim_w${w}_l${l}
     if {[cellname list exists $cell] ne "0"} { return $cell }
     load $cell -silent
     box values 0 0 0 0
-    # The kit proc insets the Vmim area 0.2 um from the MIM and its cut array another 0.36 um,
-    # so a unit under 1.54 um would get no Vmim cut (MIM.h): there the inset shrinks to what
-    # leaves room for one 0.42 um cut.
+    # The kit proc insets its Vmim array 0.56 um in all, so a unit under 1.54 um would get no
+    # cut (MIM.h). There the inset shrinks to leave room for one 0.42 um cut.
     set cs [expr {max(0, min(200, (min($w, $l) - 1140) / 2 / 5 * 5))}]
     set pp [dict merge [sg13g2::cap_cmim_defaults] \
                 [dict create w [errandtiles::um $w] l [errandtiles::um $l] guard 0 doports 0 \
@@ -122,12 +113,9 @@ proc errandtiles::cmim_array::unit_cell {w l} {
     return $cell
 }
 
-# Tracks of device d in the channel of row rr (0 the bottom row): {k_b k_t}, the index of its
-# Metal4 bottom-plate track and of its Metal3 top-plate track, counted down from the top of each
-# zone. The dummies' tracks, where there are any, sit at the two ends of the channel, nearest the
-# row's TopVia1 landings and nearest the plates of the row below, and take the coupling there; the
-# capacitors follow in letter order on even rows and in reverse on odd rows, so each capacitor
-# holds each place as often.
+# Track indices {bottom top} of device d in the channel of row rr. Dummy tracks take both ends
+# of the channel, where the coupling to landings and plates is, and the capacitors swap order
+# from row to row so each holds each place as often.
 proc errandtiles::cmim_array::track {caps hasdum rr d} {
     set n [llength $caps]
     if {$d eq "-"} { return [list 0 $n] }
@@ -153,7 +141,7 @@ proc errandtiles::cmim_array::draw {p} {
     set C [llength [lindex $g 0]]
     set ports [ports $p]
     set hasdum [expr {"dum" in $ports}]
-    # Nets of the channel tracks: one a capacitor, then dum.
+    # Track nets
     set caps {}
     for {set i 0} {$i < [dict get $p caps]} {incr i} { lappend caps [errandtiles::letter $i] }
     set devs $caps
@@ -164,7 +152,7 @@ proc errandtiles::cmim_array::draw {p} {
     set ph [expr {$l + 1200}]
     set tm1w [expr {max($w - 400, $tm1_min)}]
     set px [expr {max($pw + 600, $tm1w + $tm1_min)}]
-    # Channel below a row, measured down from the row's plate edge yb.
+    # Channel below each row
     set zb0 [expr {$g0 + $land + 600}]
     set zc0 [expr {$zb0 + ($ntr - 1) * $pitch + 700}]
     set zend [expr {$zc0 + ($ntr - 1) * $pitch + 300}]
@@ -172,7 +160,7 @@ proc errandtiles::cmim_array::draw {p} {
     set py [expr {$ph + $D}]
     set hs [expr {$stub_w / 2}]
 
-    # Units and their stubs.
+    # Units and their stubs
     set stubs {}
     for {set r 0} {$r < $R} {incr r} {
         set rr [expr {$R - 1 - $r}]
@@ -184,13 +172,12 @@ proc errandtiles::cmim_array::draw {p} {
             set d [lindex $g $r $c]
             lassign [track $caps $hasdum $rr $d] kb kt
             set ye [expr {$yb - $zend}]
-            # Bottom plate: Metal5 stub at the plate's left, across the channel; Via4 onto track k.
+            # Bottom plate stub
             set xb [expr {$cx - $pw / 2 + 450}]
             errandtiles::paint_nm m5 [expr {$xb - $hs}] $ye [expr {$xb + $hs}] [expr {$yb + $stub_w}]
             set yk [expr {$yb - $zb0 - $kb * $pitch}]
             errandtiles::paint_nm via4 [expr {$xb - 100}] [expr {$yk - 100}] [expr {$xb + 100}] [expr {$yk + 100}]
-            # Top plate: TopMetal1 down past the plate onto a TopVia1 landing, then Metal5 across
-            # the channel; Via4 and Via3 onto track k of the Metal3 tracks.
+            # Top plate stub, through a TopVia1 landing below the plate
             set yl [expr {$yb - $g0}]
             errandtiles::paint_nm m6 [expr {$cx - $tm1_min / 2}] [expr {$yl - $land - 320}] \
                 [expr {$cx + $tm1_min / 2}] $cy
@@ -203,10 +190,8 @@ proc errandtiles::cmim_array::draw {p} {
         }
     }
 
-    # Tracks across each channel, out to the spines; spines carry the ports. Bottom-plate spines
-    # stand left of the array (a_b b_b ... then dum), top-plate spines right of it (a_t b_t ...),
-    # so no track crosses a spine of its own capacitor's other plate: every same-capacitor
-    # coupling of the wiring lies in the stubs, the same for every unit.
+    # Tracks and spines. Bottom-plate spines stand left and top-plate spines right, so no track
+    # crosses its own capacitor's other plate and the plate-to-plate wiring is the same a unit.
     set xs0 [expr {450 - $hs}]
     set xs1 [expr {($C - 1) * $px + $pw / 2 + $hs}]
     set xa1 [expr {($C - 1) * $px + $pw}]
@@ -240,8 +225,7 @@ proc errandtiles::cmim_array::draw {p} {
             errandtiles::paint_nm via4 [expr {$st - 100}] [expr {$yk - 100}] [expr {$st + 100}] [expr {$yk + 100}]
             errandtiles::paint_nm via3 [expr {$st - 100}] [expr {$yk - 100}] [expr {$st + 100}] [expr {$yk + 100}]
             if {$d eq "-"} {
-                # The dummies' two tracks shield the capacitors' tracks from the landings above
-                # and the plates below: each doubled in the other metal, joined at the spine.
+                # Dummy tracks doubled in the other metal, as shields
                 set yk [expr {$yb - $zb0}]
                 errandtiles::paint_nm m3 [expr {$sb - $hs}] [expr {$yk - $track_w / 2}] $xs1 [expr {$yk + $track_w / 2}]
                 errandtiles::paint_nm via3 [expr {$sb - 100}] [expr {$yk - 100}] [expr {$sb + 100}] [expr {$yk + 100}]
@@ -264,7 +248,7 @@ proc errandtiles::cmim_array::draw {p} {
             [expr {[lsearch -exact $ports $pt] + 1}]
     }
 
-    # The subcircuit: one cap_cmim a unit, top plate first; dummies are shorted and left out.
+    # Subcircuit, top plate first, shorted dummies left out
     set lines {}
     set n [dict create]
     foreach r $g {

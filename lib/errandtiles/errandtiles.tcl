@@ -1,20 +1,21 @@
-# errandtiles: Magic layout generators of matched analog primitives for IHP SG13G2.
-# package require errandtiles, inside Magic with the kit's magicrc loaded.
+# ------------------------------------------------------------------------------
+# errandtiles.tcl
+# Package loader and the generate entry point
+# ------------------------------------------------------------------------------
 
 namespace eval errandtiles {
     variable libdir [file dirname [file normalize [info script]]]
     variable generators {guard_ring rppd_array cmim_array mos_pair npn_pair}
 }
 
-foreach f {params order order2d writers magic kitcore guard_ring rppd_array cmim_array mos_pair npn_pair} {
+foreach f {params order order2d writers magic core_magic guard_ring rppd_array cmim_array mos_pair npn_pair} {
     source [file join $::errandtiles::libdir $f.tcl]
 }
 
-# Run one generator: parse every parameter first (nothing drawn on a bad one), draw, write the
-# three views into a stage and move them into outdir. On any error the stage is removed and the
-# error goes on to the caller, so no view of the cell is left behind.
-#   gen: a generator name; params: key value pairs as strings, name among them.
-# Returns the list of files written.
+# ---- Entry points ------------------------------------------------------------
+
+# Every parameter is parsed before anything is drawn, and the three views are written into a
+# stage first. An error removes the stage, so no view of the cell is left behind.
 proc errandtiles::generate {gen params outdir} {
     variable generators
     if {$gen ni $generators} {
@@ -28,10 +29,10 @@ proc errandtiles::generate {gen params outdir} {
     if {[catch {
         set views [${gen}::draw $p]
         set files [list [write_layout $stage $name [dict get $views layout]]]
-        write_file [file join $stage $name.spice] \
-            [spice_text $gen $params $name [dict get $views ports] [dict get $views spice]]
+        set spice [spice_text $gen $params $name [dict get $views ports] [dict get $views spice]]
+        write_file [file join $stage $name.spice] $spice
         write_file [file join $stage $name.sym] \
-            [sym_text $gen $params $name [dict get $views ports]]
+            [sym_text $gen $params $name [dict get $views ports] $spice]
         lappend files $name.spice $name.sym
         commit_views $stage $outdir $name $files
     } err opts]} {
@@ -41,7 +42,7 @@ proc errandtiles::generate {gen params outdir} {
     return $files
 }
 
-# The kit cores that a cell of this generator and these parameters needs (see kitcore.tcl).
+# Kit cores of one cell
 proc errandtiles::cores_of {gen params} {
     variable generators
     if {$gen ni $generators} { return {} }

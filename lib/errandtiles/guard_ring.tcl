@@ -1,15 +1,13 @@
-# guard_ring: closed tap rings around an inner box, each net a labelled port.
-#   type p:  a ptap ring (p+ Activ on the substrate, a contact strip, Metal1 over the whole ring).
-#   type n:  an ntap ring (n+ Activ) in a ring of n-well.
-#   type pn: a ptap ring inside an ntap ring; np: an ntap ring inside a ptap ring. npn_pair uses
-#            these double rings.
-#
-# draw_ring and draw_rings are also the rings of every other primitive, so every device sits in a
-# ring of its own cell.
+# ------------------------------------------------------------------------------
+# guard_ring.tcl
+# Tap rings, alone and around every other primitive
+# ------------------------------------------------------------------------------
+
+# ---- Parameters --------------------------------------------------------------
 
 namespace eval errandtiles::guard_ring {
     namespace path ::errandtiles
-    # Kit minima: Activ around a contact 0.07 um on each side of a 0.16 um contact (Cnt.c).
+    # Least ring 300 nm: a 160 nm contact with 70 nm of Activ each side (Cnt.c)
     variable spec {
         name   {name {}}
         type   {enum p {p n pn np}}
@@ -24,13 +22,12 @@ namespace eval errandtiles::guard_ring {
 proc errandtiles::guard_ring::parse {params} {
     variable spec
     set p [errandtiles::parse_params guard_ring $spec $params]
-    # The single ring's net is `net` (default sub for p, nw for n); a double ring names its ptap
-    # net `net` (default sub) and its ntap net `nnet` (default nw).
+    # Default nets: sub for a ptap ring, nw for an ntap ring
     set t [dict get $p type]
     if {[dict get $p net] eq "-"} { dict set p net [expr {$t eq "n" ? "nw" : "sub"}] }
     if {[dict get $p nnet] eq "-"} { dict set p nnet nw }
-    if {$t eq "n" && [dict exists $params nnet]} {
-        errandtiles::param_error guard_ring nnet "a single n ring takes its net from net, not nnet"
+    if {$t in {p n} && [dict exists $params nnet]} {
+        errandtiles::param_error guard_ring nnet "a single $t ring takes its net from net, not nnet"
     }
     foreach k {net nnet} {
         errandtiles::parse_one guard_ring $k {name {}} [dict get $p $k]
@@ -43,18 +40,17 @@ proc errandtiles::guard_ring::parse {params} {
 
 proc errandtiles::guard_ring::cores {p} { return {} }
 
+# ---- Tap rings ---------------------------------------------------------------
+
+# N-well around an ntap's Activ, and Activ to Activ between the two rings of a double ring (nm).
+# Both keep each Activ at least 310 nm from the well edge (NW.e and NW.f ask 240 nm).
 namespace eval errandtiles {
-    # Rings in nm: n-well around an ntap's Activ (NW.e asks 0.24 um), and the gap between the two
-    # rings of a double ring, Activ to Activ (each ring's Activ 0.31 um or more from the n-well
-    # edge between them: NW.f asks 0.24 um to a ptap).
     variable nwell_enc 310
-    variable ring_gap 700
+    variable ring_gap  700
 }
 
-# Draw a tap ring in the edit cell around the inner box (x0 y0)-(x1 y1), nm, ring width rw;
-# type p (ptap) or n (ntap in a ring of n-well). The contact strip runs along the middle of the
-# ring, 0.16 um wide; Metal1 covers the ring. A port label of the net sits on the middle of the
-# bottom side. Returns the outer box of the ring's Activ.
+# One ring (p or n) of width rw around the inner box, in nm, used by every generator.
+# Returns the outer box of the ring's Activ.
 proc errandtiles::draw_ring {type x0 y0 x1 y1 rw net index} {
     variable nwell_enc
     switch -- $type {
@@ -64,6 +60,8 @@ proc errandtiles::draw_ring {type x0 y0 x1 y1 rw net index} {
     }
     set ox0 [expr {$x0 - $rw}]; set oy0 [expr {$y0 - $rw}]
     set ox1 [expr {$x1 + $rw}]; set oy1 [expr {$y1 + $rw}]
+
+    # N-well, open inside where there is room
     if {$type eq "n"} {
         set e $nwell_enc
         set wx0 [expr {$ox0 - $e}]; set wy0 [expr {$oy0 - $e}]
@@ -79,13 +77,16 @@ proc errandtiles::draw_ring {type x0 y0 x1 y1 rw net index} {
             paint_nm nwell $ix1 $iy0 $wx1 $iy1
         }
     }
+
+    # Activ and Metal1
     foreach layer [list $diff m1] {
         paint_nm $layer $ox0 $oy0 $ox1 $y0
         paint_nm $layer $ox0 $y1 $ox1 $oy1
         paint_nm $layer $ox0 $y0 $x0 $y1
         paint_nm $layer $x1 $y0 $ox1 $y1
     }
-    # Contact strip: 160 nm, its offset from the outer edge rounded down to the 5 nm grid.
+
+    # Contact strip, 160 nm, offset rounded down to the 5 nm grid
     set c [expr {(($rw - 160) / 2) / 5 * 5}]
     set cx0 [expr {$ox0 + $c}]; set cy0 [expr {$oy0 + $c}]
     set cx1 [expr {$ox1 - $c}]; set cy1 [expr {$oy1 - $c}]
@@ -93,13 +94,14 @@ proc errandtiles::draw_ring {type x0 y0 x1 y1 rw net index} {
     paint_nm $cont $cx0 [expr {$cy1 - 160}] $cx1 $cy1
     paint_nm $cont $cx0 $cy0 [expr {$cx0 + 160}] $cy1
     paint_nm $cont [expr {$cx1 - 160}] $cy0 $cx1 $cy1
+
+    # Port at the middle of the bottom side
     set mx [expr {($x0 + $x1) / 2 / 5 * 5}]
     port_nm $net m1 [expr {$mx - 100}] $oy0 [expr {$mx + 100}] $y0 $index
     return [list $ox0 $oy0 $ox1 $oy1]
 }
 
-# One ring or two around the inner box. types: p, n, pn (ptap inside, ntap outside) or np.
-# nets: the ring nets from the inside out; index: the first ring's port index.
+# One ring or two (types p, n, pn, np, inner ring first), nets from the inside out.
 # Returns the outer box of the outermost ring's Activ.
 proc errandtiles::draw_rings {types x0 y0 x1 y1 rw nets index} {
     variable ring_gap
@@ -117,8 +119,9 @@ proc errandtiles::draw_rings {types x0 y0 x1 y1 rw nets index} {
     return $box
 }
 
-# The guard_ring cell: the ring or rings alone, inner box at the origin; ports: the nets from the
-# inside out.
+# ---- Cell --------------------------------------------------------------------
+
+# Rings alone, inner box at the origin
 proc errandtiles::guard_ring::draw {p} {
     errandtiles::new_cell [dict get $p name]
     set t [dict get $p type]

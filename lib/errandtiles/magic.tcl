@@ -1,7 +1,11 @@
-# Drawing in Magic with integer nanometre coordinates, so that no float ever lands off the grid.
+# ------------------------------------------------------------------------------
+# magic.tcl
+# Magic drawing helpers in integer nanometres
+# ------------------------------------------------------------------------------
 
 namespace eval errandtiles {}
 
+# Magic with the kit loaded
 proc errandtiles::need_magic {} {
     if {[info commands ::magic::tech] eq "" && [info commands ::tech] eq ""} {
         error "errandtiles: drawing needs Magic (run through bin/errandtiles)"
@@ -12,6 +16,9 @@ proc errandtiles::need_magic {} {
     }
 }
 
+# ---- Boxes and labels --------------------------------------------------------
+
+# Coordinates stay integer nm until um formats them, so no float lands off the grid.
 proc errandtiles::box_nm {x0 y0 x1 y1} {
     if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
     if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
@@ -23,7 +30,7 @@ proc errandtiles::paint_nm {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# A port label on a metal layer: its name, the box it sits on and its index in the port order.
+# Port label with its index
 proc errandtiles::port_nm {name layer x0 y0 x1 y1 index} {
     box_nm $x0 $y0 $x1 $y1
     label $name c $layer
@@ -33,8 +40,10 @@ proc errandtiles::port_nm {name layer x0 y0 x1 y1 index} {
     select clear
 }
 
-# A fresh, empty cell of this name is the edit cell; an older one of the same name is dropped,
-# so one Magic session can draw many cells.
+# ---- Cells -------------------------------------------------------------------
+
+# Fresh edit cell. An older cell of the name is dropped from a scratch cell, so one Magic
+# session can draw many cells.
 proc errandtiles::new_cell {name} {
     load errandtiles_scratch -silent
     if {[cellname list exists $name] ne "0"} {
@@ -44,14 +53,15 @@ proc errandtiles::new_cell {name} {
     box values 0 0 0 0
 }
 
-# Place a cell with its own origin at (x, y) nm in the edit cell.
+# Instance with its origin at (x, y) nm
 proc errandtiles::place_nm {cell x y {orient 0}} {
     box values 0 0 0 0
     getcell $cell $orient child 0 0 parent [um $x]um [um $y]um
 }
 
-# A single via between two metal layers, with pads of both metals around it.
-#   via1: metal1-metal2, via2: metal2-metal3. cx, cy: centre; pad: pad edge in nm.
+# ---- Vias --------------------------------------------------------------------
+
+# One via with a square pad on both metals
 proc errandtiles::via_nm {via cx cy {pad 300}} {
     set lower [dict get {via1 m1 via2 m2 via3 m3} $via]
     set upper [dict get {via1 m2 via2 m3 via3 m4} $via]

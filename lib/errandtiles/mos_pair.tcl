@@ -1,29 +1,11 @@
-# mos_pair: common-centroid sg13_lv_nmos or sg13_lv_pmos devices with a common source: a pair
-# (mode pair) or a current mirror (mode mirror).
-#
-# The fingers lie in rows, in the given or derived common-centroid order, on shared diffusion: a
-# source region joins fingers of any device, a drain region only fingers of one device, and where
-# the order asks otherwise the diffusion breaks into islands (breaks in mirror pairs, so the
-# finger positions stay symmetric). Each island is drawn by the kit's sg13g2::sg13_lv_nmos_draw
-# (or _pmos_draw) with separate gates, guard off, into a cell of its own. A dummy finger stands at
-# each end of every row on its own diffusion, every terminal on the bulk, so netgen drops it as
-# shorted; an empty slot of the order ('-') is such a dummy too. Every source/drain contact strip
-# runs on Metal1 down across all the row's source/drain buses and every gate up across all its
-# gate buses, one Metal2 bus a net, so every finger of every device has the same wiring; Via1
-# lands each on its own net's bus. Where a net has buses in more than one row, or two nets are one
-# (a mirror's gate and reference drain), Metal3 spines left of the rows join them. The cell's own
-# tap ring (ptap for nmos, ntap in n-well for pmos) is the bulk, tied to the bulk buses.
-#
-# pair:   two devices A and B. Ports: d_a g_a d_b g_b s b.
-# mirror: a reference A, its gate on its drain inside the cell, and outputs B, C ... on the same
-#         gate, in integer ratios of fingers (ratio 1:4, 2:3, 1:1:2). Ports: d_a d_b ... s b.
-# A row order is letters ("ABBA"); more rows are written top row first, separated by '/'
-# ("ABBA/BAAB"); '-' is an empty slot.
+# ------------------------------------------------------------------------------
+# mos_pair.tcl
+# Common-centroid MOS pairs and current mirrors
+# ------------------------------------------------------------------------------
 
 namespace eval errandtiles::mos_pair {
     namespace path ::errandtiles
-    # Kit ranges of sg13_lv_nmos/pmos: a finger 0.15 um wide or more, l 0.13 um or more (the
-    # kit's wmin and lmin); the upper bounds are this generator's own (10 um a finger).
+    # Kit wmin 0.15 um and lmin 0.13 um; the 10 um upper bounds are this generator's own
     variable spec {
         name     {name {}}
         type     {enum {} {nmos pmos}}
@@ -39,15 +21,16 @@ namespace eval errandtiles::mos_pair {
         dummies  {bool 1}
         ring     {length 0.36 {300 10000}}
     }
-    # Gaps in nm: between island cells, from the row to the first bus, bus pitch, from
-    # everything inside to the ring, and between the rows' bus zones.
-    variable island_gap 600
-    variable bus_gap 500
-    variable bus_pitch 600
-    variable bus_w 300
+    # Gaps in nm
+    variable island_gap  600
+    variable bus_gap     500
+    variable bus_pitch   600
+    variable bus_w       300
     variable ring_margin 600
-    variable row_gap 600
+    variable row_gap     600
 }
+
+# ---- Parameters --------------------------------------------------------------
 
 proc errandtiles::mos_pair::parse {params} {
     variable spec
@@ -96,9 +79,21 @@ proc errandtiles::mos_pair::parse {params} {
     set order [dict get $p order]
     if {$order eq "auto"} {
         if {$rows == 1 && $total == $cols} {
-            set g [list [split [errandtiles::order_auto mos_pair order $f $cc] ""]]
+            set failed [catch {list [split [errandtiles::order_auto mos_pair order $f $cc] ""]} g opts]
         } else {
-            set g [errandtiles::grid_auto mos_pair order $f $rows $cols $cc]
+            set failed [catch {errandtiles::grid_auto mos_pair order $f $rows $cols $cc} g opts]
+        }
+        # Breaks in the diffusion move fingers, so an order that is common-centroid by slot can
+        # still be refused when drawn. Rows that read the same both ways always survive them.
+        if {$cc && ($failed || ![islands_keep_centroids $g [dict get $p dummies]])} {
+            set first $g
+            set g [grid_rows_mirror $f $rows $cols]
+            if {$g eq "" && $failed} { return -options $opts $first }
+            if {$g eq ""} {
+                errandtiles::param_error mos_pair order "no common-centroid order of [join $f :] fingers on $rows row(s) of $cols keeps its centroids once the diffusion breaks into islands; give one with order"
+            }
+        } elseif {$failed} {
+            return -options $opts $g
         }
     } else {
         set g [errandtiles::grid_check mos_pair order $order $f $rows $cols $cc]
@@ -109,6 +104,121 @@ proc errandtiles::mos_pair::parse {params} {
 }
 
 proc errandtiles::mos_pair::cores {p} { return {} }
+
+# ---- Orders against the islands ----------------------------------------------
+
+# Finger positions in two unknown pitches, one per island and one per finger, each row
+# centred. Centroids that agree in both agree whatever the kit draws.
+proc errandtiles::mos_pair::islands_keep_centroids {g dummies} {
+    set rows {}
+    foreach row $g { lappend rows [row_islands [join $row ""] $dummies] }
+    set max_i [tcl::mathfunc::max {*}[lmap isl $rows {llength $isl}]]
+    set max_f [tcl::mathfunc::max {*}[lmap isl $rows {string length [join [lmap is $isl {lindex $is 0}] ""]}]]
+    set su [dict create]
+    set sp [dict create]
+    set cnt [dict create]
+    foreach isl $rows {
+        set n_i [llength $isl]
+        set n_f [string length [join [lmap is $isl {lindex $is 0}] ""]]
+        set j 0
+        set f 0
+        foreach is $isl {
+            foreach d [split [lindex $is 0] ""] {
+                if {$d ne "-"} {
+                    dict incr su $d [expr {2 * $j + $max_i - $n_i}]
+                    dict incr sp $d [expr {2 * $f + $max_f - $n_f}]
+                    dict incr cnt $d
+                }
+                incr f
+            }
+            incr j
+        }
+    }
+    set k_a [dict get $cnt A]
+    dict for {d k} $cnt {
+        if {[dict get $su $d] * $k_a != [dict get $su A] * $k} { return 0 }
+        if {[dict get $sp $d] * $k_a != [dict get $sp A] * $k} { return 0 }
+    }
+    return 1
+}
+
+# Grid of palindromic rows, each device's rows balanced about the middle. The counts of each
+# row are searched, then each row is the mirror order of its counts. Empty slots are a device
+# of their own with no balance to keep. Empty when none is found within the search limit.
+proc errandtiles::mos_pair::grid_rows_mirror {counts rows cols} {
+    set total 0
+    foreach k $counts { incr total $k }
+    set need [concat $counts [expr {$rows * $cols - $total}]]
+    set ::errandtiles::_tries 0
+    set table [rows_search $need $rows $cols 0 {}]
+    if {$table eq ""} { return "" }
+    set m [llength $counts]
+    set g {}
+    foreach row_counts $table {
+        set o [errandtiles::order_mirror $row_counts]
+        lappend g [split [string map [list [errandtiles::letter $m] -] $o] ""]
+    }
+    return $g
+}
+
+proc errandtiles::mos_pair::rows_search {need rows cols r table} {
+    set m [llength $need]
+    if {$r == $rows} {
+        # Each device's mean row must be the middle one
+        for {set d 0} {$d < $m - 1} {incr d} {
+            set s 0
+            for {set i 0} {$i < $rows} {incr i} { incr s [expr {$i * [lindex $table $i $d]}] }
+            if {2 * $s != [lindex $need $d] * ($rows - 1)} { return "" }
+        }
+        return $table
+    }
+    set left $need
+    foreach row $table {
+        for {set d 0} {$d < $m} {incr d} { lset left $d [expr {[lindex $left $d] - [lindex $row $d]}] }
+    }
+    foreach row [row_choices $left [expr {$rows - $r}] $cols] {
+        if {[incr ::errandtiles::_tries] > $::errandtiles::order_search_limit} { return "" }
+        set found [rows_search $need $rows $cols [expr {$r + 1}] [concat $table [list $row]]]
+        if {$found ne ""} { return $found }
+    }
+    return ""
+}
+
+# Counts one row can take, nearest an even share first
+proc errandtiles::mos_pair::row_choices {left rows_left cols} {
+    set out {}
+    row_fill $left $rows_left $cols 0 {} out
+    set scored {}
+    foreach row $out {
+        set cost 0
+        foreach k $row l $left { set cost [expr {$cost + abs($k * $rows_left - $l)}] }
+        lappend scored [list $cost $row]
+    }
+    return [lmap e [lsort -integer -index 0 $scored] {lindex $e 1}]
+}
+
+proc errandtiles::mos_pair::row_fill {left rows_left cols d row var} {
+    upvar 1 $var out
+    set m [llength $left]
+    set used 0
+    foreach k $row { incr used $k }
+    if {$d == $m} {
+        if {$used != $cols} return
+        set odd 0
+        foreach k $row { if {$k % 2} { incr odd } }
+        if {$odd > $cols % 2} return
+        lappend out $row
+        return
+    }
+    set l [lindex $left $d]
+    # What is left must fit the rows below
+    set lo [expr {max(0, $l - ($rows_left - 1) * $cols)}]
+    set hi [expr {min($l, $cols - $used)}]
+    for {set k $lo} {$k <= $hi} {incr k} {
+        if {[llength $out] > 4096} return
+        row_fill $left $rows_left $cols [expr {$d + 1}] [concat $row $k] out
+    }
+}
 
 proc errandtiles::mos_pair::devices {p} {
     set out {}
@@ -126,21 +236,20 @@ proc errandtiles::mos_pair::ports {p} {
     return [concat $out s b]
 }
 
-# The gate net of device d.
+# ---- Drawing -----------------------------------------------------------------
+
+# Gate net of device d
 proc errandtiles::mos_pair::gate_net {p d} {
     if {$d eq "-"} { return b }
     return [expr {[dict get $p mode] eq "pair" ? "g_[string tolower $d]" : "d_a"}]
 }
 
-# The island cell of nf fingers, drawn once a session by the kit's proc: gates apart, a poly
-# contact on top of each finger, diffusion shared between fingers, no vias. Returns {cell
-# geometry}, the geometry measured from what the kit drew (nm): the cell's box; the gates' x
-# intervals (the channel, nfet/pfet), left to right; the Metal1 x intervals over the gate
-# contacts and over the source/drain contacts; and the y middles of those two Metal1 bands.
+# Island cell of nf fingers, drawn once a session by the kit's proc. Its geometry is measured
+# from what the kit drew, never assumed.
 proc errandtiles::mos_pair::island {type w l nf} {
     variable islands_seen
     set cell et_${type}_w${w}_l${l}_nf${nf}
-    # Measured once a session: the cell, once drawn, does not change.
+    # Measured once a session
     if {[info exists islands_seen($cell)] && [cellname list exists $cell] ne "0"} {
         return [list $cell $islands_seen($cell)]
     }
@@ -164,7 +273,7 @@ proc errandtiles::mos_pair::island {type w l nf} {
     lassign [probe pc $bx0 $fy1 $bx1 $by1] - py0 - py1
     lassign [probe $dc $bx0 $fy0 $bx1 $fy1] - cy0 - cy1
     dict set g gates [intervals $fet $bx0 $bx1 $fy0 $fy1]
-    # Metal1 is painted as m1 and as the contacts (pc, ndc, pdc) that carry it: the tech's allm1.
+    # Metal1 is also painted as the contacts that carry it, so probe allm1
     dict set g gate_m1 [intervals allm1 $bx0 $bx1 $py0 $py1]
     dict set g sd_m1 [intervals allm1 $bx0 $bx1 $cy0 $cy1]
     dict set g gate_y [expr {($py0 + $py1) / 2 / 5 * 5}]
@@ -179,8 +288,7 @@ proc errandtiles::mos_pair::island {type w l nf} {
     return [list $cell $g]
 }
 
-# The bounding box, in nm, of `layer` inside a box of the loaded cell ("" when none); with
-# whole set, of the whole cell.
+# Box of a layer inside a box, in nm ("" when none)
 proc errandtiles::mos_pair::probe {layer x0 y0 x1 y1 {whole 0}} {
     select clear
     if {$whole} {
@@ -189,7 +297,7 @@ proc errandtiles::mos_pair::probe {layer x0 y0 x1 y1 {whole 0}} {
         errandtiles::box_nm $x0 $y0 $x1 $y1
         select area $layer
     }
-    # An empty selection still has a bounding box (a dot at the origin): ask what is selected.
+    # An empty selection still has a box (a dot at the origin), so ask what is selected
     set empty [expr {!$whole && ![llength [lindex [what -list] 0]]}]
     set b [select bbox]
     select clear
@@ -197,10 +305,8 @@ proc errandtiles::mos_pair::probe {layer x0 y0 x1 y1 {whole 0}} {
     return [lmap v $b { expr {round($v * 1000)} }]
 }
 
-# The x intervals, left to right, where `layer` lies within the band y0..y1 between x0 and x1:
-# windows 150 nm wide, each clipped exactly, the touching ones merged. A window narrower than the
-# least space between two shapes of these layers (0.18 um: Metal1, GatPoly) never holds parts of
-# two of them, so the intervals are exact.
+# x intervals of a layer in a band. The 150 nm windows are narrower than the least space of
+# Metal1 and GatPoly (0.18 um), so no window holds parts of two shapes.
 proc errandtiles::mos_pair::intervals {layer x0 x1 y0 y1} {
     set out {}
     for {set x $x0} {$x < $x1} {incr x 150} {
@@ -216,9 +322,7 @@ proc errandtiles::mos_pair::intervals {layer x0 x1 y0 y1} {
     return $out
 }
 
-# One row of the order as islands: a list of {fingers start}, fingers a string of letters,
-# start the first finger's left side (S or D). Empty slots and the end dummies are islands of
-# one finger, '-'.
+# Islands of one row as {fingers start}; dummies are one-finger islands '-'
 proc errandtiles::mos_pair::row_islands {row dummies} {
     set isl {}
     if {$dummies} { lappend isl {- D} }
@@ -250,7 +354,7 @@ proc errandtiles::mos_pair::draw {p} {
     set devs [devices $p]
     set mirror [expr {[dict get $p mode] eq "mirror"}]
 
-    # Islands of every row (top row first, as written), and their cells, drawn first.
+    # Island cells of every row
     set rows_isl {}
     set geo [dict create]
     foreach row $g {
@@ -268,7 +372,7 @@ proc errandtiles::mos_pair::draw {p} {
     set cy1 [tcl::mathfunc::max {*}[lmap k [dict keys $geo] {lindex [dict get [lindex [dict get $geo $k] 1] cell] 3}]]
     errandtiles::new_cell $name
 
-    # Bus nets of a row: below, the source, each drain, the bulk; above, the gates, the bulk.
+    # Bus nets below and above a row
     set bot [concat s [lmap d $devs {string cat d_ [string tolower $d]}] b]
     set top [expr {$mirror ? {d_a b} : [concat [lmap d $devs {string cat g_ [string tolower $d]}] b]}]
     set hb [expr {$bus_w / 2}]
@@ -276,7 +380,7 @@ proc errandtiles::mos_pair::draw {p} {
     set ztop [expr {$bus_gap + ([llength $top] - 1) * $bus_pitch + $hb}]
     set pitch [expr {$zbot + ($cy1 - $cy0) + $ztop + $row_gap}]
 
-    # Row widths, so every row is centred on one line.
+    # Row widths, to centre the rows
     set widths {}
     foreach isl $rows_isl {
         set wd 0
@@ -312,7 +416,7 @@ proc errandtiles::mos_pair::draw {p} {
                 lappend fingers_xy [list $d [expr {$ox + ($a + $c) / 2.0}] $oy]
                 lassign [lindex [dict get $ig gate_m1] $i] a c
                 lappend gates [list [expr {$ox + $a}] [expr {$ox + $c}] $rr [gate_net $p $d]]
-                # The region left of this finger, and after the last finger the one right of it.
+                # Regions left of each finger, and right of the last
                 foreach k [expr {$i == $nf - 1 ? [list $i [expr {$i + 1}]] : [list $i]}] {
                     set rnet [expr {$d eq "-" ? "b" : ($side eq "S" ? "s" : "d_[string tolower $d]")}]
                     lassign [lindex [dict get $ig sd_m1] $k] a c
@@ -324,8 +428,7 @@ proc errandtiles::mos_pair::draw {p} {
         }
     }
 
-    # The drawn positions must keep the order's centroids: breaks in the diffusion shift them
-    # unless they are symmetric.
+    # Breaks in the diffusion shift fingers, so the drawn centroids are checked again
     if {[dict get $p cc]} {
         set sx [dict create]; set sy [dict create]; set cnt [dict create]
         foreach f $fingers_xy {
@@ -345,7 +448,7 @@ proc errandtiles::mos_pair::draw {p} {
         }
     }
 
-    # Buses of each row, and the strips and gates down and up onto them.
+    # Buses, strips and gate straps
     set mids [lmap s [concat $strips $gates] { expr {([lindex $s 0] + [lindex $s 1]) / 2 / 5 * 5} }]
     set sx0 [expr {[tcl::mathfunc::min {*}$mids] - 150}]
     set sx1 [expr {[tcl::mathfunc::max {*}$mids] + 150}]
@@ -370,8 +473,7 @@ proc errandtiles::mos_pair::draw {p} {
         errandtiles::via_nm via1 [expr {($a + $c) / 2 / 5 * 5}] [dict get $ybus $rr,t,$net]
     }
 
-    # Spines (Metal3, left of the buses): a net with buses in two or more rows, and in a mirror
-    # the gate with the reference drain, which are one net.
+    # Metal3 spines for nets on several rows and for a mirror's gate and reference drain
     set nets [lsort -unique [concat [lrange $bot 0 end-1] [lrange $top 0 end-1]]]
     set spine [dict create]
     set j 0
@@ -385,7 +487,7 @@ proc errandtiles::mos_pair::draw {p} {
     }
     set xs_left [expr {[dict size $spine] ? [tcl::mathfunc::min {*}[dict values $spine]] - 150 : $sx0}]
 
-    # The ring around everything, and the bulk buses out onto its left and right sides.
+    # Tap ring and bulk buses
     set rw [dict get $p ring]
     set ix0 [expr {min(0, $xs_left) - $ring_margin}]
     set iy0 [expr {-$ring_margin}]
@@ -395,7 +497,7 @@ proc errandtiles::mos_pair::draw {p} {
     set ports [ports $p]
     lassign [errandtiles::draw_ring $rtype $ix0 $iy0 $ix1 $iy1 $rw b [expr {[lsearch $ports b] + 1}]] ox0 oy0 ox1 oy1
     if {$type eq "pmos"} {
-        # The pmos rows sit in the n-well that the ntap ring ties.
+        # n-well under the pmos rows and the ntap ring
         set e $::errandtiles::nwell_enc
         errandtiles::paint_nm nwell [expr {$ox0 - $e}] [expr {$oy0 - $e}] [expr {$ox1 + $e}] [expr {$oy1 + $e}]
     }
@@ -421,7 +523,7 @@ proc errandtiles::mos_pair::draw {p} {
         errandtiles::paint_nm m3 [expr {$x - 150}] [expr {[tcl::mathfunc::min {*}$ys] - 150}] \
             [expr {$x + 150}] [expr {[tcl::mathfunc::max {*}$ys] + 150}]
     }
-    # Port labels on the bottom row's buses, at their left ends (b is labelled on the ring).
+    # Port labels, b on the ring
     foreach net $ports {
         if {$net eq "b"} continue
         set k [expr {[dict exists $ybus 0,b,$net] ? "0,b,$net" : "0,t,$net"}]
@@ -430,8 +532,7 @@ proc errandtiles::mos_pair::draw {p} {
             [expr {[lsearch $ports $net] + 1}]
     }
 
-    # The subcircuit: one device a letter, its width the sum of its fingers; the dummies are
-    # shorted and left out.
+    # Subcircuit, shorted dummies left out
     set model sg13_lv_$type
     set lines {}
     foreach d $devs k [dict get $p counts] {

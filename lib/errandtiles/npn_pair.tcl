@@ -1,18 +1,9 @@
-# npn_pair: a matched pair of npn13G2, each side one or more devices, cross-quad (a
-# point-symmetric grid of two rows, ABBA/BAAB) when a side has two or more, inside a double ring
-# (ptap inside, ntap in n-well outside).
-#
-# Each device is a core of the kit's npn13G2 PCell (kitcore.tcl): Magic's own npn generator gives
-# GDS that the kit's deck refuses. The arrangement, the wiring and the rings are ours. A core's
-# terminals, measured from the PCell: the emitter on a Metal2 pad over its emitter windows, the
-# collector on the top Metal1 strip, the base on the bottom one. Each terminal gets the same stub
-# in every device: Via2 on the emitter pad; Via1, a Metal2 pad and Via2 on the collector strip
-# (its right end) and the base strip (its left end); then Metal3 up (emitter, collector) or down
-# (base) across all the Metal4 buses of the channel beside the row, Via3 onto its own net's bus.
-# Buses of one net in several channels join on a Metal5 spine left of the array, where the ports
-# are labelled.
-# Ports: c_a b_a e_a c_b b_b e_b sub nw (emitters split), or c_a b_a c_b b_b e sub nw (common
-# emitter); sub is the ptap ring, nw the ntap ring.
+# ------------------------------------------------------------------------------
+# npn_pair.tcl
+# Matched npn13G2 pairs inside a double ring
+# ------------------------------------------------------------------------------
+
+# ---- Parameters --------------------------------------------------------------
 
 namespace eval errandtiles::npn_pair {
     namespace path ::errandtiles
@@ -26,10 +17,12 @@ namespace eval errandtiles::npn_pair {
         emitters {enum split {split common}}
         ring     {length 0.36 {300 10000}}
     }
-    variable core_gap 600
-    variable bus_gap 600
-    variable bus_pitch 600
-    variable bus_w 300
+
+    # Spacings in nm
+    variable core_gap    600
+    variable bus_gap     600
+    variable bus_pitch   600
+    variable bus_w       300
     variable ring_margin 600
 }
 
@@ -38,7 +31,7 @@ proc errandtiles::npn_pair::parse {params} {
     set p [errandtiles::parse_params npn_pair $spec $params]
     set n [dict get $p devices]
     set cc [dict get $p cc]
-    # One device a side: one row, A B. Two or more: two rows, cross-quad.
+    # One row for one device a side, else two rows in cross-quad
     set rows [expr {$n == 1 ? 1 : 2}]
     set cols [expr {$n == 1 ? 2 : $n}]
     set order [dict get $p order]
@@ -58,6 +51,8 @@ proc errandtiles::npn_pair::parse {params} {
     return $p
 }
 
+# One kit core a cell. It comes from the kit's PCell (core_magic.tcl) because Magic's own npn
+# generator gives GDS that the kit's deck refuses.
 proc errandtiles::npn_pair::cores {p} {
     set nx [dict get $p nx]
     return [list [list npn13G2 et_npn13g2_nx$nx [dict create Nx $nx]]]
@@ -69,6 +64,8 @@ proc errandtiles::npn_pair::ports {p} {
     }
     return {c_a b_a c_b b_b e sub nw}
 }
+
+# ---- Layout ------------------------------------------------------------------
 
 proc errandtiles::npn_pair::draw {p} {
     variable core_gap
@@ -83,7 +80,7 @@ proc errandtiles::npn_pair::draw {p} {
     set R [llength $g]
     set C [llength [lindex $g 0]]
 
-    # The core's frame and terminals (PCell coordinates, nm).
+    # Core frame and terminals (PCell coordinates, nm)
     lassign [lindex [dict get $meta psd_bbox] 0] fx0 fy0 fx1 fy1
     lassign [lindex [dict get $meta metal2] 0] ex0 ey0 ex1 ey1
     set m1 [lsort -integer -index 1 [dict get $meta metal1]]
@@ -92,6 +89,8 @@ proc errandtiles::npn_pair::draw {p} {
     if {[llength [dict get $meta metal2]] != 1 || $by1 >= $ey0 || $ky0 <= $ey1} {
         error "errandtiles: the npn13G2 core [dict get $p nx] is not drawn as this generator expects (one emitter pad between a base strip below and a collector strip above)"
     }
+
+    # Stub points: emitter pad centre, collector strip right end, base strip left end
     set e_x [expr {($ex0 + $ex1) / 2 / 5 * 5}]
     set e_y [expr {($ey0 + $ey1) / 2 / 5 * 5}]
     set c_x [expr {$kx1 - 350}]
@@ -99,8 +98,7 @@ proc errandtiles::npn_pair::draw {p} {
     set b_x [expr {$bx0 + 350}]
     set b_y [expr {($by0 + $by1) / 2 / 5 * 5}]
 
-    # Nets a side; channel zones: above a row its emitter and collector buses, below it its base
-    # buses.
+    # Channels: emitter and collector buses above a row, base buses below
     set up [expr {$split ? {e_a e_b c_a c_b} : {e c_a c_b}}]
     set down {b_a b_b}
     set zup [expr {$bus_gap + [llength $up] * $bus_pitch}]
@@ -108,12 +106,13 @@ proc errandtiles::npn_pair::draw {p} {
     set px [expr {$fx1 - $fx0 + $core_gap}]
     set py [expr {$fy1 - $fy0 + $zup + $zdown}]
 
+    # Cores and the same stubs on every device
     set hb [expr {$bus_w / 2}]
     set stubs {}
     set ybus [dict create]
     for {set r 0} {$r < $R} {incr r} {
         set rr [expr {$R - 1 - $r}]
-        # Core origin of this row: its frame starts above the row's base zone.
+        # Row origin, frame above the base channel
         set oy [expr {$rr * $py + $zdown - $fy0}]
         set top [expr {$oy + $fy1}]
         set bot [expr {$oy + $fy0}]
@@ -127,9 +126,9 @@ proc errandtiles::npn_pair::draw {p} {
             set ox [expr {$c * $px - $fx0}]
             errandtiles::place_nm $core $ox $oy
             set en [expr {$split ? "e_$s" : "e"}]
-            # Emitter: Via2 on its pad, Metal3 up.
+            # Emitter: Via2 on its pad
             lappend stubs [list [expr {$ox + $e_x}] [expr {$oy + $e_y}] up $rr $en]
-            # Collector and base: Via1, a Metal2 pad 0.7 um by 0.21 um (Metal2's least area), Via2.
+            # Collector and base: Via1 and a 700 x 210 nm Metal2 pad (Metal2's least area)
             foreach {tx ty dir net} [list $c_x $c_y up c_$s $b_x $b_y down b_$s] {
                 set x [expr {$ox + $tx}]
                 set y [expr {$oy + $ty}]
@@ -139,6 +138,8 @@ proc errandtiles::npn_pair::draw {p} {
             }
         }
     }
+
+    # Via2, Metal3 across the channel's Metal4 buses, Via3 onto the net's own bus
     set xs [lmap s $stubs {lindex $s 0}]
     set sx0 [expr {[tcl::mathfunc::min {*}$xs] - 150}]
     set sx1 [expr {[tcl::mathfunc::max {*}$xs] + 150}]
@@ -152,7 +153,7 @@ proc errandtiles::npn_pair::draw {p} {
         errandtiles::paint_nm via3 [expr {$x - 100}] [expr {$yb - 100}] [expr {$x + 100}] [expr {$yb + 100}]
     }
 
-    # Buses out to their spines, one a net, left of the array.
+    # Buses to one Metal5 spine a net, left of the array
     set nets [concat $up $down]
     set spine [dict create]
     set j 0
@@ -165,6 +166,8 @@ proc errandtiles::npn_pair::draw {p} {
         errandtiles::paint_nm m4 [expr {$x - 150}] [expr {$y - $hb}] $sx1 [expr {$y + $hb}]
         errandtiles::paint_nm via4 [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
     }
+
+    # Spines and their port labels
     set ylab [expr {$ylo - 1200}]
     set ports [ports $p]
     dict for {net x} $spine {
@@ -175,7 +178,7 @@ proc errandtiles::npn_pair::draw {p} {
             [expr {[lsearch $ports $net] + 1}]
     }
 
-    # The double ring: ptap inside, ntap in n-well outside.
+    # Double ring, ptap inside
     set xspine [tcl::mathfunc::min {*}[dict values $spine]]
     set ix0 [expr {min($xspine - 150, 0) - $ring_margin}]
     set iy0 [expr {$ylab - $ring_margin}]
@@ -183,7 +186,7 @@ proc errandtiles::npn_pair::draw {p} {
     set iy1 [expr {$yhi + $hb + $ring_margin}]
     errandtiles::draw_rings pn $ix0 $iy0 $ix1 $iy1 [dict get $p ring] {sub nw} [expr {[lsearch $ports sub] + 1}]
 
-    # The subcircuit: one npn13G2 a device.
+    # Subcircuit, one npn13G2 a device
     set lines {}
     set n [dict create]
     foreach row $g {

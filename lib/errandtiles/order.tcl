@@ -1,15 +1,18 @@
-# Orders of matched devices along one row: checked or derived common-centroid orders.
-# A device is a capital letter (A is the first), a position is a slot of equal pitch, so the
-# centroid of a device is the mean of its slot indices. Pure Tcl.
+# ------------------------------------------------------------------------------
+# order.tcl
+# Common-centroid orders along one row, and diffusion islands
+# ------------------------------------------------------------------------------
 
 namespace eval errandtiles {
-    # Search limit of the order search, as a count of tried placements (never by time).
+    # Searches stop after this many tries, never after a time
     variable order_search_limit 200000
 }
 
+# ---- Row orders --------------------------------------------------------------
+
 proc errandtiles::letter {i} { return [format %c [expr {65 + $i}]] }
 
-# Sums of each device's slot indices in a row order: {sums counts}, two dicts letter -> value.
+# Slot sums and counts a device
 proc errandtiles::order_sums {order} {
     set sums [dict create]
     set cnt [dict create]
@@ -21,17 +24,18 @@ proc errandtiles::order_sums {order} {
     return [list $sums $cnt]
 }
 
-# True when every device's mean slot equals the middle slot: 2*sum(slots) == k*(n-1), exact.
+# Every mean slot on the middle one, in integers
 proc errandtiles::order_is_cc {order} {
     set n [string length $order]
     lassign [order_sums $order] sums cnt
+    if {[dict size $cnt] < 2} { return 1 }
     dict for {c k} $cnt {
         if {2 * [dict get $sums $c] != $k * ($n - 1)} { return 0 }
     }
     return 1
 }
 
-# Offset of each device's centroid from the middle, in slots: a dict letter -> offset.
+# Centroid offsets from the middle, in slots
 proc errandtiles::order_offsets {order} {
     set n [string length $order]
     lassign [order_sums $order] sums cnt
@@ -42,7 +46,7 @@ proc errandtiles::order_offsets {order} {
     return $out
 }
 
-# Check a given order against the device counts.
+# A given order against the counts
 proc errandtiles::order_check {gen key order counts cc} {
     set want [dict create]
     set i 0
@@ -68,11 +72,8 @@ proc errandtiles::order_check {gen key order counts cc} {
     return $order
 }
 
-# Mirror-symmetric order: pairs interleaved on the left half, in passes that alternate
-# direction (AB, BA, AB ...), devices with more pairs left first; the odd device in the middle,
-# the right half the mirror.
-# Returns "" when no mirror order exists (more than one odd count, or an odd count with an
-# even total).
+# Mirror order: the left half interleaved in passes of alternating direction, the odd device
+# in the middle. Empty when two or more counts are odd.
 proc errandtiles::order_mirror {counts} {
     set odd {}
     set i 0
@@ -86,8 +87,7 @@ proc errandtiles::order_mirror {counts} {
     set left ""
     set dir 0
     while {1} {
-        # Devices with pairs left, most left first (ties by letter), so that swapping two
-        # counts swaps the two devices' places.
+        # Most pairs left first, ties by letter, so swapped counts swap places
         set idx {}
         for {set i 0} {$i < [llength $pairs]} {incr i} {
             if {[lindex $pairs $i] > 0} { lappend idx [list $i [lindex $pairs $i]] }
@@ -105,9 +105,8 @@ proc errandtiles::order_mirror {counts} {
     return "$left$mid[string reverse $left]"
 }
 
-# Depth-first search for any common-centroid order, for counts that have no mirror order (two or
-# more odd counts): slots are filled left to right, and a device is placed only where the sum of
-# its remaining slots can still reach its target. Limited by a count of placements.
+# Depth-first search for counts with no mirror order. A device takes a slot only where its
+# remaining slots can still reach its target sum.
 proc errandtiles::order_search {counts} {
     variable order_search_limit
     set n 0
@@ -131,7 +130,7 @@ proc errandtiles::order_dfs {pos n left sums slots} {
     if {[incr ::errandtiles::_tries] > $order_search_limit} { return "" }
     if {$pos == $n} { return $slots }
     set m [llength $left]
-    # Try devices in the order that keeps the pattern interleaved: not the one just placed.
+    # Not the device just placed, to keep it interleaved
     set prev [expr {$pos > 0 ? [lindex $slots [expr {$pos - 1}]] : -1}]
     set cand {}
     for {set d 0} {$d < $m} {incr d} { if {$d != $prev} { lappend cand $d } }
@@ -140,7 +139,7 @@ proc errandtiles::order_dfs {pos n left sums slots} {
         set k [lindex $left $d]
         if {$k == 0} continue
         set s [expr {[lindex $sums $d] - $pos}]
-        # The k-1 later slots of d lie in pos+1 .. n-1: their sum must be reachable.
+        # Bounds on the sum of the k-1 later slots
         set r [expr {$k - 1}]
         set lo [expr {$r * ($pos + 1) + $r * ($r - 1) / 2}]
         set hi [expr {$r * ($n - 1) - $r * ($r - 1) / 2}]
@@ -156,8 +155,7 @@ proc errandtiles::order_dfs {pos n left sums slots} {
     return ""
 }
 
-# The order for `order auto`: the mirror order where one exists, else a searched
-# common-centroid order; with cc off and none found, a plain round-robin interleave.
+# order auto: mirror, else searched, else (cc off) round robin
 proc errandtiles::order_auto {gen key counts cc} {
     set o [order_mirror $counts]
     if {$o eq ""} { set o [order_search $counts] }
@@ -181,15 +179,14 @@ proc errandtiles::order_auto {gen key counts cc} {
     return $o
 }
 
-# Diffusion islands of a row of MOS fingers that share diffusion with a common source. Each
-# finger has a source side and a drain side; a source region may join fingers of any device, a
-# drain region only fingers of one device. island_start: can the fingers i..j (an island) get
-# sides so that every shared drain joins one device? Returns the island's first finger's left side
-# (S or D), or "" when none works.
+# ---- Diffusion islands -------------------------------------------------------
+
+# A shared source may join any devices, a shared drain only one. Returns the left side (S or D)
+# of fingers i..j as one island, or "" when neither works.
 proc errandtiles::island_start {order i j} {
     foreach start {D S} {
         set ok 1
-        # Boundary b lies between fingers b and b+1; with start S, boundaries i, i+2, ... are drains.
+        # With start S, boundaries i, i+2, ... are drains
         for {set b $i} {$b < $j} {incr b} {
             set drain [expr {(($b - $i) % 2 == 0) == ($start eq "S")}]
             if {$drain && [string index $order $b] ne [string index $order [expr {$b + 1}]]} {
@@ -202,17 +199,14 @@ proc errandtiles::island_start {order i j} {
     return ""
 }
 
-# The fewest diffusion breaks that make every island valid, as a sorted list of boundaries (a
-# break at b separates fingers b and b+1). For an order that reads the same both ways, the breaks
-# are chosen in mirror pairs, so the islands, and with them the finger positions, stay
-# symmetric and the centroids stay where the order puts them. Searched by increasing count,
-# limited by a count of tried sets.
+# Fewest breaks that make every island valid (a break at b splits fingers b and b+1). A
+# palindrome takes its breaks in mirror pairs, so its fingers stay symmetric.
 proc errandtiles::island_breaks {order} {
     variable order_search_limit
     set n [string length $order]
     if {$n <= 1} { return {} }
     set sym [expr {$order eq [string reverse $order]}]
-    # The choices: a boundary, or a mirror pair of boundaries.
+    # Choices, single or mirror pairs
     set vars {}
     for {set b 0} {$b < $n - 1} {incr b} {
         set m [expr {$n - 2 - $b}]
@@ -248,7 +242,7 @@ proc errandtiles::island_combos {order n vars k from chosen} {
     return none
 }
 
-# The islands of an order: a list of {first last start}, start the first finger's left side.
+# Islands as {first last start}
 proc errandtiles::islands {order} {
     set out {}
     set i 0

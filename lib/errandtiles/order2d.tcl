@@ -1,9 +1,11 @@
-# Orders of matched devices on a grid (rows x columns): checked or derived common-centroid
-# assignments. An order is written row by row from the top, rows separated by '/', a device a
-# capital letter (A is the first), '-' an empty slot that holds a dummy: "ABAB/BABA". A device's
-# centroid is the mean of its slots' (column, row) indices on equal pitches. Pure Tcl.
+# ------------------------------------------------------------------------------
+# order2d.tcl
+# Common-centroid orders on a grid of slots
+# ------------------------------------------------------------------------------
 
-# The grid of an order string: a list of rows, each a list of letters (top row first).
+# ---- Grid strings ------------------------------------------------------------
+
+# Rows top first, '/' between rows, '-' an empty slot ("ABAB/BABA")
 proc errandtiles::grid_of {gen key order rows cols} {
     set rl [split $order /]
     if {[llength $rl] != $rows} {
@@ -26,8 +28,9 @@ proc errandtiles::grid_string {g} {
     return [join [lmap r $g {join $r ""}] /]
 }
 
-# Sums of each device's slot indices: {sx sy k}, three dicts letter -> sum of columns, sum of
-# rows counted from the top, count.
+# ---- Centroids ---------------------------------------------------------------
+
+# Column sums, row sums (from the top) and counts a device
 proc errandtiles::grid_sums {g} {
     set sx [dict create]; set sy [dict create]; set k [dict create]
     set rows [llength $g]
@@ -44,8 +47,7 @@ proc errandtiles::grid_sums {g} {
     return [list $sx $sy $k]
 }
 
-# Centroid offsets of each device from the grid's middle, in slots: dict letter -> {dx dy}
-# (dy upwards).
+# Offsets {dx dy} from the middle, in slots, dy upwards
 proc errandtiles::grid_offsets {g} {
     set rows [llength $g]
     set cols [llength [lindex $g 0]]
@@ -59,11 +61,13 @@ proc errandtiles::grid_offsets {g} {
     return $out
 }
 
-# True when every device's centroid is the grid's middle, exactly (integer sums).
+# Every centroid on the middle, in integers
 proc errandtiles::grid_is_cc {g} {
     set rows [llength $g]
     set cols [llength [lindex $g 0]]
     lassign [grid_sums $g] sx sy k
+    # One device has no second centroid to match
+    if {[dict size $k] < 2} { return 1 }
     dict for {d n} $k {
         if {2 * [dict get $sx $d] != $n * ($cols - 1)} { return 0 }
         if {2 * [dict get $sy $d] != $n * ($rows - 1)} { return 0 }
@@ -97,12 +101,11 @@ proc errandtiles::grid_check {gen key order counts rows cols cc} {
     return $g
 }
 
-# A point-symmetric assignment: each slot and its point reflection hold the same device, so every
-# centroid is the middle. Slots of the first half, row by row from the top left, take in turn the
-# device with most pairs left that differs from the slot's left and upper neighbours (ties by
-# letter); empty slots ('-') go first, to the corners. The odd device, if any, takes the middle.
-# Swapping two unequal counts swaps the two devices' places. Returns "" when no point-symmetric
-# assignment exists (an odd count on an even grid, or more than one odd count).
+# ---- Derived grids -----------------------------------------------------------
+
+# Point-symmetric grid. Each slot of the first half takes the device with most pairs left that
+# differs from its neighbours, empty slots first so they reach the corners. Empty when no
+# point-symmetric grid exists.
 proc errandtiles::grid_auto_cc {counts rows cols} {
     set n [expr {$rows * $cols}]
     set total 0
@@ -131,7 +134,7 @@ proc errandtiles::grid_auto_cc {counts rows cols} {
         foreach d $devs {
             set p [dict get $pairs $d]
             if {$p == 0} continue
-            # Empty slots first; then most pairs left; then unlike the neighbours.
+            # Empty first, then most pairs, then unlike neighbours
             set like [expr {($d eq $left) + ($d eq $up)}]
             set key [list [expr {$d eq "-" ? 0 : 1}] [expr {-$p}] $like]
             if {$best eq "" || [key_less $key $bestkey]} {
@@ -167,10 +170,10 @@ proc errandtiles::grid_auto {gen key counts rows cols cc} {
     }
     set g [grid_auto_cc $counts $rows $cols]
     if {$g ne ""} { return $g }
-    if {$cc} {
+    if {$cc && [llength $counts] > 1} {
         param_error $gen $key "no common-centroid order of units [join $counts :] fits a $rows x $cols array (an odd count needs an odd number of slots, and at most one count, empty slots included, may be odd; set cc 0 to accept one that is not)"
     }
-    # Not common-centroid: round-robin, row by row.
+    # Round robin, row by row
     set left $counts
     set flat {}
     while {[llength $flat] < $total} {

@@ -1,20 +1,24 @@
-# Parameter strings: numbers with SI suffixes, lengths on the 5 nm grid, and the errors that name
-# the key and the rule. Pure Tcl, so tclsh can test it without Magic.
+# ------------------------------------------------------------------------------
+# params.tcl
+# Parameter strings, SI units and parameter errors
+# ------------------------------------------------------------------------------
+# Pure Tcl, so tclsh tests it without Magic.
 
 namespace eval errandtiles {
     variable grid_nm 5
-    variable kit ihp-sg13g2
-    # Exponents of the SI suffixes, in powers of ten of a metre.
-    variable si_exp [dict create f -15 p -12 n -9 u -6 m -3 k 3]
+    variable kit     ihp-sg13g2
+    # SI suffix to power of ten of a metre
+    variable si_exp  [dict create f -15 p -12 n -9 u -6 m -3 k 3]
 }
 
-# Every error a generator raises on bad input goes through here, so the message always starts
-# with the generator and the key, and the error code marks it as a parameter error.
+# ---- Numbers -----------------------------------------------------------------
+
+# Every parameter error starts with the generator and the key
 proc errandtiles::param_error {gen key rule} {
     return -code error -errorcode [list ERRANDTILES PARAM $key] "$gen: $key: $rule"
 }
 
-# A decimal string as {digits exponent}: value = digits * 10^exponent, exactly (no float).
+# Decimal string as {digits exponent}, exact (no float)
 proc errandtiles::decimal_parts {text} {
     if {![regexp {^([+-]?)([0-9]*)(?:\.([0-9]*))?(?:[eE]([+-]?[0-9]+))?$} $text -> sign ip fp ex]} {
         return {}
@@ -29,8 +33,7 @@ proc errandtiles::decimal_parts {text} {
     return [list $digits $e]
 }
 
-# A length string in integer nanometres. A plain number is in microns; a suffix (f p n u m k)
-# scales it as SPICE does. Raises on a garbled string or a value finer than 1 nm.
+# Length in integer nm. A plain number is in microns, a suffix scales as in SPICE.
 proc errandtiles::length_nm {gen key text} {
     variable si_exp
     set text [string trim $text]
@@ -55,14 +58,14 @@ proc errandtiles::length_nm {gen key text} {
     return [expr {$digits / $div}]
 }
 
-# Nanometres as a micron string for Magic and SPICE (exact, three decimals).
+# nm as an exact micron string
 proc errandtiles::um {nm} {
     set s [expr {$nm < 0 ? "-" : ""}]
     set a [expr {abs($nm)}]
     return [format "%s%d.%03d" $s [expr {$a / 1000}] [expr {$a % 1000}]]
 }
 
-# Nanometres as metres for a SPICE netlist, exact: 1000 nm -> 1e-06.
+# nm as metres for SPICE (1000 -> 1.000e-6)
 proc errandtiles::spice_m {nm} {
     return "[um $nm]e-6"
 }
@@ -75,15 +78,10 @@ proc errandtiles::int_value {gen key text} {
     return [scan $text %d]
 }
 
-# Parse a generator's parameters against its specification.
-#   spec: a dict key -> {kind default args}; kind one of
-#     length {min_nm max_nm}   int {min max}   bool {}   enum {values}
-#     ints {min max}           (a list of integers, each in range)
-#     order {}                 (letters, or auto)
-#     text {}                  (one word, checked by the generator)
-#     name {}                  (a cell or net name)
-#   A default of {} with no value given is an error (a required key).
-# Returns a dict of parsed values. Nothing is drawn or written here.
+# ---- Parameter tables --------------------------------------------------------
+
+# A spec maps key -> {kind default range}; kinds are length, int, ints, bool, enum, order, text
+# and name. An empty default makes the key required.
 proc errandtiles::parse_params {gen spec params} {
     variable grid_nm
     variable kit
@@ -140,10 +138,15 @@ proc errandtiles::parse_one {gen key s value} {
             return $v
         }
         ints {
-            set vals [string map {, " " : " "} $value]
-            if {[catch {llength $vals} n] || $n == 0} {
+            set text [string trim $value]
+            if {$text eq ""} {
                 param_error $gen $key "'$value' is not a list of integers"
             }
+            # An empty item (4,,4 or a trailing comma) is garbled, not skipped
+            if {[regexp {(^|[,:])[[:space:]]*([,:]|$)} $text]} {
+                param_error $gen $key "'$value' holds an empty item"
+            }
+            set vals [regexp -all -inline {[^,:[:space:]]+} $text]
             set out {}
             lassign $a lo hi
             foreach v $vals {
@@ -190,8 +193,7 @@ proc errandtiles::parse_one {gen key s value} {
     }
 }
 
-# Counts a device: one count for all n devices (`resistors 2 segments 4`), or a list of one count a
-# device (`segments 4,4,2,4`), whose length is n when n is given (n 0: not given).
+# One count for all n devices, or one count a device (n 0: any number of devices)
 proc errandtiles::expand_counts {gen key counts n what} {
     if {[llength $counts] == 1 && $n > 1} { return [lrepeat $n [lindex $counts 0]] }
     if {$n != 0 && $n != [llength $counts]} {

@@ -1,16 +1,13 @@
-# rppd_array: N resistors of series rppd segments, interleaved along one row in a
-# common-centroid order, a dummy segment at each end tied to the substrate net, inside its own
-# ptap ring.
-#
-# Each segment is a core of the kit's rppd PCell (kitcore.tcl), since only that carries EXTBlock
-# in the GDS. Segments sit on one pitch, so a device's centroid is the mean of its slots. The
-# heads are wired upwards: Via1 on each head, a Metal2 stub across the ring, Via2 onto a Metal3
-# track outside the ring, one track a net; a resistor's segments chain left to right, alternating
-# top and bottom heads. Ports: a1 a2 (resistor A), b1 b2, ... then the substrate net.
+# ------------------------------------------------------------------------------
+# rppd_array.tcl
+# Interleaved rppd resistors on one row
+# ------------------------------------------------------------------------------
+
+# ---- Parameters --------------------------------------------------------------
 
 namespace eval errandtiles::rppd_array {
     namespace path ::errandtiles
-    # Kit minima of rppd: w >= 0.5 um (Rppd.a), l >= 0.5 um (the PCell's Lmin).
+    # Least w 0.5 um (Rppd.a), least l 0.5 um (the PCell's Lmin)
     variable spec {
         name      {name {}}
         w         {length {} {500 100000}}
@@ -23,21 +20,23 @@ namespace eval errandtiles::rppd_array {
         ring      {length 0.36 {300 10000}}
         bulk      {name bn}
     }
-    # Space between segments: the heads' EXTBlock of neighbours then touch and merge (EXTB.b).
-    variable space 360
-    # Ring Activ from the array's EXTBlock: EXTB.c asks 0.31 um to pSD, which is 30 nm outside
-    # the ring's Activ.
-    variable ring_gap 400
-    variable track_w 300
+
+    # Neighbouring heads' EXTBlock touches and merges at this space (EXTB.b).
+    variable space       360
+    # EXTB.c asks 310 nm from EXTBlock to pSD, which reaches 30 nm past the ring's Activ.
+    variable ring_gap    400
+
+    # Metal3 tracks
+    variable track_w     300
     variable track_pitch 600
-    variable track_gap 300
+    variable track_gap   300
 }
 
-# Parameters: `segments` is one count for every resistor (with `resistors N`) or a list of one
-# count a resistor (`segments 4,4,2,4`), so a planted fault can change one resistor and build.
+# segments: one count for every resistor, or one count a resistor (4,4,2,4)
 proc errandtiles::rppd_array::parse {params} {
     variable spec
     set s $spec
+    # Without resistors, the count comes from the segments list
     if {![dict exists $params resistors]} {
         dict set s resistors {int 0 {0 26}}
     }
@@ -67,7 +66,9 @@ proc errandtiles::rppd_array::ports {p} {
     return $out
 }
 
-# Pack nets onto track rows, left edge first: a dict net -> row.
+# ---- Layout ------------------------------------------------------------------
+
+# Track rows packed left edge first (net -> row)
 proc errandtiles::rppd_array::rows {spans} {
     variable track_gap
     set rowend {}
@@ -82,7 +83,8 @@ proc errandtiles::rppd_array::rows {spans} {
     return $out
 }
 
-# The kit cores this cell needs: {kind cell pcell_params}, one a segment size.
+# One kit core {kind cell pcell_params}, a segment of this size. It comes from the kit's PCell
+# (core_magic.tcl) because only that carries EXTBlock in the GDS.
 proc errandtiles::rppd_array::cores {p} {
     set w [dict get $p w]
     set l [dict get $p l]
@@ -90,6 +92,7 @@ proc errandtiles::rppd_array::cores {p} {
                       [dict create w [errandtiles::um $w]u l [errandtiles::um $l]u b 0 ps 0.18u]]]
 }
 
+# Segments sit on one pitch, so a resistor's centroid is the mean of its slots.
 proc errandtiles::rppd_array::draw {p} {
     variable space
     variable ring_gap
@@ -112,7 +115,7 @@ proc errandtiles::rppd_array::draw {p} {
     set yt [expr {($ht_y0 + $ht_y1) / 2 / 5 * 5}]
     set xc [expr {($hb_x0 + $hb_x1) / 2 / 5 * 5}]
 
-    # Segments, and the chain of each resistor left to right.
+    # Segments, each resistor's chain left to right
     set chain [dict create]
     set i 0
     foreach s $slots {
@@ -123,7 +126,7 @@ proc errandtiles::rppd_array::draw {p} {
     }
     set xlast [expr {($i - 1) * $pitch}]
 
-    # Ring around the whole row's EXTBlock.
+    # Ring around the row's EXTBlock
     set rw [dict get $p ring]
     set ix0 [expr {$e_x0 - $ring_gap}]
     set iy0 [expr {$e_y0 - $ring_gap}]
@@ -132,7 +135,7 @@ proc errandtiles::rppd_array::draw {p} {
     set nport [expr {2 * [dict get $p resistors] + 1}]
     lassign [errandtiles::draw_ring p $ix0 $iy0 $ix1 $iy1 $rw $bulk $nport] ox0 oy0 ox1 oy1
 
-    # Dummies: both heads on Metal1 out to the ring.
+    # Dummy heads to the ring on Metal1
     if {[dict get $p dummies]} {
         foreach {x0 x1} [list $ix0 [expr {$hb_x1}] [expr {$xlast + $hb_x0}] $ix1] {
             errandtiles::paint_nm m1 $x0 $hb_y0 $x1 $hb_y1
@@ -140,8 +143,7 @@ proc errandtiles::rppd_array::draw {p} {
         }
     }
 
-    # Nets of the heads: {side net x}. Segment j of a resistor: j even enters at the bottom and
-    # leaves at the top, j odd the reverse; its entry joins the previous segment's exit.
+    # Head nets {side net x}, even segments bottom to top and odd ones top to bottom
     set heads {}
     set lines {}
     for {set r 0} {$r < [dict get $p resistors]} {incr r} {
@@ -160,7 +162,7 @@ proc errandtiles::rppd_array::draw {p} {
         }
     }
 
-    # Wiring: per side, nets onto track rows; stubs from each head to its row.
+    # Tracks of each side, Via1, Metal2 stub and Via2 from each head
     set ports [ports $p]
     foreach side {b t} {
         set xs [dict create]
@@ -172,7 +174,7 @@ proc errandtiles::rppd_array::draw {p} {
         dict for {net list} $xs {
             set lo [tcl::mathfunc::min {*}$list]
             set hi [tcl::mathfunc::max {*}$list]
-            # A lone head (a port) gets a track of 600 nm: Metal3's least area is 0.144 um2.
+            # A lone head (a port) gets a 600 nm track for Metal3's least area (0.144 um2).
             if {$lo == $hi} { set lo [expr {$lo - 150}]; set hi [expr {$hi + 150}] }
             lappend spans [list $net [expr {$lo - $track_w / 2}] [expr {$hi + $track_w / 2}]]
         }

@@ -1,8 +1,12 @@
-# The three views of a generated cell: layout, xschem symbol and SPICE subcircuit. All three are
-# written into a private folder first and moved into place only when all three exist, so an
-# error at any step leaves no view of the cell behind.
+# ------------------------------------------------------------------------------
+# writers.tcl
+# Layout, symbol and subcircuit views of a cell
+# ------------------------------------------------------------------------------
+# The views are staged in a private folder and moved into place only when all three exist.
 
 namespace eval errandtiles {}
+
+# ---- Text views --------------------------------------------------------------
 
 proc errandtiles::header_words {gen params} {
     set words {}
@@ -18,13 +22,22 @@ proc errandtiles::spice_text {gen params name ports lines} {
     return $t
 }
 
-# An xschem symbol: a box, pins on the left in the subcircuit's port order.
-proc errandtiles::sym_text {gen params name ports} {
+# An xschem symbol: a box, pins on the left in the subcircuit's port order. The symbol carries
+# the cell's subcircuit in spice_sym_def, because xschem otherwise looks for NAME.sch and, with
+# none, writes an empty subcircuit.
+proc errandtiles::sym_text {gen params name ports spice} {
     set n [llength $ports]
     set h [expr {20 * ($n + 1)}]
-    set t "v {xschem version=3.4.6 file_version=1.2}\n"
+    # xschem drops quotes and backslashes from a property value, so a netlist holding either
+    # can't be carried
+    if {[regexp {["\\]} $spice]} {
+        error "errandtiles: the netlist of $name holds a quote or backslash, which xschem would drop"
+    }
+    set definition [string map {\{ \\\{ \} \\\}} [string trimright $spice \n]]
+    set t "v {xschem version=3.4.7 file_version=1.2}\n"
     append t "G {}\n"
-    append t "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
+    append t "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n"
+    append t "spice_sym_def=\"$definition\"\n}\n"
     append t "V {}\nS {}\nE {}\n"
     append t "L 4 -60 0 60 0 {}\nL 4 60 0 60 $h {}\nL 4 60 $h -60 $h {}\nL 4 -60 $h -60 0 {}\n"
     set y 20
@@ -47,7 +60,9 @@ proc errandtiles::write_file {path text} {
     close $f
 }
 
-# A private folder beside the views, unique to this process and cell.
+# ---- Files -------------------------------------------------------------------
+
+# Stage folder, unique to this process and cell
 proc errandtiles::stage_dir {outdir name} {
     file mkdir $outdir
     set d [file join $outdir ".$name.tmp[pid]"]
@@ -56,7 +71,7 @@ proc errandtiles::stage_dir {outdir name} {
     return $d
 }
 
-# Write the layout of the edit cell: GDS when it holds a read-only kit core, else a .mag.
+# GDS when a read-only kit core is inside, else .mag
 proc errandtiles::write_layout {stage name kind} {
     switch -- $kind {
         gds {
@@ -71,8 +86,7 @@ proc errandtiles::write_layout {stage name kind} {
     }
 }
 
-# Move the staged views into the output folder, then remove the stage. Older views of the same
-# cell in another layout kind are removed, so the folder never holds two layouts of one cell.
+# An older layout of the cell in the other kind is removed, so one layout is left
 proc errandtiles::commit_views {stage outdir name files} {
     foreach f $files {
         if {![file exists [file join $stage $f]]} {

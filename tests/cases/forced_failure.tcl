@@ -1,7 +1,9 @@
-# Test input: a Magic script that makes a generator fail part-way and lists what is left.
-# Env: ET_OUT (output folder), ET_STEP (draw: fail inside the ring drawing after the segments
-# are placed; write: fail after the layout is written into the stage). It replaces one proc of
-# the loaded package in this Magic session only; the product files are not touched.
+# ------------------------------------------------------------------------------
+# forced_failure.tcl
+# Make a generator fail part-way and list what is left
+# ------------------------------------------------------------------------------
+# ET_STEP draw fails inside the ring drawing, write fails once the layout is staged. One proc
+# is replaced in this Magic session only; the product files are not touched.
 proc main {} {
     global env
     lappend ::auto_path [file join $env(ET_ROOT) lib]

@@ -1,5 +1,9 @@
-# Test input: signoff's LVS of the built nmos_ref alone, for its area figure (tests/handcalc.test,
-# kit-area). Not a sign-off configuration.
+# ------------------------------------------------------------------------------
+# nmos_ref.toml
+# signoff LVS of nmos_ref for its area
+# ------------------------------------------------------------------------------
+
+# Not a sign-off configuration. The kit-area test reads its area_um2.
 kind = "analog"
 kit = "ihp-sg13g2"
 

@@ -1,16 +1,18 @@
-"""Test inputs for checks/centroids.py: small synthetic layouts, written as GDS into the folder
-given as the first argument (never committed). Each is a row of MOS fingers or rppd bodies with
-just the layers the check reads: Activ, GatPoly, Cont, Metal1 and its labels, PolyRes.
+# ------------------------------------------------------------------------------
+# make_cases.py
+# Synthetic GDS cases for checks/centroids.py
+# ------------------------------------------------------------------------------
 
-usage: python3 make_cases.py OUTDIR
-"""
 import os
 import sys
 import klayout.db as db
 
+# GDS layers
 ACTIV, POLY, CONT, M1, M1T, PRES = (1, 0), (5, 0), (6, 0), (8, 0), (8, 25), (128, 0)
 L, W, PITCH = 500, 2000, 1000  # gate length, width, finger pitch (nm)
 
+
+# ---- Layout helpers ----------------------------------------------------------
 
 def new():
     ly = db.Layout()
@@ -27,10 +29,11 @@ def label(ly, top, text, x, y):
     top.shapes(ly.layer(*M1T)).insert(db.Text(text, db.Trans(db.Vector(x, y))))
 
 
+# ---- MOS rows ----------------------------------------------------------------
+
+# Source/drain net of each region. A drain must lie between two fingers of one device, so
+# some orders can't share one strip.
 def sides(order):
-    """Source/drain net of each region of a row of fingers on one strip: regions alternate
-    drain and source, a drain between two fingers of one device. Raises when the order can't
-    lie on one strip."""
     n = len(order)
     for start in "DS":
         nets = []
@@ -49,17 +52,15 @@ def sides(order):
     raise ValueError("order %s can't lie on one strip" % order)
 
 
+# Row of fingers on one Activ strip (order "ABBA"), moves as {finger index: dx nm}
 def mos(path, order, moves=None, names=None, unnamed=None):
-    """A row of fingers on one Activ strip; order like "ABBA". Each finger's gate runs up to a
-    contact and a Metal1 pad labelled g_<device>; each source/drain region has a contact and a
-    Metal1 pad labelled s or d_<device> (see sides). moves: {finger index: dx nm}. names: a map
-    of device letters, applied to the labels. unnamed: a finger whose gate pad gets no label."""
     moves = moves or {}
     names = names or {}
     ly, top = new()
     n = len(order)
     xs = [i * PITCH + moves.get(i, 0) for i in range(n)]
     box(ly, top, ACTIV, -PITCH // 2 - 300, 0, xs[-1] + PITCH // 2 + 300, W)
+
     rename = lambda net: net[:-1] + names.get(net[-1].upper(), net[-1].upper()).lower() if net != "s" else net
     for i, (d, x) in enumerate(zip(order, xs)):
         box(ly, top, POLY, x - L // 2, -200, x + L // 2, W + 800)
@@ -67,6 +68,8 @@ def mos(path, order, moves=None, names=None, unnamed=None):
         box(ly, top, M1, x - 150, W + 330, x + 150, W + 630)
         if i != unnamed:
             label(ly, top, rename("g_" + d.lower()), x, W + 480)
+
+    # Source/drain pads
     bounds = [xs[0] - PITCH // 2] + [(a + b) // 2 for a, b in zip(xs, xs[1:])] + [xs[-1] + PITCH // 2]
     for cx, net in zip(bounds, sides(order)):
         box(ly, top, CONT, cx - 80, W // 2 - 80, cx + 80, W // 2 + 80)
@@ -78,12 +81,10 @@ def mos(path, order, moves=None, names=None, unnamed=None):
 V1, M2 = (19, 0), (10, 0)
 
 
+# ---- rppd rows ---------------------------------------------------------------
+
+# Series rppd bodies, one a slot (order "-ABBA-", '-' a dummy on bn)
 def rppd(path, order, moves=None):
-    """Series rppd bodies, one a slot; order like "-ABBA-", '-' a dummy. Each head is GatPoly
-    beyond a body end with a contact and a Metal1 stub running away from the row. A resistor's
-    bodies chain left to right through Metal2 bridges (Via1 onto the stubs), each resistor's
-    bridges on a level of its own; its free ends are labelled r1 and r2 on Metal1 (r the
-    letter). A dummy's two stubs are both labelled bn."""
     moves = moves or {}
     ly, top = new()
     LB, WB = 5000, 1000
@@ -95,6 +96,8 @@ def rppd(path, order, moves=None):
             box(ly, top, POLY, x, y0, x + WB, y1)
             box(ly, top, CONT, x + 420, (y0 + y1) // 2 - 80, x + 580, (y0 + y1) // 2 + 80)
         slots.setdefault(d, []).append(x)
+
+    # Each resistor's Metal2 bridges run on a level of its own, so no two resistors touch.
     level = 0
     for d, xs in sorted(slots.items()):
         if d == "-":
@@ -115,12 +118,13 @@ def rppd(path, order, moves=None):
                     box(ly, top, M1, x + 300, yh - 150, x + 700, yh + 150)
                     label(ly, top, d.lower() + ("1" if first else "2"), x + 500, yh)
                     continue
-                # A stub out to this resistor's level, Via1, and the Metal2 bridge to the
-                # neighbour it joins.
+                # Stub, Via1 and Metal2 at this resistor's level
                 ylev = yh - 1000 * level if end == "b" else yh + 1000 * level
                 box(ly, top, M1, x + 350, min(yh, ylev) - 150, x + 650, max(yh, ylev) + 150)
                 box(ly, top, V1, x + 400, ylev - 100, x + 600, ylev + 100)
                 box(ly, top, M2, x + 350, ylev - 150, x + 650, ylev + 150)
+
+        # Bridges between neighbours
         for j in range(len(xs) - 1):
             end = "t" if j % 2 == 0 else "b"
             yh = -200 if end == "b" else LB + 200
@@ -132,11 +136,11 @@ def rppd(path, order, moves=None):
 EMW = (33, 0)
 
 
+# ---- npn grids ---------------------------------------------------------------
+
+# npn13G2-like devices on a grid, rows top first ("AB/BA"). The collector and base strips lie
+# 1.01..1.25 um above and 1.02..1.26 um below the emitter centre, as the kit's core draws them.
 def npn(path, grid, moves=None):
-    """npn13G2-like devices on a grid (rows top first, "AB/BA"): an emitter window 70 nm by
-    900 nm, a Metal1 emitter strip over it, the collector strip 1.01..1.25 um above its centre
-    and the base strip 1.02..1.26 um below, as the kit's core draws them, each strip labelled
-    with its side's net. moves: {(row, column): dx nm}."""
     moves = moves or {}
     ly, top = new()
     rows = grid.split("/")
@@ -152,6 +156,8 @@ def npn(path, grid, moves=None):
     ly.write(path)
 
 
+# ---- Cases -------------------------------------------------------------------
+
 def main(out):
     os.makedirs(out, exist_ok=True)
     p = lambda n: os.path.join(out, n + ".gds")
@@ -160,8 +166,7 @@ def main(out):
     mos(p("abba_move1"), "ABBA", moves={0: -1})        # one database unit: 0.5 nm, inside
     mos(p("abba_swapped"), "ABBA", moves={0: -5}, names={"A": "B", "B": "A"})
     mos(p("aabb"), "AABB")
-    # Three devices, B's and C's centroids off A's by different amounts; the same layout with
-    # the names A and C swapped must give the same largest difference.
+    # Three devices, then the same layout with A and C swapped
     mos(p("abc_worst_last"), "ABBCCA", moves={1: -10, 3: -20})
     mos(p("abc_worst_first"), "ABBCCA", moves={1: -10, 3: -20}, names={"A": "C", "C": "A"})
     mos(p("unnamed"), "ABBA", unnamed=1)

@@ -1,15 +1,20 @@
-# Test input (second review of the plan, case 1): two ptap rings in one parent; ring x1 reaches
-# the parent's vss label through Metal1, ring x2 has no metal route at all. Run in a folder holding
-# ring_small.mag (bin/errandtiles guard_ring name=ring_small type=p w=1u h=1u), with the kit's
-# magicrc: Magic merges x2/sub into vss through the substrate (top.ext: merge "x2/sub" "x1/sub",
-# merge "sub!" "vss"), so extraction and LVS see no open ring. The future guard-ring check must
-# fail this layout.
+# ------------------------------------------------------------------------------
+# substrate_join.tcl
+# Guard ring joined to vss only through the substrate
+# ------------------------------------------------------------------------------
+
+# Input of case 1 of the design review cases. Run in Magic with the kit's magicrc, beside a
+# ring_small.mag from guard_ring name=ring_small type=p w=1u h=1u.
 load top -silent
 box values 0 0 0 0
+
+# Ring x1 routed, ring x2 with no metal route
 getcell ring_small child 0 0 parent 0um 0um
 identify x1
 getcell ring_small child 0 0 parent 20um 0um
 identify x2
+
+# vss pin on Metal1 at x1
 box values -0.36um -3um 0um 0um
 paint m1
 box values -0.36um -3um 0um -2.7um
@@ -18,6 +23,8 @@ select area label
 port make 1
 select clear
 save top
+
+# Magic merges x2/sub into vss through the substrate, so extraction and LVS see no open ring.
 extract all
 ext2spice lvs
 ext2spice

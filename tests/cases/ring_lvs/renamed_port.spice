@@ -1,3 +1,7 @@
-* Test input: ring_small's schematic with its port renamed (sub -> vss); ring_lvs must fail.
+* ------------------------------------------------------------------------------
+* renamed_port.spice
+* ring_small schematic with its port renamed to vss
+* ------------------------------------------------------------------------------
+
 .subckt ring_small vss
 .ends ring_small

@@ -1,11 +1,13 @@
-# Device cores drawn by the kit's KLayout PCells, for what Magic's own generators cannot give:
-# an rppd body needs EXTBlock (111/0) in the GDS, which Magic's GDS output leaves out. A core is
-# made once a size (klayout -zz with lib/errandtiles/kit_core.py), cached, and read into Magic
-# with `gds readonly true`, so its layers go unchanged into every GDS that holds it.
+# ------------------------------------------------------------------------------
+# core_magic.tcl
+# Kit PCell cores, cached and read into Magic
+# ------------------------------------------------------------------------------
 
 namespace eval errandtiles {
     variable cores_loaded [dict create]
 }
+
+# ---- Cache -------------------------------------------------------------------
 
 proc errandtiles::cache_dir {} {
     if {[info exists ::env(ERRANDTILES_CACHE)] && $::env(ERRANDTILES_CACHE) ne ""} {
@@ -17,13 +19,12 @@ proc errandtiles::cache_dir {} {
     return [file normalize $d]
 }
 
-# Make, in one KLayout run, every core of the list that the cache lacks.
-#   cores: a list of {kind cell pcell_params}, pcell_params a dict of PCell parameter strings.
+# Missing cores, all in one KLayout run
 proc errandtiles::make_cores {cores} {
     set dir [cache_dir]
     set req {}
-    # A cached core older than the script that draws cores is drawn again.
-    set script_time [file mtime [file join $::errandtiles::libdir kit_core.py]]
+    # A cached core older than core_klayout.py is drawn again.
+    set script_time [file mtime [file join $::errandtiles::libdir core_klayout.py]]
     foreach c $cores {
         lassign $c kind cell pp
         set gds [file join $dir $cell.gds]
@@ -39,13 +40,14 @@ proc errandtiles::make_cores {cores} {
     set f [open $rf w]; puts $f [join [lsort -unique $req] \n]; close $f
     set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
     set failed [catch {exec klayout -zz -rd request=$rf \
-                           -r [file join $::errandtiles::libdir kit_core.py] 2>@1} msg]
+                           -r [file join $::errandtiles::libdir core_klayout.py] 2>@1} msg]
     file delete $rf
     if {$failed} { error "errandtiles: the kit's PCells failed: $msg" }
 }
 
-# The core cell of a kit PCell, in Magic memory; returns {cellname meta}, meta a dict of
-# measured boxes in nm (see kit_core.py).
+# ---- Loading -----------------------------------------------------------------
+
+# Core cell and its measured boxes (nm)
 proc errandtiles::kit_core {kind cell pcell_params} {
     variable cores_loaded
     if {[dict exists $cores_loaded $cell]} { return [list $cell [dict get $cores_loaded $cell]] }
@@ -61,6 +63,8 @@ proc errandtiles::kit_core {kind cell pcell_params} {
         dict set meta [lindex $line 0] [lindex $line 1]
     }
     close $f
+    # The cores come from the kit's KLayout PCells because Magic's GDS output leaves out layers
+    # such as EXTBlock (111/0). Read-only, the core's layers go unchanged into every GDS.
     gds readonly true
     gds rescale false
     gds read $gds

@@ -1,0 +1,156 @@
+# ------------------------------------------------------------------------------
+# usage.test
+# Faults found by using the library as a new user would
+# ------------------------------------------------------------------------------
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] common.tcl]
+source [file join $::root lib errandtiles order2d.tcl]
+namespace eval errandtiles::mos_pair {}
+source [file join $::root lib errandtiles mos_pair.tcl]
+source [file join $::root lib errandtiles writers.tcl]
+
+proc read_text {path} {
+    set f [open $path]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+# The body of one subcircuit in a netlist, continuation lines joined
+proc subckt_body {netlist name} {
+    set text [regsub -all {\n\+} $netlist { }]
+    if {![regexp -lineanchor -- "^\\.subckt $name \[^\\n\]*\\n(.*?)^\\.ends" $text -> body]} { return "" }
+    return $body
+}
+
+# ---- Symbols in an xschem schematic ------------------------------------------
+
+# A one-instance schematic of the symbol, netlisted in batch with the kit's xschemrc
+proc netlist_one {dir sym} {
+    set sch [file join $dir top.sch]
+    set f [open $sch w]
+    puts $f "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
+    puts $f "C {$sym} 0 0 0 0 {name=x1}"
+    close $f
+    file mkdir [file join $dir home .xschem]
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
+    # xschem finds a relative symbol from its working folder
+    set home $::env(HOME)
+    set here [pwd]
+    set ::env(HOME) [file join $dir home]
+    cd $dir
+    set status [catch {exec xschem -n -s -q -x --rcfile $rc -o [file join $dir net] $sch 2>@1} out]
+    cd $here
+    set ::env(HOME) $home
+    if {$status} { error "xschem failed: $out" }
+    return [read_text [file join $dir net top.spice]]
+}
+
+test symbol-netlist {a placed symbol netlists to the cell's own devices, not an empty subcircuit} -body {
+    set d [scratch symbol-netlist]
+    lassign [errandtiles_run rppd_array name=rppd_ref w=1u l=10u resistors=2 segments=4 out=$d/cells] status out
+    set net [netlist_one $d cells/rppd_ref.sym]
+    set body [subckt_body $net rppd_ref]
+    list $status [regexp -all -line {^XR[AB][0-3] } $body] \
+        [string equal [string trim $body] [string trim [subckt_body [read_text $d/cells/rppd_ref.spice] rppd_ref]]]
+} -result {0 8 1}
+
+test symbol-netlist-mos {a mos_pair symbol carries its two devices and its port order} -body {
+    set d [scratch symbol-netlist-mos]
+    lassign [errandtiles_run mos_pair name=m1 type=pmos w=1u l=0.5u fingers=2 out=$d/cells] status out
+    set net [netlist_one $d cells/m1.sym]
+    regexp -line {^\.subckt m1 (.*)$} $net -> ports
+    list $status [regexp -all -line {^XM[AB] } [subckt_body $net m1]] $ports
+} -result {0 2 {d_a g_a d_b g_b s b}}
+
+test symbol-quote {a netlist that xschem would alter is refused, not written into a symbol} -body {
+    errandtiles::sym_text rppd_array {name x} x {a b} "R1 a b \"1k\"\n"
+} -returnCodes error -match glob -result {*holds a quote or backslash*}
+
+# ---- Order auto against the diffusion islands --------------------------------
+
+test islands-keep-1 {BBBAB/BABBB is common-centroid by slot, but its islands move the fingers} -body {
+    list [errandtiles::grid_is_cc {{B B B A B} {B A B B B}}] \
+        [errandtiles::mos_pair::islands_keep_centroids {{B B B A B} {B A B B B}} 1]
+} -result {1 0}
+
+test islands-keep-2 {rows that read the same both ways keep their centroids} -body {
+    list [errandtiles::mos_pair::islands_keep_centroids {{B B A B B} {B B A B B}} 1] \
+        [errandtiles::mos_pair::islands_keep_centroids {{A B B A}} 0]
+} -result {1 1}
+
+test mirror-2row-orders {a 1:4 and a 4:1 mirror on two rows get an order that survives the islands} -body {
+    set out {}
+    foreach ratio {1:4 4:1} {
+        set p [errandtiles::mos_pair::parse [list name m type nmos mode mirror ratio $ratio w 2u l 1u fingers 2 rows 2]]
+        lappend out [dict get $p order] [errandtiles::mos_pair::islands_keep_centroids [dict get $p grid] 1]
+    }
+    set out
+} -result {BBABB/BBABB 1 AABAA/AABAA 1}
+
+test mirror-2row-none {counts with no order that survives the islands fail plainly, naming the key} -body {
+    errandtiles::mos_pair::parse {name m type nmos mode mirror ratio 1:3 w 2u l 1u fingers 1 rows 2}
+} -returnCodes error -match glob -result {mos_pair: order: no common-centroid order of units 1:3*}
+
+test mirror-2row-build {the 1:4 mirror of 2-finger units on two rows draws} -body {
+    set d [scratch mirror-2row-build]
+    lassign [errandtiles_run mos_pair name=m type=nmos mode=mirror ratio=1:4 w=2u l=1u fingers=2 rows=2 out=$d] status out
+    list $status [files_in $d] [regexp -all -line {^XM[AB] } [read_text $d/m.spice]]
+} -result {0 {m.gds m.spice m.sym} 2}
+
+# ---- One capacitor -----------------------------------------------------------
+
+test cmim-one-grid {one capacitor is trivially common-centroid, on any grid} -body {
+    list [errandtiles::grid_is_cc {{A -}}] [errandtiles::grid_is_cc {{A B}}] \
+        [errandtiles::grid_string [errandtiles::grid_auto cmim_array order {1} 1 2 1]]
+} -result {1 0 A-}
+
+test cmim-one-build {a single unit capacitor beside one empty slot draws} -body {
+    set d [scratch cmim-one-build]
+    lassign [errandtiles_run cmim_array name=c w=10u l=10u units=1 rows=1 columns=2 dummies=0 out=$d] status out
+    list $status [files_in $d] [regexp -all -line {^XCA\d+ } [read_text $d/c.spice]]
+} -result {0 {c.gds c.spice c.sym} 1}
+
+# ---- Empty items in a count list ---------------------------------------------
+
+foreach {id gen extra key} {
+    middle  rppd_array {w=1u l=10u segments=4,,4} segments
+    end     rppd_array {w=1u l=10u segments=4,4,} segments
+    start   rppd_array {w=1u l=10u segments=,4,4} segments
+    units   cmim_array {w=10u l=10u units=2,,2 rows=2 columns=2} units
+    fingers mos_pair   {type=nmos w=1u l=0.5u fingers=2,,2} fingers
+} {
+    test empty-item-$id "an empty item in $key ($extra) fails, names the key, and leaves no file" -body {
+        set d [scratch empty-item-$id]
+        lassign [errandtiles_run $gen name=t {*}$extra out=$d] status out
+        list $status [string match "*: $key: * holds an empty item*" $out] [files_in $d]
+    } -result {1 1 {}}
+}
+
+test empty-item-spaces {a list with spaces around its commas still parses} -body {
+    errandtiles::parse_one rppd_array segments {ints {} {1 64}} { 4 , 4 ,2}
+} -result {4 4 2}
+
+# ---- A garbled parameter file ------------------------------------------------
+
+test file-brace {an unbalanced brace names the file's line, and no cell of the file is drawn} -body {
+    set d [scratch file-brace]
+    set cases [file join $::root tests cases usage unbalanced_brace.tcl]
+    lassign [errandtiles_run --file $cases out=$d] status out
+    list $status [string match "*unbalanced_brace.tcl:6: unmatched open brace in list*" $out] [files_in $d]
+} -result {1 1 {}}
+
+# ---- Guard ring nets ---------------------------------------------------------
+
+test ring-nnet {a single ring of either type refuses nnet, which it would not use} -body {
+    set d [scratch ring-nnet]
+    set out {}
+    foreach type {p n} {
+        lassign [errandtiles_run guard_ring name=r type=$type w=2u h=3u nnet=x out=$d] status msg
+        lappend out $status [string match "*nnet: a single $type ring takes its net from net*" $msg]
+    }
+    lappend out [files_in $d]
+} -result {1 1 1 1 {}}
+
+cleanupTests

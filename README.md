@@ -5,9 +5,8 @@ small, matched analog primitives: interleaved rppd resistor arrays with dummies 
 ptap ring, cap_cmim unit arrays in common-centroid order with a dummy ring, common-centroid
 sg13_lv_nmos and sg13_lv_pmos pairs and current mirrors with shorted dummies inside their own
 tap ring, cross-quad npn13G2 pairs inside a double ring, and guard rings (ptap, ntap, and the
-two double rings). From them it will build
-the quadrature BFSK up-converter of a 902-928 MHz implant transmitter. The plan and what is still
-open are in `signoff/pending`.
+two double rings). From them it will build the quadrature BFSK up-converter of a 902-928 MHz
+implant transmitter. Whatever is not built or not met yet stands in `signoff/pending`.
 
 ## Commands
 
@@ -15,12 +14,11 @@ open are in `signoff/pending`.
     make test     the tests, then sign-off; the last line is "N passed, N failed"
 
 `make test` runs the Tcl tests (`tests/all.tcl`), the stand-in check of the ring cells
-(`make check-rings`), the centroid check of the common-centroid cells (`make check-centroids`),
-then `signoff run signoff/primitives.toml`, and prints `signoff/pending`. Datasheets of the
-generators are in docs/.
-It fails when any test fails or when signoff ends in FAIL or ERROR.
+(`make check-rings`), the centroid check of the common-centroid cells (`make check-centroids`)
+and `signoff run signoff/primitives.toml`, then prints `signoff/pending`. It fails when any test
+fails or when signoff ends in FAIL or ERROR.
 
-Also: `make bench` draws the gallery in one Magic session and prints cells per second;
+`make bench` draws the gallery in one Magic session and prints cells per second, and
 `make clean` removes build/.
 
 One cell by hand:
@@ -36,6 +34,11 @@ It writes the layout (`NAME.gds`, or `NAME.mag` where no kit core is inside), th
 `NAME.sym` and the subcircuit `NAME.spice`, all three or none. A bad parameter is an error that
 names the key and the rule. Lengths take SI suffixes (`1u`, `1000n`) or plain microns (`1`).
 
+Every generator has a datasheet in doc/ (`doc/rppd_array.md`, `doc/cmim_array.md`,
+`doc/mos_pair.md`, `doc/npn_pair.md`, `doc/guard_ring.md`) with its design, ports, parameters and
+measured figures. `doc/design_review.rst` lists the findings of the design reviews and what covers
+each.
+
 ## Sign-off
 
 Sign-off is the machine's `signoff` command (`signoff help`). It runs the kit's KLayout DRC,
@@ -50,9 +53,10 @@ The specification is locked: `signoff/*.limits.toml` are copies of the shared lo
 ## Tools
 
 Magic 8.3 with the kit's magicrc, netgen, KLayout (for the kit's PCells and its DRC deck),
-ngspice 45 with the kit's OSDI models, tclsh 8.6 with tcltest, python3, GNU make, and `signoff`.
-`PDK_ROOT` must hold `ihp-sg13g2`. `.ci/run` installs by name what the image lacks and runs
-`make test` with a private empty HOME.
+ngspice 45 with the kit's OSDI models, xschem 3.4.7 with the kit's xschemrc, tclsh 8.6 with
+tcltest, python3, GNU make, and `signoff`. `PDK_ROOT` must hold `ihp-sg13g2`. xschem in batch
+needs `$HOME/.xschem` to exist. `.ci/run` installs by name what the image lacks and runs
+`make test` with a private HOME that holds only an empty `.xschem`.
 
 ## Times
 
