@@ -33,6 +33,9 @@ One cell by hand:
 It writes the layout (`NAME.gds`, or `NAME.mag` where no kit core is inside), the xschem symbol
 `NAME.sym` and the subcircuit `NAME.spice`, all three or none. A bad parameter is an error that
 names the key and the rule. Lengths take SI suffixes (`1u`, `1000n`) or plain microns (`1`).
+The symbol carries the subcircuit in its `spice_sym_def`, so a schematic that places it
+netlists to the cell's own devices and needs no `.include` of `NAME.spice`. In a parameter file,
+a line that is not a Tcl list is an error naming the file and the line, and nothing is drawn.
 
 Every generator has a datasheet in doc/ (`doc/rppd_array.md`, `doc/cmim_array.md`,
 `doc/mos_pair.md`, `doc/npn_pair.md`, `doc/guard_ring.md`) with its design, ports, parameters and

@@ -76,7 +76,7 @@ With `order=auto` the generator takes a point-symmetric assignment, in which eac
 point reflection hold the same capacitor. Empty slots go first, to the corners, and an odd count
 takes the middle slot. When no point-symmetric assignment exists (an odd count on an even grid, or
 more than one odd count), `cc=1` is an error and `cc=0` accepts a round-robin assignment, row by
-row.
+row. A single capacitor has no second centroid to match, so any grid of it is accepted.
 
 ## 5. cmim_ref (2 capacitors x 4 units of 10u x 10u, dummy ring, order ABAB/BABA)
 

@@ -90,6 +90,12 @@ middle). Otherwise it searches for a common-centroid order and gives up after 20
 placements. On two or more rows, or with empty slots, it takes a point-symmetric assignment. When
 no common-centroid order exists, `cc=1` is an error and `cc=0` accepts a round-robin interleave.
 
+A derived order is also held against the diffusion breaks, which move fingers apart. An order
+that is common-centroid by slot but not once broken into islands (such as `BBBAB/BABBB` for a
+1:4 mirror of two-finger units on two rows) is replaced by one whose every row reads the same
+both ways, with each device's rows balanced about the middle (`BBABB/BBABB`). When no such
+order is found either, `cc=1` is an error that says so, and a given `order` can be tried.
+
 ## 5. Reference cells (each device w=4u l=1u in 2 fingers of 2 um, ABBA, dummies)
 
 Runs: `signoff sim signoff/primitives.toml nmos_match --corner tt --samples 0` (no mismatch) and
