@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # Makefile
-# Build, checks and bench of the primitive library
+# Build, checks and benches of the library and the up-converter
 # ------------------------------------------------------------------------------
 
 SHELL      := /bin/bash
@@ -13,16 +13,38 @@ RING_CELLS = $(shell tclsh cells/list.tcl rings $(CELL_FILES))
 CC_CELLS   = $(shell tclsh cells/list.tcl centroids $(CELL_FILES))
 PYTHON_EXE ?= python3
 
-.PHONY: all test bench check-rings check-centroids clean
+# Up-converter cells, each a connection table and a schematic
+BLOCK        := blocks/bfsk_upconv
+BLOCK_CELLS  := ppf
+BLOCK_INPUTS := $(BLOCK)/cells.tcl $(foreach c,$(BLOCK_CELLS),$(BLOCK)/$(c).table $(BLOCK)/$(c).sch)
+XSCHEMRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+.PHONY: all blocks test bench check-rings check-centroids clean
 
 # ---- Cells -------------------------------------------------------------------
 
-all: build/cells/.stamp
+all: build/cells/.stamp build/blocks/.stamp
 
 build/cells/.stamp: $(CELL_FILES) $(LIB)
 	@mkdir -p build/cells
 	cat $(CELL_FILES) > build/cells.all.tcl
 	bin/errandtiles --file build/cells.all.tcl --stats out=build/cells
+	@touch $@
+
+# ---- Blocks ------------------------------------------------------------------
+
+blocks: build/blocks/.stamp
+
+# xschem writes into $HOME/.xschem, so it gets a HOME of its own under build/
+build/blocks/.stamp: $(BLOCK_INPUTS) $(LIB)
+	@mkdir -p build/blocks build/xschem-home/.xschem
+	bin/errandtiles --file $(BLOCK)/cells.tcl $(foreach c,$(BLOCK_CELLS),--block $(BLOCK)/$(c).table) out=build/blocks
+	for c in $(BLOCK_CELLS); do \
+	  HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl "set top_is_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/blocks" \
+	    -o $(CURDIR)/build/blocks $(BLOCK)/$$c.sch > build/blocks/$$c.xschem.log 2>&1 || exit 1; \
+	  grep -q "^\.subckt $$c " build/blocks/$$c.spice || { echo "xschem wrote no subckt $$c"; exit 1; }; \
+	done
 	@touch $@
 
 # ---- Tests and checks --------------------------------------------------------

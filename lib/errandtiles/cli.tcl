@@ -21,6 +21,7 @@ proc errandtiles_cli_main {} {
 
     # Every line must read as a Tcl list before anything is drawn
     set cells {}
+    set blocks {}
     set number 0
     foreach line [lrange $lines 1 end] {
         incr number
@@ -30,8 +31,25 @@ proc errandtiles_cli_main {} {
             if {![catch {llength $line} why]} { set why "not a list" }
             error "$source:$number: $why"
         }
-        lappend cells $line
+        if {[lindex $line 0] eq "block"} {
+            lappend blocks [lindex $line 1]
+        } else {
+            lappend cells $line
+        }
     }
+
+    # Connection tables are read against the cells' ports before anything is drawn
+    set cell_ports [dict create]
+    foreach line $cells {
+        catch {
+            set gen [lindex $line 0]
+            set p [errandtiles::${gen}::parse [lrange $line 1 end]]
+            dict set cell_ports [dict get $p name] [errandtiles::${gen}::ports $p]
+        }
+    }
+    set tables {}
+    foreach path $blocks { lappend tables [errandtiles::assemble::read_table $path $cell_ports] }
+
     # Kit cores of every cell in one KLayout run. A cell with bad parameters is skipped here and
     # fails below, in its turn.
     set cores {}
@@ -46,6 +64,10 @@ proc errandtiles_cli_main {} {
             set what [expr {[llength $params] % 2 == 0 && [dict exists $params name] ? [dict get $params name] : "?"}]
             error "$gen $what: $err"
         }
+        incr n
+    }
+    foreach table $tables {
+        errandtiles::assemble::build $table $out
         incr n
     }
     set ms [expr {max(1, [::tcl::clock::milliseconds] - $t0)}]

@@ -8,7 +8,8 @@ namespace eval errandtiles {
     variable generators {guard_ring rppd_array cmim_array mos_pair npn_pair}
 }
 
-foreach f {params order order2d writers magic core_magic guard_ring rppd_array cmim_array mos_pair npn_pair} {
+foreach f {params order order2d writers magic core_magic guard_ring rppd_array cmim_array mos_pair npn_pair
+           assemble} {
     source [file join $::errandtiles::libdir $f.tcl]
 }
 
