@@ -19,7 +19,7 @@ BLOCK_CELLS  := ppf
 BLOCK_INPUTS := $(BLOCK)/cells.tcl $(foreach c,$(BLOCK_CELLS),$(BLOCK)/$(c).table $(BLOCK)/$(c).sch)
 XSCHEMRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all blocks test bench check-rings check-centroids clean
+.PHONY: all blocks test datasheet bench check-rings check-centroids clean
 
 # ---- Cells -------------------------------------------------------------------
 
@@ -66,6 +66,18 @@ check-centroids: all
 	    *) out=$$($(PYTHON_EXE) checks/centroids.py build/cells/$$c.gds); rc=$$? ;; \
 	  esac; echo "$$out" | tail -n 1; [ $$rc -eq 0 ] || fail=1; \
 	done; exit $$fail
+
+# ---- Datasheet runs ----------------------------------------------------------
+
+# Outside CI: the calculations and the corner crossings that the datasheets quote
+CROSSINGS := ss_bcs ss_bcs_cold ff_wcs ff_wcs_cold ff_low_bcs ff_low_wcs
+
+datasheet: all
+	@mkdir -p build/datasheet
+	python3 $(BLOCK)/ppf_calc.py | tee build/datasheet/ppf_calc.txt
+	set -o pipefail; for c in $(CROSSINGS); do \
+	  signoff sim signoff/crossings.toml ppf --corner $$c --samples 0 || exit 1; \
+	done | tee build/datasheet/ppf_crossings.txt
 
 # ---- Bench -------------------------------------------------------------------
 

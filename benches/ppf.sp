@@ -15,11 +15,12 @@ Xdut tone_p tone_n ppf_ip ppf_in ppf_qp ppf_qn 0 ppf
 
 * ---- Mixer load, modelled ------------------------------------------------------
 * Each output sees a running passive mixer: R_on + 1/(4 f_LO C_L), with C_L = 100 fF
-* (the driver's input) giving 2732 ohm and R_on the switch's on-resistance, 270 ohm at
-* 0.25 V common mode and vdd = 1.2 V (scaled as 1/(vdd - vcm - 0.5 V) at the others).
+* (the driver's input) giving 2732 ohm. R_on is 257 ohm for an nmos switch of w=4u at
+* 0.25 V common mode, tt and 1.2 V (tests/cases/ppf/switch_ron_tt.sp), scaled as
+* 1/(vdd - vcm - 0.5 V) at the other supplies.
 * A source at the common mode keeps the DC of the outputs where the tone puts it.
 .param vgate={vdd}
-.param r_on={270 * (1.2 - 0.75) / (vgate - 0.75)}
+.param r_on={257 * (1.2 - 0.75) / (vgate - 0.75)}
 .param r_load={2732 + r_on}
 Vcm cm 0 {vcm}
 Rli ppf_ip cm {r_load}

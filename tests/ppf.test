@@ -86,9 +86,9 @@ proc close_to {a b tol} { expr {abs($a - $b) <= $tol} }
 
 # The RC product at the locked corners' passives spans about -19 % .. +21 %
 foreach {id scale rl} {
-    nominal 1.0 3002
-    rc_low  0.9 2945
-    rc_high 1.1 3100
+    nominal 1.0 2989
+    rc_low  0.9 2935
+    rc_high 1.1 3082
 } {
     test ideal-$id "the ideal twin at scale $scale agrees with the closed form within 0.5 deg and 0.5 dB" -body {
         set d [scratch ppf-ideal-$id]
@@ -101,23 +101,23 @@ foreach {id scale rl} {
     } -result {1 1 1 1}
 }
 
-test closed-nominal {the closed form at the chosen values: -1.16 deg, 0 dB, -36.8 dB into 3 kohm} -body {
-    lassign [ppf_closed 205.6e3 1.898e-12 1.267e-12 3002] phase imbalance gain
+test closed-nominal {the closed form at the chosen values: -1.16 deg, 0 dB, -36.9 dB into 2989 ohm} -body {
+    lassign [ppf_closed 205.6e3 1.898e-12 1.267e-12 2989] phase imbalance gain
     list [format %.2f $phase] [format %.2f [expr {abs($imbalance)}]] [format %.1f $gain]
-} -result {-1.16 0.00 -36.8}
+} -result {-1.16 0.00 -36.9}
 
 # ---- The bench's measurement lines -------------------------------------------
 
 test bench-sense-q {a swapped Q pair reads 180 deg off, wrapped into (-180, 180]} -body {
     set d [scratch ppf-sense-q]
-    set sim [ppf_deck $d "scale=1 r=205.6k c1=1.898p c2=1.267p rl=3002" \
+    set sim [ppf_deck $d "scale=1 r=205.6k c1=1.898p c2=1.267p rl=2989" \
         {{v(ppf_qp) - v(ppf_qn)} {v(ppf_qn) - v(ppf_qp)}}]
     format %.2f [dict get $sim phase_err_deg]
 } -result 178.84
 
 test bench-sense-iq {I and Q exchanged read the error of the other sense} -body {
     set d [scratch ppf-sense-iq]
-    set sim [ppf_deck $d "scale=1 r=205.6k c1=1.898p c2=1.267p rl=3002" \
+    set sim [ppf_deck $d "scale=1 r=205.6k c1=1.898p c2=1.267p rl=2989" \
         {{let vi = v(ppf_ip) - v(ppf_in)} {let vi = v(ppf_qp) - v(ppf_qn)}
          {let vq = v(ppf_qp) - v(ppf_qn)} {let vq = v(ppf_ip) - v(ppf_in)}}]
     format %.2f [dict get $sim phase_err_deg]
@@ -125,13 +125,13 @@ test bench-sense-iq {I and Q exchanged read the error of the other sense} -body 
 
 test bench-halved {an output-stage resistor into ppf_qn halved moves tt past -3 deg, as the fault's patch says} -body {
     set d [scratch ppf-halved]
-    set sim [ppf_deck $d "scale=1 r=205.6k c1=1.898p c2=1.267p rl=3002" {{R21 mid1 ppf_qn {r * scale}} {R21 mid1 ppf_qn {r * scale / 2}}}]
+    set sim [ppf_deck $d "scale=1 r=205.6k c1=1.898p c2=1.267p rl=2989" {{R21 mid1 ppf_qn {r * scale}} {R21 mid1 ppf_qn {r * scale / 2}}}]
     format %.1f [dict get $sim phase_err_deg]
 } -result -4.2
 
 test bench-missing {a netlist that breaks the deck is an error, not a figure} -body {
     set d [scratch ppf-missing]
-    ppf_deck $d "scale=1 r=205.6k c1=1.898p c2=1.267p rl=3002" {{let vi =} {let vi = nosuchvector +}}
+    ppf_deck $d "scale=1 r=205.6k c1=1.898p c2=1.267p rl=2989" {{let vi =} {let vi = nosuchvector +}}
 } -returnCodes error -match glob -result {*printed no*}
 
 cleanupTests

@@ -5,7 +5,7 @@ ppf_ideal: the two-stage poly-phase filter with ideal R and C
 * ------------------------------------------------------------------------------
 
 * scale multiplies every R and every C, so the RC product moves by scale squared
-.param scale=1 r=205.6k c1=1.898p c2=1.267p rl=3002
+.param scale=1 r=205.6k c1=1.898p c2=1.267p rl=2989
 Vp tone_p 0 dc 0 ac 0.5
 Vn tone_n 0 dc 0 ac -0.5
 

@@ -1,0 +1,176 @@
+# bfsk_upconv datasheet
+
+## 1. Design
+
+The quadrature BFSK up-converter takes a 500 kHz deviation tone and a 915 MHz LO in four
+phases and puts out one sideband, 915.5 MHz at data 1 or 914.5 MHz at data 0. A two-stage RC
+poly-phase filter (PPF) makes the I and Q pairs from the differential tone. The Q pair passes
+through a polarity-switch modulator driven by the data, and the I pair through identical
+always-on switches. Two passive double-balanced mixers multiply I by the Q phase of the LO and Q
+by the I phase, and their outputs are summed into an npn13G2 differential driver. The output
+follows V = LO_Q I + LO_I (+/-1) Q (the thesis, section 3.3.1, equation 3.7). Every device is
+drawn by the errandtiles generators, and each cell is laid out from a connection table by
+`bin/errandtiles --block`.
+
+The PPF is built and signed off. The modulator, the mixers, the driver and the whole block are
+open in `signoff/pending`.
+
+## 2. Pins
+
+The pins and the levels that every bench drives are listed below.
+
+| pin | use | level |
+|---|---|---|
+| `tone_p`, `tone_n` | 500 kHz deviation tone, DC-coupled into the PPF | 100 mV peak a side (200 mV peak differential), common mode 0.15 V to 0.35 V, 0.25 V nominal |
+| `lo_ip`, `lo_in`, `lo_qp`, `lo_qn` | 915 MHz LO in four phases | 0 V to vdd, 50 % duty, 50 ps edges |
+| `data` | data input; its complement is made inside on `vdd_sw` | 0 V or vdd_sw |
+| `out_p`, `out_n` | driver output | loaded as a later section states |
+| `vdd` | driver and bias supply | 1.2 V nominal, 1.08 V to 1.32 V at the corners |
+| `vdd_sw` | modulator logic supply, kept apart so its current can be measured | equal to vdd |
+| `vss` | the one ground and substrate | 0 V |
+
+Inside the block the PPF outputs are labelled `ppf_ip`, `ppf_in`, `ppf_qp` and `ppf_qn`. The
+tone's common mode reaches the modulator and mixer switches through the PPF resistors, so it
+sets their gate drive. An nmos switch driven to vdd keeps at least 0.7 V of gate drive at
+slow_cold over the whole range, while a pmos switch would barely conduct (second review, case 2).
+
+## 3. Poly-phase filter (`ppf`)
+
+### 3.1 Circuit
+
+Each stage has four resistors and four capacitors. Output k of a stage takes a resistor from
+input k and a capacitor from input k-1, with the capacitor's bottom plate on the input side. The
+first stage's inputs are `tone_p`, `tone_p`, `tone_n`, `tone_n`, and its outputs `mid0` to `mid3`
+drive the second stage, whose outputs are `ppf_ip`, `ppf_qn`, `ppf_in` and `ppf_qp`. The I pair
+then leads the Q pair by 90 deg.
+
+The element values are given below. Resistance and capacitance are those of the kit's models at
+tt for the drawn primitives (ngspice op and AC on the cells' netlists).
+
+| stage | resistor | capacitor | pole |
+|---|---|---|---|
+| 1 (`ppf_r1`, `ppf_c1`) | 205.6 kohm, ten rppd segments of w=0.5u l=40u | 1.898 pF, two 25.1 um x 25.1 um cap_cmim units | 407.9 kHz |
+| 2 (`ppf_r2`, `ppf_c2`) | 205.6 kohm, as stage 1 | 1.267 pF, two 20.5 um x 20.5 um units | 611.0 kHz |
+
+### 3.2 Calculation
+
+The load sets the level. With the LO running, a passive mixer shows its baseband input the RF
+side's load commutated down, about R_on + 1/(4 f_LO C_L). The driver is to present C_L = 100 fF,
+which gives 2732 ohm, and an nmos switch of w=4u has R_on of about 270 ohm at 0.25 V common mode
+and vdd = 1.2 V, so each PPF output sees about 3.0 kohm. A 200 kohm filter therefore drives the
+mixers nearly as a current source. Equal loads on all four outputs keep the filter's rotational
+symmetry, so the zero of the unwanted sequence stays at each stage's pole and the phase error
+is that of the unloaded filter. The level is not. The loaded filter passes -36.8 dB, so the
+200 mV peak differential tone reaches the mixers as 2.9 mV peak differential. After the mixers'
+conversion (2/pi for a square LO) about 1.8 mV of wanted tone reaches the driver, which therefore
+needs at least 15 dB of gain at 915 MHz for the stretch row `output_level` (10 mV). A lower
+filter impedance would raise the level only as fast as it grows the capacitors, and the
+capacitors already take three quarters of the cell.
+
+The stage poles are staggered about 500 kHz so that the RC product can move by the -19 % to
++21 % that the bcs and wcs passives allow. The phase error follows from the filter's
+symmetrical components. For the sequence in which node k-1 leads node k by rho (j or -j),
+
+    H2 = (G2 + rho Y2) / (G2 + Y2 + YL)
+    H1 = (G1 + rho Y1) / (G1 + Y1 + G2 + Y2 - H2 (G2 + Y2 / rho))
+    T  = H1 H2
+
+and the input (1, 1, -1, -1) / 2 splits into a = (1 + j) / 2 of rho = j and b = (1 - j) / 2 of
+rho = -j, so I = a T(j) + b T(-j) and Q = j (a T(j) - b T(-j)), with Q = V(ppf_qp) - V(ppf_qn).
+The figures over the RC shift are given in the following table (`python3
+blocks/bfsk_upconv/ppf_calc.py`, the same as `make datasheet`, on commit 9513846 with this
+script added).
+
+| RC shift | phase error (deg) | amplitude imbalance (dB) | gain into 3.0 kohm (dB) |
+|---|---|---|---|
+| -30 % | +2.38 | 0.000 | -36.8 |
+| -19 % | +0.08 | 0.000 | -36.8 |
+| -10 % | -0.85 | 0.000 | -36.8 |
+| 0 | -1.16 | 0.000 | -36.8 |
+| +10 % | -0.89 | 0.000 | -36.8 |
+| +21 % | -0.11 | 0.000 | -36.8 |
+| +30 % | +0.81 | 0.000 | -36.8 |
+
+The error stays within 1.2 deg over the corners' spread, against the 3 deg of the row
+`ppf_phase`. The closed form is held against a second simulation in `tests/ppf.test`: the same
+network with ideal R and C (`tests/cases/ppf/ppf_ideal.cir`), measured by the ppf bench's own
+lines in ngspice, at the nominal RC and at RC products 19 % low and 21 % high. Phase and
+amplitude agree within 0.5 deg and 0.5 dB (they agree to the printed digits, -1.16178 deg and
+-36.8218 dB at nominal).
+
+### 3.3 Mismatch
+
+One element moved by 1 % turns the phase by 0.005 deg to 0.023 deg (`ppf_calc.py`). The sigma
+of one device, scaled by area from the primitives' match rows, is 0.130 % for a resistor of
+200 um2, 0.033 % for a stage 1 capacitor and 0.040 % for a stage 2 capacitor. Summed over the 16
+elements this gives a phase sigma of 0.006 deg, against 0.0069 deg from the 40 mismatch runs
+(section 3.5). The 6 deg bound of `ppf_phase_mc` is therefore loose by three orders, and the
+capacitor arrays carry no dummy ring: on the 2 x 4 grids a ring would grow each array from 8 to
+24 unit slots and the cell far past its budget, for no gain that the phase can show.
+
+### 3.4 Layout
+
+The cell is one row: `ppf_r1`, `ppf_c1`, `ppf_r2`, `ppf_c2` (`blocks/bfsk_upconv/cells.tcl`),
+placed and connected by `blocks/bfsk_upconv/ppf.table`. Each resistor array interleaves its four
+resistors in a common-centroid order between two dummies inside its own ptap ring, and each
+capacitor array assigns its units in the order ABCD/DCBA. Every pin leaves its cell downwards on
+Metal4 (Metal5 for the capacitor spines) to a channel below the row, where each net has one
+Metal3 trunk. The rings' `bn` join on the `vss` trunk. The ports are labelled at the left ends
+of their trunks.
+
+The area and wiring figures are given below (`signoff run signoff/bfsk_upconv.toml`, commit
+9513846).
+
+| figure | value |
+|---|---|
+| area (signoff LVS figure `ppf.area_um2`) | 22375 um2, budget 25000 um2 |
+| of which the two capacitor arrays, bounding boxes | 7527 um2 and 5430 um2 |
+| of which the two resistor arrays | 1805 um2 each |
+| wiring capacitance, all nets (`ppf.wiring_fF`) | 1353 fF |
+| devices and ports matched by LVS | 96 devices, 7 ports |
+
+### 3.5 Results
+
+The bench `benches/ppf.sp` drives the extracted cell as the pin table says and loads each output
+with the modelled mixer, 2732 ohm plus R_on scaled from 270 ohm by the gate drive
+(vdd - 0.75 V). It prints `phase_err_deg`, `amp_imbalance_db` and `gain_db`. The figures of the
+locked corners are given in the following table (`signoff run signoff/bfsk_upconv.toml`,
+commit 9513846).
+
+| corner | phase error (deg) | amplitude imbalance (dB) | gain (dB) |
+|---|---|---|---|
+| tt | -1.133 | 0.012 | -37.08 |
+| slow_hot | -0.015 | 0.003 | -36.90 |
+| slow_cold | -0.207 | 0.004 | -36.82 |
+| fast_hot | +0.003 | 0.018 | -37.24 |
+
+Row `ppf_phase` (-3 .. 3 deg, every corner) is met. Over 40 mismatch runs at tt the phase error
+spans -1.1475 deg to -1.1176 deg with a sigma of 0.0069 deg, and row `ppf_phase_mc` (mean
+-/+ 3 sigma within -6 .. 6 deg) reads -1.153 deg at its worst end. The extracted wiring moves the
+tt figure by 0.03 deg from the closed form's -1.16 deg.
+
+Outside CI the bench was run at the corner crossings that the specification's ranges allow
+(`signoff sim signoff/crossings.toml ppf --corner NAME --samples 0`, in `make datasheet`, commit
+9513846). Each is listed below, and none misses.
+
+| crossing | process, supply, temperature, passives | phase error (deg) | gain (dB) |
+|---|---|---|---|
+| ss_bcs | ss, 1.08 V, 85 C, bcs | +0.003 | -36.80 |
+| ss_bcs_cold | ss, 1.08 V, -20 C, bcs | +0.211 | -36.72 |
+| ff_wcs | ff, 1.32 V, 85 C, wcs | -0.015 | -37.33 |
+| ff_wcs_cold | ff, 1.32 V, -20 C, wcs | -0.207 | -37.26 |
+| ff_low_bcs | ff, 1.08 V, 85 C, bcs | +0.003 | -36.80 |
+| ff_low_wcs | ff, 1.08 V, 85 C, wcs | -0.015 | -36.90 |
+
+### 3.6 Fault F1
+
+The fault `ppf_half_resistor` (`tests/faults/ppf_half_resistor.patch`) halves the stage 2
+resistor into `ppf_qn` from ten segments to five in `blocks/bfsk_upconv/cells.tcl`, so the
+layout and, through the cell's symbol, the schematic change together; the copy builds and
+passes LVS. The calculation expects -4.2 deg at tt, -3.7 deg with the RC product 21 % high and
+-2.3 deg with it 19 % low. The loaded filter makes the output node a sum of two currents that
+add in phase for the wanted sequence, so halving one output resistor mostly moves the amplitude
+(1.6 dB) and turns the phase by about 3 deg. An I-side resistor halved turns it the other way,
+from -1.16 deg to -0.17 deg, and would not be caught, which is why the fault takes the Q side.
+`signoff run signoff/bfsk_upconv.toml` reports the fault caught by `spec:ppf_phase` (commit
+9513846).
