@@ -39,7 +39,9 @@ elsewhere, and low otherwise.
      - medium
      - The area plan states 34000 um2 and names the way to about 20000 um2 (w=0.5u, one shared
        cap array). S1 stays unmet until the layout meets it.
-     - ``block:ppf``, ``block:bfsk_upconv``
+     - The ppf cell, with w=0.5u rppd and no dummy units, measures 22375 um2 in
+       ``signoff run signoff/bfsk_upconv.toml`` (project row ``ppf_area``, budget 25000 um2). The
+       top and S1 are ``block:bfsk_upconv``.
    * - DR4, static current could cancel
      - At fast_hot with LO_I high, one LO pin sources gate current and the other sinks tunnelling
        current, so a signed sum cancels them and can fall below zero.
@@ -59,11 +61,13 @@ elsewhere, and low otherwise.
      - Halving a first-stage resistor moves B1 only from +1.41 to +1.13 deg at tt, and halving a
        segment count without a new order made the generator refuse the patched build.
      - high
-     - F1 halves a resistor of the output stage (about 10 deg at tt, written in the patch), and
-       ``rppd_array`` accepts unequal resistors with a derived order.
+     - F1 halves the output-stage resistor into ``ppf_qn`` (-4.2 deg at tt in the loaded filter,
+       written in the patch; an I-side one moves the phase toward zero and would not be caught),
+       and ``rppd_array`` accepts unequal resistors with a derived order.
      - tests/generate.test build-4424 (counts 4 4 2 4, order auto), tests/order.test auto-1 and
-       auto-2, and the gallery cell ``rppd_unequal``, which passes drc, lvs and pex. F1 itself
-       is ``fault:ppf_half_resistor``.
+       auto-2, and the gallery cell ``rppd_unequal``, which passes drc, lvs and pex. F1 is caught
+       by ``spec:ppf_phase`` in ``signoff run signoff/bfsk_upconv.toml``, and tests/ppf.test
+       bench-halved reads -4.2 deg on the ideal twin.
    * - DR7, driver tail headroom at slow_cold
      - At ss, 1.08 V and -20 C, a corner that was not run, an rppd base divider leaves the tail
        about 35 mV of Vds, the mirror enters triode and the output collapses.
@@ -117,7 +121,9 @@ elsewhere, and low otherwise.
      - medium
      - The PPF impedance, coupling capacitance and driver input are chosen together by a written
        hand calculation before the PPF is drawn, and S3 records the result.
-     - ``block:ppf``
+     - The calculation in the up-converter's datasheet (section 3.2): -36.9 dB into the 2989 ohm
+       load, about 1.8 mV of wanted tone at the driver, so the driver needs 15 dB. The ppf bench
+       prints ``gain_db`` at every corner. S3 itself waits for ``bfsk_upconv:spec:sideband``.
    * - DR14, Vbe replica left the tail no headroom
      - A replica on vss leaves the tail about 24 mV of Vds at slow_cold, a stacked one needs about
        1.43 V from a 1.08 V supply, and B3 still reads about 38 dB.
@@ -138,7 +144,9 @@ elsewhere, and low otherwise.
        crossings left out, so the corners could not count as closed.
      - medium
      - ff at 85 C and 1.08 V, with each set of passives, joins the crossings.
-     - The crossings run with the ppf bench, ``block:ppf``.
+     - ``make datasheet`` runs the ppf bench at six crossings (``signoff/crossings.toml``), ff at
+       85 C and 1.08 V with bcs and with wcs passives among them. Every one is within 0.25 deg;
+       the up-converter's datasheet, section 3.5, lists them.
    * - Case 1, ring grounded only through the substrate
      - Magic joins every ptap ring to the substrate node, so a ring with no metal route to
        ``vss`` still extracts onto ``vss`` and passes LVS, extraction and a closed-ring check.

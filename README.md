@@ -5,18 +5,24 @@ small, matched analog primitives: interleaved rppd resistor arrays with dummies 
 ptap ring, cap_cmim unit arrays in common-centroid order with a dummy ring, common-centroid
 sg13_lv_nmos and sg13_lv_pmos pairs and current mirrors with shorted dummies inside their own
 tap ring, cross-quad npn13G2 pairs inside a double ring, and guard rings (ptap, ntap, and the
-two double rings). From them it will build the quadrature BFSK up-converter of a 902-928 MHz
-implant transmitter. Whatever is not built or not met yet stands in `signoff/pending`.
+two double rings). From them it builds the quadrature BFSK up-converter of a 902-928 MHz
+implant transmitter, cell by cell (`blocks/bfsk_upconv/`, datasheet `doc/bfsk_upconv.md`). Its
+two-stage RC poly-phase filter is signed off. Whatever is not built or not met yet stands in
+`signoff/pending`.
 
 ## Commands
 
-    make          draw every reference and gallery cell into build/cells
+    make          draw every reference and gallery cell into build/cells, and the block's
+                  cells into build/blocks
     make test     the tests, then sign-off; the last line is "N passed, N failed"
 
 `make test` runs the Tcl tests (`tests/all.tcl`), the stand-in check of the ring cells
-(`make check-rings`), the centroid check of the common-centroid cells (`make check-centroids`)
-and `signoff run signoff/primitives.toml`, then prints `signoff/pending`. It fails when any test
-fails or when signoff ends in FAIL or ERROR.
+(`make check-rings`), the centroid check of the common-centroid cells (`make check-centroids`),
+`signoff run signoff/primitives.toml` and `signoff run signoff/bfsk_upconv.toml`, then prints
+`signoff/pending`. It fails when any test fails or when signoff ends in FAIL or ERROR.
+
+`make datasheet` runs what the datasheets quote outside CI: the PPF's nodal calculation and
+the ppf bench at the corner crossings (`signoff/crossings.toml`).
 
 `make bench` draws the gallery in one Magic session and prints cells per second, and
 `make clean` removes build/.
@@ -36,6 +42,15 @@ names the key and the rule. Lengths take SI suffixes (`1u`, `1000n`) or plain mi
 The symbol carries the subcircuit in its `spice_sym_def`, so a schematic that places it
 netlists to the cell's own devices and needs no `.include` of `NAME.spice`. In a parameter file,
 a line that is not a Tcl list is an error naming the file and the line, and nothing is drawn.
+
+A block cell is laid out from its connection table, after its primitives:
+
+    bin/errandtiles --file blocks/bfsk_upconv/cells.tcl --block blocks/bfsk_upconv/ppf.table out=build/blocks
+
+A table places each instance (`place INSTANCE CELL X Y`, one row) and lists each net on one line
+(`net NAME [port] INSTANCE.PIN ...`). Every pin leaves its cell downwards to a channel below the
+row, where the net has one Metal3 trunk. A pin on no net, a net or pin given twice, or a name
+that is not there is an error naming the table's line, and nothing is drawn.
 
 Every generator has a datasheet in doc/ (`doc/rppd_array.md`, `doc/cmim_array.md`,
 `doc/mos_pair.md`, `doc/npn_pair.md`, `doc/guard_ring.md`) with its design, ports, parameters and
@@ -66,6 +81,8 @@ needs `$HOME/.xschem` to exist. `.ci/run` installs by name what the image lacks 
 Measured on this machine (Intel Xeon at 2.0 GHz) limited to two cores with `taskset -c 0,1`, on
 2026-12-20:
 
+- `bash .ci/run` in a fresh clone of commit 9a213dc (68 cells and the ppf block; 173 Tcl tests,
+  the ring and centroid checks, `signoff run` of both configurations with fault F1): 205 s wall.
 - `bash .ci/run` in a fresh clone of commit b68014c (66 cells; 131 Tcl tests, the ring and
   centroid checks, `signoff run signoff/primitives.toml`): 185 s wall.
 - `make` from an empty build/ (66 cells, one KLayout run for the 11 kit cores), commit 5880063:

@@ -56,16 +56,17 @@ tt for the drawn primitives (ngspice op and AC on the cells' netlists).
 
 The load sets the level. With the LO running, a passive mixer shows its baseband input the RF
 side's load commutated down, about R_on + 1/(4 f_LO C_L). The driver is to present C_L = 100 fF,
-which gives 2732 ohm, and an nmos switch of w=4u has R_on of about 270 ohm at 0.25 V common mode
-and vdd = 1.2 V, so each PPF output sees about 3.0 kohm. A 200 kohm filter therefore drives the
+which gives 2732 ohm. An nmos switch of w=4u has R_on of 257 ohm at 0.25 V common mode, tt and
+vdd = 1.2 V (`tests/cases/ppf/switch_ron_tt.sp`, 203 ohm at 0.15 V and 356 ohm at 0.35 V), so
+each PPF output sees 2989 ohm. A 200 kohm filter therefore drives the
 mixers nearly as a current source. Equal loads on all four outputs keep the filter's rotational
 symmetry, so the zero of the unwanted sequence stays at each stage's pole and the phase error
-is that of the unloaded filter. The level is not. The loaded filter passes -36.8 dB, so the
+is that of the unloaded filter. The level is not. The loaded filter passes -36.9 dB, so the
 200 mV peak differential tone reaches the mixers as 2.9 mV peak differential. After the mixers'
 conversion (2/pi for a square LO) about 1.8 mV of wanted tone reaches the driver, which therefore
-needs at least 15 dB of gain at 915 MHz for the stretch row `output_level` (10 mV). A lower
-filter impedance would raise the level only as fast as it grows the capacitors, and the
-capacitors already take three quarters of the cell.
+needs at least 15 dB of gain at 915 MHz for the stretch row `output_level` (10 mV). Halving
+the filter's impedance would raise the level by 6 dB and double the capacitors, which already
+take more than half of the cell.
 
 The stage poles are staggered about 500 kHz so that the RC product can move by the -19 % to
 +21 % that the bcs and wcs passives allow. The phase error follows from the filter's
@@ -78,25 +79,25 @@ symmetrical components. For the sequence in which node k-1 leads node k by rho (
 and the input (1, 1, -1, -1) / 2 splits into a = (1 + j) / 2 of rho = j and b = (1 - j) / 2 of
 rho = -j, so I = a T(j) + b T(-j) and Q = j (a T(j) - b T(-j)), with Q = V(ppf_qp) - V(ppf_qn).
 The figures over the RC shift are given in the following table (`python3
-blocks/bfsk_upconv/ppf_calc.py`, the same as `make datasheet`, on commit 9513846 with this
-script added).
+blocks/bfsk_upconv/ppf_calc.py` in `make datasheet`, commit 9a213dc).
 
-| RC shift | phase error (deg) | amplitude imbalance (dB) | gain into 3.0 kohm (dB) |
+| RC shift | phase error (deg) | amplitude imbalance (dB) | gain into 2989 ohm (dB) |
 |---|---|---|---|
 | -30 % | +2.38 | 0.000 | -36.8 |
 | -19 % | +0.08 | 0.000 | -36.8 |
-| -10 % | -0.85 | 0.000 | -36.8 |
-| 0 | -1.16 | 0.000 | -36.8 |
-| +10 % | -0.89 | 0.000 | -36.8 |
-| +21 % | -0.11 | 0.000 | -36.8 |
-| +30 % | +0.81 | 0.000 | -36.8 |
+| -10 % | -0.85 | 0.000 | -36.9 |
+| 0 | -1.16 | 0.000 | -36.9 |
+| +10 % | -0.89 | 0.000 | -36.9 |
+| +21 % | -0.11 | 0.000 | -36.9 |
+| +30 % | +0.81 | 0.000 | -36.9 |
 
 The error stays within 1.2 deg over the corners' spread, against the 3 deg of the row
 `ppf_phase`. The closed form is held against a second simulation in `tests/ppf.test`: the same
 network with ideal R and C (`tests/cases/ppf/ppf_ideal.cir`), measured by the ppf bench's own
 lines in ngspice, at the nominal RC and at RC products 19 % low and 21 % high. Phase and
-amplitude agree within 0.5 deg and 0.5 dB (they agree to the printed digits, -1.16178 deg and
--36.8218 dB at nominal).
+amplitude agree within 0.5 deg and 0.5 dB. At nominal ngspice prints -1.16178 deg and
+-36.859 dB, and the closed form gives -1.16178 deg and -36.8590 dB (tests/ppf.test,
+ideal-nominal).
 
 ### 3.3 Mismatch
 
@@ -118,8 +119,8 @@ Metal4 (Metal5 for the capacitor spines) to a channel below the row, where each 
 Metal3 trunk. The rings' `bn` join on the `vss` trunk. The ports are labelled at the left ends
 of their trunks.
 
-The area and wiring figures are given below (`signoff run signoff/bfsk_upconv.toml`, commit
-9513846).
+The area and wiring figures are given below (`signoff run signoff/bfsk_upconv.toml` in
+`bash .ci/run` on a fresh clone of commit 9a213dc).
 
 | figure | value |
 |---|---|
@@ -132,35 +133,36 @@ The area and wiring figures are given below (`signoff run signoff/bfsk_upconv.to
 ### 3.5 Results
 
 The bench `benches/ppf.sp` drives the extracted cell as the pin table says and loads each output
-with the modelled mixer, 2732 ohm plus R_on scaled from 270 ohm by the gate drive
+with the modelled mixer, 2732 ohm plus R_on scaled from 257 ohm by the gate drive
 (vdd - 0.75 V). It prints `phase_err_deg`, `amp_imbalance_db` and `gain_db`. The figures of the
-locked corners are given in the following table (`signoff run signoff/bfsk_upconv.toml`,
-commit 9513846).
+locked corners are given in the following table (`signoff run signoff/bfsk_upconv.toml` in
+`bash .ci/run` on a fresh clone of commit 9a213dc).
 
 | corner | phase error (deg) | amplitude imbalance (dB) | gain (dB) |
 |---|---|---|---|
-| tt | -1.133 | 0.012 | -37.08 |
-| slow_hot | -0.015 | 0.003 | -36.90 |
-| slow_cold | -0.207 | 0.004 | -36.82 |
-| fast_hot | +0.003 | 0.018 | -37.24 |
+| tt | -1.133 | 0.012 | -37.12 |
+| slow_hot | -0.015 | 0.003 | -36.94 |
+| slow_cold | -0.207 | 0.004 | -36.86 |
+| fast_hot | +0.003 | 0.018 | -37.27 |
 
 Row `ppf_phase` (-3 .. 3 deg, every corner) is met. Over 40 mismatch runs at tt the phase error
-spans -1.1475 deg to -1.1176 deg with a sigma of 0.0069 deg, and row `ppf_phase_mc` (mean
--/+ 3 sigma within -6 .. 6 deg) reads -1.153 deg at its worst end. The extracted wiring moves the
+spans -1.1475 deg to -1.1176 deg with a sigma of 0.0069 deg (read from the 40 runs' logs of the
+same signoff run), and row `ppf_phase_mc` (mean -/+ 3 sigma within -6 .. 6 deg) reads
+-1.153 deg at its worst end. The extracted wiring moves the
 tt figure by 0.03 deg from the closed form's -1.16 deg.
 
 Outside CI the bench was run at the corner crossings that the specification's ranges allow
 (`signoff sim signoff/crossings.toml ppf --corner NAME --samples 0`, in `make datasheet`, commit
-9513846). Each is listed below, and none misses.
+9a213dc). Each is listed below, and none misses.
 
 | crossing | process, supply, temperature, passives | phase error (deg) | gain (dB) |
 |---|---|---|---|
-| ss_bcs | ss, 1.08 V, 85 C, bcs | +0.003 | -36.80 |
-| ss_bcs_cold | ss, 1.08 V, -20 C, bcs | +0.211 | -36.72 |
-| ff_wcs | ff, 1.32 V, 85 C, wcs | -0.015 | -37.33 |
-| ff_wcs_cold | ff, 1.32 V, -20 C, wcs | -0.207 | -37.26 |
-| ff_low_bcs | ff, 1.08 V, 85 C, bcs | +0.003 | -36.80 |
-| ff_low_wcs | ff, 1.08 V, 85 C, wcs | -0.015 | -36.90 |
+| ss_bcs | ss, 1.08 V, 85 C, bcs | +0.003 | -36.85 |
+| ss_bcs_cold | ss, 1.08 V, -20 C, bcs | +0.211 | -36.77 |
+| ff_wcs | ff, 1.32 V, 85 C, wcs | -0.015 | -37.36 |
+| ff_wcs_cold | ff, 1.32 V, -20 C, wcs | -0.207 | -37.29 |
+| ff_low_bcs | ff, 1.08 V, 85 C, bcs | +0.003 | -36.85 |
+| ff_low_wcs | ff, 1.08 V, 85 C, wcs | -0.015 | -36.94 |
 
 ### 3.6 Fault F1
 
@@ -172,5 +174,6 @@ passes LVS. The calculation expects -4.2 deg at tt, -3.7 deg with the RC product
 add in phase for the wanted sequence, so halving one output resistor mostly moves the amplitude
 (1.6 dB) and turns the phase by about 3 deg. An I-side resistor halved turns it the other way,
 from -1.16 deg to -0.17 deg, and would not be caught, which is why the fault takes the Q side.
-`signoff run signoff/bfsk_upconv.toml` reports the fault caught by `spec:ppf_phase` (commit
-9513846).
+`signoff run signoff/bfsk_upconv.toml` (fresh clone of commit 9a213dc) reports the fault caught
+by `spec:ppf_phase` at -4.29 deg at tt, and outside the bound at three of the four corners, the
+least -2.53 deg.
