@@ -66,6 +66,8 @@ proc ppf_deck {dir params {edits {}}} {
     close $f
     if {![regexp {(?s)\n(\.control.*\.endc)} $bench -> control]} { error "benches/ppf.sp holds no .control block" }
     set net [regsub -line {^\.param scale=.*$} $net ".param $params"]
+    # The twin has no modulator, so its outputs stand for the modulator's
+    set control [string map {v(mod_ip) v(ppf_ip) v(mod_in) v(ppf_in) v(mod_qp) v(ppf_qp) v(mod_qn) v(ppf_qn)} $control]
     set deck [string map $edits "$net\n$control\n.end\n"]
     set path [file join $dir deck.sp]
     set f [open $path w]
@@ -92,7 +94,7 @@ foreach {id scale rl} {
 } {
     test ideal-$id "the ideal twin at scale $scale agrees with the closed form within 0.5 deg and 0.5 dB" -body {
         set d [scratch ppf-ideal-$id]
-        set sim [ppf_deck $d "scale=$scale r=205.6k c1=1.898p c2=1.267p rl=$rl"]
+        set sim [ppf_deck $d "scale=$scale r=205.6k c1=1.898p c2=1.267p rl=$rl data=1"]
         lassign [ppf_closed [expr {205.6e3 * $scale}] [expr {1.898e-12 * $scale}] [expr {1.267e-12 * $scale}] $rl] phase imbalance gain
         list [close_to [dict get $sim phase_err_deg] $phase 0.5] \
              [close_to [dict get $sim amp_imbalance_db] $imbalance 0.5] \
@@ -110,14 +112,14 @@ test closed-nominal {the closed form at the chosen values: -1.16 deg, 0 dB, -36.
 
 test bench-sense-q {a swapped Q pair reads 180 deg off, wrapped into (-180, 180]} -body {
     set d [scratch ppf-sense-q]
-    set sim [ppf_deck $d "scale=1 r=205.6k c1=1.898p c2=1.267p rl=2989" \
+    set sim [ppf_deck $d "scale=1 r=205.6k c1=1.898p c2=1.267p rl=2989 data=1" \
         {{v(ppf_qp) - v(ppf_qn)} {v(ppf_qn) - v(ppf_qp)}}]
     format %.2f [dict get $sim phase_err_deg]
 } -result 178.84
 
 test bench-sense-iq {I and Q exchanged read the error of the other sense} -body {
     set d [scratch ppf-sense-iq]
-    set sim [ppf_deck $d "scale=1 r=205.6k c1=1.898p c2=1.267p rl=2989" \
+    set sim [ppf_deck $d "scale=1 r=205.6k c1=1.898p c2=1.267p rl=2989 data=1" \
         {{let vi = v(ppf_ip) - v(ppf_in)} {let vi = v(ppf_qp) - v(ppf_qn)}
          {let vq = v(ppf_qp) - v(ppf_qn)} {let vq = v(ppf_ip) - v(ppf_in)}}]
     format %.2f [dict get $sim phase_err_deg]
@@ -125,13 +127,29 @@ test bench-sense-iq {I and Q exchanged read the error of the other sense} -body 
 
 test bench-halved {an output-stage resistor into ppf_qn halved moves tt past -3 deg, as the fault's patch says} -body {
     set d [scratch ppf-halved]
-    set sim [ppf_deck $d "scale=1 r=205.6k c1=1.898p c2=1.267p rl=2989" {{R21 mid1 ppf_qn {r * scale}} {R21 mid1 ppf_qn {r * scale / 2}}}]
+    set sim [ppf_deck $d "scale=1 r=205.6k c1=1.898p c2=1.267p rl=2989 data=1" {{R21 mid1 ppf_qn {r * scale}} {R21 mid1 ppf_qn {r * scale / 2}}}]
     format %.1f [dict get $sim phase_err_deg]
 } -result -4.2
 
+# The row's figure is the worse of the data values; the twin reads the same at both, so one
+# data value is moved by a known amount
+foreach {id shift worst second} {
+    second-smaller {+ $level * 0.5} -1.16 -0.66
+    second-larger  {- $level * 0.5} -1.66 -1.66
+    second-sign    {+ $level * 2.5}  1.34  1.34
+} {
+    test bench-worst-$id "the bench keeps the data value of larger magnitude ($id)" -body {
+        set d [scratch ppf-worst-$id]
+        set line {let raw = (cph(vi) - cph(vq)) * 180 / pi - 90}
+        set sim [ppf_deck $d "scale=1 r=205.6k c1=1.898p c2=1.267p rl=2989 data=1" [list $line "$line $shift"]]
+        list [format %.2f [dict get $sim phase_err_deg]] \
+            [format %.2f [dict get $sim phase_err_deg_d0]] [format %.2f [dict get $sim phase_err_deg_d1]]
+    } -result [list $worst -1.16 $second]
+}
+
 test bench-missing {a netlist that breaks the deck is an error, not a figure} -body {
     set d [scratch ppf-missing]
-    ppf_deck $d "scale=1 r=205.6k c1=1.898p c2=1.267p rl=2989" {{let vi =} {let vi = nosuchvector +}}
+    ppf_deck $d "scale=1 r=205.6k c1=1.898p c2=1.267p rl=2989 data=1" {{let vi =} {let vi = nosuchvector +}}
 } -returnCodes error -match glob -result {*printed no*}
 
 cleanupTests

@@ -4,8 +4,9 @@ ppf_ideal: the two-stage poly-phase filter with ideal R and C
 * Ideal-element twin of the ppf cell, measured by the ppf bench's own lines
 * ------------------------------------------------------------------------------
 
-* scale multiplies every R and every C, so the RC product moves by scale squared
-.param scale=1 r=205.6k c1=1.898p c2=1.267p rl=2989
+* scale multiplies every R and every C, so the RC product moves by scale squared. data
+* stands for the modulator's input, which the twin does not hold.
+.param scale=1 r=205.6k c1=1.898p c2=1.267p rl=2989 data=1
 Vp tone_p 0 dc 0 ac 0.5
 Vn tone_n 0 dc 0 ac -0.5
 
