@@ -99,7 +99,11 @@ elsewhere, and low otherwise.
      - high
      - Identical always-on gates in the I path, and the ``ppf`` bench loaded with the mixers'
        operating input impedance, held within 0.5 deg of the new locked row B1o.
-     - ``block:ppf``, ``block:modulator``, ``block:mixer``
+     - The modulator cell holds the same switch cells on both pairs, and the ppf bench with the
+       PPF and the modulator extracted reads the I/Q error at the modulator's outputs within
+       0.0015 deg of itself at data 0 and 1 (``signoff run signoff/bfsk_upconv.toml``, commit
+       6571a20). The load is still the modelled one until ``block:mixer``, and the comparison
+       with B1o waits for ``bfsk_upconv:spec:ppf_phase_operating``.
    * - DR11, MOS dummies were transistors
      - In ABBA with 2 fingers a side the row ends on A's drain, so a dummy gate beyond it is an
        off transistor that netgen keeps, and LVS fails or only A's drain carries the extra junction.

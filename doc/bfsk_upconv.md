@@ -12,8 +12,8 @@ follows V = LO_Q I + LO_I (+/-1) Q (the thesis, section 3.3.1, equation 3.7). Ev
 drawn by the errandtiles generators, and each cell is laid out from a connection table by
 `bin/errandtiles --block`.
 
-The PPF is built and signed off. The modulator, the mixers, the driver and the whole block are
-open in `signoff/pending`.
+The PPF and the modulator are built and signed off. The mixers, the driver and the whole block
+are open in `signoff/pending`.
 
 ## 2. Pins
 
@@ -132,7 +132,8 @@ The area and wiring figures are given below (`signoff run signoff/bfsk_upconv.to
 
 ### 3.5 Results
 
-The bench `benches/ppf.sp` drives the extracted cell as the pin table says and loads each output
+These are the figures of the PPF alone, before the modulator joined the bench (section 4.5
+gives them with it). The bench `benches/ppf.sp` drives the extracted cell as the pin table says and loads each output
 with the modelled mixer, 2732 ohm plus R_on scaled from 257 ohm by the gate drive
 (vdd - 0.75 V). It prints `phase_err_deg`, `amp_imbalance_db` and `gain_db`. The figures of the
 locked corners are given in the following table (`signoff run signoff/bfsk_upconv.toml` in
@@ -177,3 +178,109 @@ from -1.16 deg to -0.17 deg, and would not be caught, which is why the fault tak
 `signoff run signoff/bfsk_upconv.toml` (fresh clone of commit 9a213dc) reports the fault caught
 by `spec:ppf_phase` at -4.29 deg at tt, and outside the bound at three of the four corners, the
 least -2.53 deg.
+
+## 4. Modulator (`modulator`)
+
+### 4.1 Circuit
+
+The modulator passes the I pair straight on and the Q pair straight or crossed. Each input of a
+pair is the common source of one `mos_pair` of two nmos switches (`mod_sw`, w=4u l=0.13u each,
+two fingers of 2 um, ABBA). Switch A of a pair goes to the output of the same sign and switch B
+to the other. On the Q pair the A gates take `data_buf` and the B gates `data_b`, so the pair is
+straight at data 1 and crossed at data 0. On the I pair the same cells have their A gates on
+`vdd_sw` and their B gates on `vss`, so every output of either pair sees one on switch and one
+off switch, drawn alike. The data inverters are one nmos pair (`mod_invn`, w=1u) and one pmos
+pair (`mod_invp`, w=2u), each pair's common source on its rail: device A of each makes `data_b`
+from `data`, device B makes `data_buf` from `data_b`, so both gate phases come from equal
+stages.
+
+The switch states are given below.
+
+| data | `mod_qp`, `mod_qn` | `mod_ip`, `mod_in` |
+|---|---|---|
+| 1 | `ppf_qp`, `ppf_qn` | `ppf_ip`, `ppf_in` |
+| 0 | `ppf_qn`, `ppf_qp` | `ppf_ip`, `ppf_in` |
+
+The ports, in the subcircuit's order, are `ppf_ip ppf_in ppf_qp ppf_qn mod_ip mod_in mod_qp
+mod_qn data vdd_sw vss`.
+
+### 4.2 Switch type and size
+
+The switches pass the tone at its common mode, 0.15 V to 0.35 V. An nmos gate on vdd_sw has
+0.73 V to 0.93 V of gate-source voltage at 1.08 V, against a threshold of roughly 0.5 V,
+so it conducts over the whole range. A pmos switch with its gate at 0 V sees only 0.15 V to
+0.35 V, under its threshold, so a transmission gate would add gate load and no conduction, and
+the switches are nmos alone. Because the PPF drives the mixers nearly as a current source, the
+switches' on-resistance adds to a 2989 ohm load and moves neither the phase (the I and Q paths
+hold identical switches) nor the level by much. The size was set to keep it under a third of
+that load at the worst end, slow_cold and 0.35 V. One op run of the extracted modulator at each
+end of the range checks it (`benches/modulator.sp`, 1 mV across one on switch). The figures are
+given below (`signoff run signoff/bfsk_upconv.toml` in `bash .ci/run` on a fresh clone of commit
+6571a20).
+
+| corner | R_on at 0.15 V (ohm) | R_on at 0.35 V (ohm) |
+|---|---|---|
+| tt | 215 | 390 |
+| slow_hot | 337 | 839 |
+| slow_cold | 315 | 994 |
+| fast_hot | 194 | 266 |
+
+At 0.25 V and tt the switch reads 277 ohm, against 257 ohm for a lone device of the same size.
+The project row `mod_ron` (stretch, at most 1000 ohm) holds it at every corner, with 6 ohm to
+spare at slow_cold and 0.35 V.
+
+### 4.3 Static current
+
+The modulator's static current is the current delivered by `vdd_sw` and by the data input, each
+taken as max(0, current delivered) so that a sinking pin reads zero. It is given below at the
+common mode of 0.25 V (same run).
+
+| corner | vdd_sw at data 0 (nA) | vdd_sw at data 1 (nA) | data input at data 1 (nA) |
+|---|---|---|---|
+| tt | 0.446 | 0.385 | 0.060 |
+| slow_hot | 0.314 | 0.304 | 0.010 |
+| slow_cold | 0.025 | 0.019 | 0.006 |
+| fast_hot | 21.07 | 20.47 | 0.601 |
+
+At data 0 the data input sinks gate leakage and reads zero. The fast_hot figure is the
+inverters' off-state leakage. It is 2 % of the 1 uA that row `static_current` allows the
+modulator and the mixers together (project row `mod_static`, stretch).
+
+### 4.4 Layout
+
+The cell is one row (`blocks/bfsk_upconv/modulator.table`): the two inverter pairs, then the
+two Q switch pairs and the two I switch pairs, each `mos_pair` inside its own tap ring (ptap for
+nmos, ntap in n-well for pmos, the pmos ring on `vdd_sw`). The pins leave each cell downwards on
+Metal4 to one Metal3 trunk a net. The figures are given below (same run).
+
+| figure | value |
+|---|---|
+| area (`modulator.area_um2`) | 1275 um2, budget 3000 um2 |
+| wiring capacitance, all nets (`modulator.wiring_fF`) | 155.6 fF |
+| devices matched by LVS | 12 (the dummies dropped as shorted) |
+
+### 4.5 Results with the PPF
+
+The ppf bench now holds the extracted PPF and modulator together and loads the modulator's
+outputs with the modelled mixers. It runs data 0 and data 1 and prints each data value's phase
+error at the PPF outputs (`phase_err_deg_d0`, `phase_err_deg_d1`) and, for the rows, the worse
+of the two (`phase_err_deg`). At the modulator's outputs it prints the I/Q phase error with Q
+taken at the data's sign (`mod_phase_err_deg`), the change of that error from data 0 to data 1
+(`data_delta_deg`), and the Q pair's turn between the two data values less 180 deg
+(`q_flip_err_deg`, project row `q_flip`, -3 .. 3 deg at every corner). The figures are given in
+the following table (same run).
+
+| corner | PPF outputs, data 0 / data 1 (deg) | modulator outputs, data 0 / data 1 (deg) | Q turn less 180 (deg) | gain at the PPF outputs (dB) |
+|---|---|---|---|---|
+| tt | -1.142 / -1.141 | -1.143 / -1.141 | -0.0012 | -36.36 |
+| slow_hot | -0.025 / -0.023 | -0.025 / -0.024 | -0.0013 | -35.69 |
+| slow_cold | -0.216 / -0.215 | -0.217 / -0.216 | -0.0017 | -35.58 |
+| fast_hot | -0.007 / -0.005 | -0.007 / -0.006 | -0.0016 | -36.64 |
+
+Rows `ppf_phase` and `q_flip` are met at every corner, and the data value moves the error by
+0.0015 deg at most. At the corner crossings (`make datasheet` after that run, commit 6571a20)
+the worse data value reads +0.203 deg at ss_bcs_cold, -0.216 deg at ff_wcs_cold and within
+0.025 deg at the other four, with the Q turn within 0.0014 deg of 180 deg everywhere. Over 40 mismatch runs at tt, row `ppf_phase_mc` reads -1.163 deg at its worst
+end. Fault F1 is still caught by `spec:ppf_phase` (-4.29 deg at tt). The modulator's series
+resistance raises the level at the PPF outputs by 0.8 dB against the PPF alone, because the
+filter works nearly as a current source into a slightly larger load.
