@@ -15,7 +15,7 @@ PYTHON_EXE ?= python3
 
 # Up-converter cells, each a connection table and a schematic
 BLOCK        := blocks/bfsk_upconv
-BLOCK_CELLS  := ppf modulator
+BLOCK_CELLS  := ppf modulator mixer
 BLOCK_INPUTS := $(BLOCK)/cells.tcl $(foreach c,$(BLOCK_CELLS),$(BLOCK)/$(c).table $(BLOCK)/$(c).sch)
 XSCHEMRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 

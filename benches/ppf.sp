@@ -16,18 +16,19 @@ Xppf tone_p tone_n ppf_ip ppf_in ppf_qp ppf_qn 0 ppf
 Xmod ppf_ip ppf_in ppf_qp ppf_qn mod_ip mod_in mod_qp mod_qn data vdd_sw 0 modulator
 
 * ---- Mixer load, modelled ------------------------------------------------------
-* Each modulator output sees a running passive mixer: R_on + 1/(4 f_LO C_L), with
-* C_L = 100 fF (the driver's input) giving 2732 ohm. R_on is 257 ohm for an nmos switch of
-* w=4u at 0.25 V common mode, tt and 1.2 V (tests/cases/ppf/switch_ron_tt.sp), scaled as
-* 1/(vdd - vcm - 0.5 V) at the other supplies. A source at the common mode keeps the DC of
-* the outputs where the tone puts it.
-.param r_on={257 * (1.2 - 0.75) / (vsw - 0.75)}
-.param r_load={2732 + r_on}
+* Each modulator output sees a running passive mixer, whose input resistance to the common
+* mode is measured at each corner by benches/mixer.sp (extracted mixer, LO running, 100 fF on
+* each RF node), which also holds this model within 10 % of it (row rin_model). The corner is
+* told by vdd and the temperature. A source at the common mode keeps the DC of the outputs
+* where the tone puts it.
+* ---- Mixer load model, the same lines as in benches/mixer.sp (tests/mixer.test) ----
+.param rl_tt=2010 rl_slow_hot=2005 rl_slow_cold=2005 rl_fast_hot=2010
+Bmodel r_model 0 V = vdd > 1.25 ? rl_fast_hot : (vdd < 1.15 ? (temper > 50 ? rl_slow_hot : rl_slow_cold) : rl_tt)
 Vcm cm 0 {vcm}
-Rli mod_ip cm {r_load}
-Rlin mod_in cm {r_load}
-Rlq mod_qp cm {r_load}
-Rlqn mod_qn cm {r_load}
+Bli mod_ip cm I = (v(mod_ip) - v(cm)) / v(r_model)
+Blin mod_in cm I = (v(mod_in) - v(cm)) / v(r_model)
+Blq mod_qp cm I = (v(mod_qp) - v(cm)) / v(r_model)
+Blqn mod_qn cm I = (v(mod_qn) - v(cm)) / v(r_model)
 
 .control
 set num_threads=1

@@ -17,3 +17,7 @@ mos_pair name mod_sw type nmos w 2u l 0.13u fingers 2 order auto dummies 1
 # Data inverters: A makes data_b, B makes data_buf, on vss and vdd_sw
 mos_pair name mod_invn type nmos w 1u l 0.13u fingers 2 order auto dummies 1
 mos_pair name mod_invp type pmos w 2u l 0.13u fingers 2 order auto dummies 1
+
+# ---- mixer ---------------------------------------------------------------------
+# Commutating switches, w=4u l=0.13u a device (two 2u fingers), as the modulator's
+mos_pair name mix_sw type nmos w 2u l 0.13u fingers 4 order auto dummies 1

@@ -36,6 +36,7 @@ proc errandtiles::assemble::read_table {path cell_ports} {
     close $f
 
     set name ""
+    set trunks fit
     set places [dict create]
     set nets [dict create]
     set pin_line [dict create]
@@ -54,6 +55,12 @@ proc errandtiles::assemble::read_table {path cell_ports} {
                 if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
                     table_error $path $number "'$name' is not a cell name"
                 }
+            }
+            trunks {
+                if {[llength $words] != 2 || [lindex $words 1] ni {fit full}} {
+                    table_error $path $number "give: trunks fit (each net's own span) or trunks full (every trunk across the row)"
+                }
+                set trunks [lindex $words 1]
             }
             place {
                 if {[llength $words] != 5} { table_error $path $number "give: place INSTANCE CELL X Y" }
@@ -110,7 +117,7 @@ proc errandtiles::assemble::read_table {path cell_ports} {
                 dict set nets $net [dict create port $port pins $pins line $number]
             }
             default {
-                table_error $path $number "unknown line '[lindex $words 0]' (cell, place or net)"
+                table_error $path $number "unknown line '[lindex $words 0]' (cell, trunks, place or net)"
             }
         }
     }
@@ -124,7 +131,7 @@ proc errandtiles::assemble::read_table {path cell_ports} {
             }
         }
     }
-    return [dict create name $name places $places nets $nets path $path]
+    return [dict create name $name places $places nets $nets path $path trunks $trunks]
 }
 
 # ---- Probing -----------------------------------------------------------------
@@ -284,6 +291,7 @@ proc errandtiles::assemble::draw {table} {
     variable channel_gap
     variable edge_margin
     set path [dict get $table path]
+    set cell_pins [dict create]
     set places [dict get $table places]
     set nets [dict get $table nets]
 
@@ -321,35 +329,54 @@ proc errandtiles::assemble::draw {table} {
         }
     }
 
-    # Escapes, greedy, every pair of escapes at least escape_gap apart
-    set taken {}
-    set escapes [dict create]
+    # Escapes, chosen once a cell so that every instance of a cell leaves alike (matched cells
+    # then couple alike to what their escapes pass), every pair at least escape_gap apart
+    set offsets [dict create]
+    set first_line [dict create]
     dict for {net n} $nets {
         foreach pin [dict get $n pins] {
             lassign $pin inst pin_name
-            set p [dict get $places $inst]
-            set cell [dict get $p cell]
+            set cell [dict get $places $inst cell]
+            dict lappend cell_pins $cell $pin_name
+            if {![dict exists $first_line $cell.$pin_name]} {
+                dict set first_line $cell.$pin_name [list [dict get $n line] $inst $net]
+            }
+        }
+    }
+    dict for {cell pins} $cell_pins {
+        set inst [lindex [dict get $first_line $cell.[lindex $pins 0]] 1]
+        set bottom [lindex [dict get $boxes $inst] 1]
+        set taken {}
+        foreach pin_name [lsort -unique $pins] {
             lassign [dict get $shapes $inst.$pin_name] metal chunk label
             set layer [dict get $escape_layer $metal]
             # On the rectangle's middle, or near its foot where it is tall
             lassign $chunk - cy0 - cy1
             set y [expr {min(($cy0 + $cy1) / 2, $cy0 + $pad / 2) / 5 * 5}]
-            set bottom [lindex [dict get $boxes $inst] 1]
             load $cell -silent
             set found ""
             foreach x [slide $chunk $label] {
-                set gx [expr {$x + [dict get $p x]}]
                 set clash 0
-                foreach t $taken { if {abs($t - $gx) < $escape_gap} { set clash 1; break } }
+                foreach other $taken { if {abs($other - $x) < $escape_gap} { set clash 1; break } }
                 if {$clash} continue
                 if {[escape_free $metal $chunk $layer $x $y $bottom]} { set found $x; break }
             }
             if {$found eq ""} {
-                table_error $path [dict get $n line] "pin $inst.$pin_name of net $net has no free way down out of $cell"
+                lassign [dict get $first_line $cell.$pin_name] line pin_inst net
+                table_error $path $line "pin $pin_inst.$pin_name of net $net has no free way down out of $cell"
             }
-            lappend taken [expr {$found + [dict get $p x]}]
+            lappend taken $found
+            dict set offsets $cell.$pin_name [list $metal $layer $found $y]
+        }
+    }
+    set escapes [dict create]
+    dict for {net n} $nets {
+        foreach pin [dict get $n pins] {
+            lassign $pin inst pin_name
+            set p [dict get $places $inst]
+            lassign [dict get $offsets [dict get $p cell].$pin_name] metal layer x y
             dict set escapes $inst.$pin_name [list $net $metal $layer \
-                [expr {$found + [dict get $p x]}] [expr {$y + [dict get $p y]}]]
+                [expr {$x + [dict get $p x]}] [expr {$y + [dict get $p y]}]]
         }
     }
 
@@ -397,13 +424,16 @@ proc errandtiles::assemble::draw {table} {
         }
     }
 
-    # Trunks, port nets out to the left edge with their labels
+    # Trunks, port nets out to the left edge with their labels. Full trunks all span every
+    # escape, so each trunk is crossed by the same escapes and runs beside its neighbours alike.
     set ht [expr {$track_w / 2}]
     set index 1
+    set all_x [lmap {key e} $escapes {lindex $e 3}]
     dict for {net n} $nets {
         set ty [dict get $tracks $net]
         set xs {}
         dict for {key e} $escapes { if {[lindex $e 0] eq $net} { lappend xs [lindex $e 3] } }
+        if {[dict get $table trunks] eq "full"} { set xs $all_x }
         set x0 [expr {[tcl::mathfunc::min {*}$xs] - $hw}]
         set x1 [expr {[tcl::mathfunc::max {*}$xs] + $hw}]
         if {[dict get $n port]} { set x0 [expr {($left - $edge_margin) / 5 * 5}] }

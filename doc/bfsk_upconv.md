@@ -189,8 +189,9 @@ two fingers of 2 um, ABBA). Switch A of a pair goes to the output of the same si
 to the other. On the Q pair the A gates take `data_buf` and the B gates `data_b`, so the pair is
 straight at data 1 and crossed at data 0. On the I pair the same cells have their A gates on
 `vdd_sw` and their B gates on `vss`, so every output of either pair sees one on switch and one
-off switch, drawn alike. The data inverters are one nmos pair (`mod_invn`, w=1u) and one pmos
-pair (`mod_invp`, w=2u), each pair's common source on its rail: device A of each makes `data_b`
+off switch, drawn alike. The data inverters are one nmos pair (`mod_invn`, w=2u a device in two
+1u fingers) and one pmos pair (`mod_invp`, w=4u a device in two 2u fingers), each pair's common
+source on its rail: device A of each makes `data_b`
 from `data`, device B makes `data_buf` from `data_b`, so both gate phases come from equal
 stages.
 
