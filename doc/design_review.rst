@@ -48,7 +48,10 @@ elsewhere, and low otherwise.
      - high
      - B4 is the sum of max(0, current delivered) over vdd_sw, data and the four LO sources,
        checked once against a hand sum of the kit's off-currents.
-     - ``block:mixer``
+     - ``benches/static.sp`` sums max(0, current delivered) in all eight data and LO states, and
+       row ``static_current`` passes at every corner (23.8 nA at fast_hot). Project row
+       ``static_hand`` holds it within 0.7 % of the kit's devices alone at fast_hot
+       (``signoff run signoff/bfsk_upconv.toml``, commit 5d7ccc6).
    * - DR5, ``NAME:*`` pending rows covered nothing
      - signoff ignores a row whose check is ``*``, so the unbuilt rows ``cmim_match`` to
        ``npn_match`` fail uncovered at the first item and CI fails.
@@ -168,4 +171,8 @@ elsewhere, and low otherwise.
        sized, every bench drives the stated amplitude, and a row runs the sideband bench at both
        ends of the range at slow_cold.
      - Shown by tests/cases/review/switch_ron_cm.sp (ngspice 45, mos_ss, -20 C, one sg13_lv_nmos
-       w=4u l=0.13u). The rule is ``block:mixer`` and ``bfsk_upconv:spec:sideband_tone_cm``.
+       w=4u l=0.13u). The pin table of the up-converter's datasheet holds the range and the
+       amplitude, the benches drive them, project row ``mod_ron`` measures the modulator's switch
+       at both ends (994 ohm at slow_cold and 0.35 V) and ``mixer_cm_gain`` the mixer's gain
+       (0.53 dB apart at slow_cold), commit 5d7ccc6. The sideband row is
+       ``bfsk_upconv:spec:sideband_tone_cm``.

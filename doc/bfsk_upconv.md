@@ -12,7 +12,7 @@ follows V = LO_Q I + LO_I (+/-1) Q (the thesis, section 3.3.1, equation 3.7). Ev
 drawn by the errandtiles generators, and each cell is laid out from a connection table by
 `bin/errandtiles --block`.
 
-The PPF and the modulator are built and signed off. The mixers, the driver and the whole block
+The PPF, the modulator and the mixer are built and signed off. The driver and the whole block
 are open in `signoff/pending`.
 
 ## 2. Pins
@@ -285,3 +285,112 @@ the worse data value reads +0.203 deg at ss_bcs_cold, -0.216 deg at ff_wcs_cold 
 end. Fault F1 is still caught by `spec:ppf_phase` (-4.29 deg at tt). The modulator's series
 resistance raises the level at the PPF outputs by 0.8 dB against the PPF alone, because the
 filter works nearly as a current source into a slightly larger load.
+
+## 5. Mixer (`mixer`, two instances)
+
+### 5.1 Circuit
+
+Each mixer is two `mos_pair` pairs of nmos switches (`mix_sw`, w=8u l=0.13u a device in four 2 um
+fingers, ABBA). The common source of one pair is `bb_p` and of the other `bb_n`. With `lo_p` high
+`rf_p` follows `bb_p` and `rf_n` follows `bb_n`, and with `lo_n` high the two cross. The I mixer
+takes `mod_ip`, `mod_in` and the Q phase of the LO, the Q mixer `mod_qp`, `mod_qn` and the I phase,
+as equation 3.7 asks. The ports, in the subcircuit's order, are `bb_p bb_n lo_p lo_n rf_p rf_n vss`.
+
+### 5.2 Switch type, size and load
+
+The switches see the tone's common mode like the modulator's (section 4.2), so they are nmos.
+Their size is set by the conversion gain at the worst gate drive. A switch of w=4u, the
+modulator's size, reads about 1.0 kohm at slow_cold and 0.35 V (section 4.2), which rounds the RF
+node's transitions (R_on C = 130 ps against a 546 ps half period). In a trial of the same bench
+with w=4u mixer switches (commit 5d7ccc6 with `mix_sw` at two fingers, slow_cold) the gain at
+0.35 V fell 1.56 dB below that at 0.15 V. At w=8u the difference is 0.53 dB, inside the 1 dB
+that the second review's case 2 asks (project row `mixer_cm_gain`).
+
+Each RF node is loaded by 100 fF, the input that the driver is to present. The switches and the
+wiring add 29 fF, measured at every corner by an AC run with both LO phases low (129 fF in all).
+
+### 5.3 Operating input resistance
+
+With the LO running, each RF capacitor is connected to each baseband input in turn, so a
+baseband input sees a switched capacitor. A differential DC input stands for the 500 kHz tone:
+the bench (`benches/mixer.sp`) runs 60 LO periods with the input at +10 mV and at -10 mV,
+averages the current of `bb_p` over the last 40, and takes the difference so that the offset
+left by the commutated LO coupling drops out. The figures are given below (`signoff run
+signoff/bfsk_upconv.toml` in `bash .ci/run` on a fresh clone of commit 5d7ccc6).
+
+| corner | R_on (ohm) | RF node (fF) | input resistance (ohm) | against R_on + 1/(4 f_LO C) |
+|---|---|---|---|---|
+| tt | 136 | 128.9 | 2008 | -11.0 % |
+| slow_hot | 239 | 129.2 | 2004 | -14.8 % |
+| slow_cold | 242 | 129.3 | 2004 | -14.9 % |
+| fast_hot | 110 | 128.8 | 2009 | -10.0 % |
+
+The plan's formula R_on + 1/(4 f_LO C_L) gives 2868 ohm with C_L = 100 fF alone, and the
+measured load is 33 % lower than the 2989 ohm of the PPF's calculation (section 3.2). Two effects make the difference. The
+RF node carries 129 fF, not 100 fF, which gives 1/(4 f_LO C) = 2120 ohm. And R_on does not
+appear in series: R_on C is 14 ps to 31 ps, so each RF capacitor settles fully within every half
+period and the charge it moves does not depend on R_on. The measured resistance lies 5 % under
+1/(4 f_LO C) alone, which the overlap of the two phases during the 50 ps edges accounts for.
+The hand check of the plan (project row `rin_hand`, within 25 %) holds at every corner.
+
+The PPF bench now loads the modulator's outputs with these measured values, one a corner
+(2010, 2005, 2005 and 2010 ohm), picked by vdd and the temperature. The mixer bench holds the
+same model lines against its measurement (project row `rin_model`, within 10 %, -0.10 % at
+worst), and `tests/mixer.test` holds the two decks' model lines equal. With the lower load the
+PPF outputs sit at -39.4 dB at tt, 2.1 mV peak differential, so one mixer's wanted sideband is
+1.35 mV and the driver needs about 17.4 dB of gain for the stretch row `output_level`.
+
+The PPF's rows with the measured load are given below (same run).
+
+| corner | phase error, worse data value (deg) | gain at the PPF outputs (dB) |
+|---|---|---|
+| tt | -1.139 | -39.42 |
+| slow_hot | -0.021 | -38.77 |
+| slow_cold | -0.213 | -38.65 |
+| fast_hot | -0.004 | -39.62 |
+
+Row `ppf_phase_mc` reads -1.160 deg at its worst end, and fault F1 is caught at -4.32 deg at tt
+(the patch expects -4.3 deg with this load).
+
+### 5.4 Conversion gain and LO feedthrough
+
+The f_LO component of the differential RF output is fitted over the same 40 periods. Half of
+it, over the differential input, is the gain of one sideband of a tone. The figures are given
+below (same run).
+
+| corner | conversion gain (dB) | 0.35 V against 0.15 V (dB) | LO feedthrough (uV) |
+|---|---|---|---|
+| tt | -3.97 | -0.07 | 178 |
+| slow_hot | -4.08 | -0.36 | 246 |
+| slow_cold | -4.08 | -0.53 | 257 |
+| fast_hot | -3.96 | -0.02 | 150 |
+
+The gain is within 0.2 dB of the ideal 2/pi (-3.92 dB). The LO feedthrough is the differential
+f_LO output with no input. The first layout put it at 5.3 mV, because the pins of the two
+pairs left their cells at different places and the trunks of `rf_p` and `rf_n` ran at unequal
+distances from the LO trunks. The escapes are now chosen once a cell, so both pairs leave alike,
+every trunk spans the row, and `bb_n` and `vss` stand between the RF and the LO trunks. The rest,
+150 uV to 257 uV, comes from 0.18 fF more coupling of `lo_p` to `rf_n` than to `rf_p` in the
+extracted netlist. Against one mixer's wanted sideband (1.35 mV at tt) it is -17.6 dBc, which matters to the stretch row `carrier_feedthrough` (-20 dBc, at the driver's
+output) and is open with it.
+
+### 5.5 Static current
+
+The static bench (`benches/static.sp`) holds the extracted modulator and both mixers, the tone
+pins at the common mode and each RF node on 100 fF. It runs the op in all eight states of data
+and the two LO phases, and prints the sum of max(0, current delivered) over `vdd_sw`, the data
+input and the four LO pins. Row `static_current` (at most 1 uA, every corner) takes the worst
+state. The figures are given below (same run).
+
+| corner | worst of the eight states (nA) | against the hand sum |
+|---|---|---|
+| tt | 0.678 | +6.6 % |
+| slow_hot | 0.344 | +3.8 % |
+| slow_cold | 0.043 | +23.6 % |
+| fast_hot | 23.8 | +0.7 % |
+
+The hand sum is the kit's devices alone in the same deck, each from its own source: one off
+inverter nmos (w=2u) and one off pmos (w=4u) with vdd across them, four modulator switch gates
+(w=4u) and four mixer switch gates (w=8u) on, and one inverter gate on. Every state holds that
+set, whatever the data and the LO. At fast_hot, the leakage corner, the two agree within 0.7 %
+(project row `static_hand`, within 25 %), and the figure is 2.4 % of the bound.
