@@ -15,7 +15,7 @@ PYTHON_EXE ?= python3
 
 # Up-converter cells, each a connection table and a schematic
 BLOCK        := blocks/bfsk_upconv
-BLOCK_CELLS  := ppf modulator mixer
+BLOCK_CELLS  := ppf modulator mixer driver
 BLOCK_INPUTS := $(BLOCK)/cells.tcl $(foreach c,$(BLOCK_CELLS),$(BLOCK)/$(c).table $(BLOCK)/$(c).sch)
 XSCHEMRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
@@ -78,6 +78,9 @@ datasheet: all
 	set -o pipefail; for c in $(CROSSINGS); do \
 	  signoff sim signoff/crossings.toml ppf --corner $$c --samples 0 || exit 1; \
 	done | tee build/datasheet/ppf_crossings.txt
+	set -o pipefail; for c in $(CROSSINGS); do \
+	  signoff sim signoff/crossings.toml driver --corner $$c --samples 0 || exit 1; \
+	done | tee build/datasheet/driver_crossings.txt
 
 # ---- Bench -------------------------------------------------------------------
 

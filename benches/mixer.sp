@@ -7,8 +7,9 @@ mixer: operating input resistance, conversion gain and LO feedthrough of one mix
 * ---- Baseband, LO and RF load ---------------------------------------------------
 * A differential DC input stands for the 500 kHz tone: commutated, it charges the RF
 * capacitors the same way every LO half period, and its f_LO component is the converted
-* tone's. The LO swings 0 V to vdd, 50 % duty, 50 ps edges. C_L is the driver's input.
-.param vcm=0.25 vd=10m flo=915meg vlo={vdd} cl=100f probe=0 lo_off=0
+* tone's. The LO swings 0 V to vdd, 50 % duty, 50 ps edges. C_L is the driver's input, 147 fF
+* at tt (cin_ff of benches/driver.sp).
+.param vcm=0.25 vd=10m flo=915meg vlo={vdd} cl=147f probe=0 lo_off=0
 Vbp bb_p 0 {vcm + vd / 2}
 Vbn bb_n 0 {vcm - vd / 2}
 Vlp lo_p 0 pulse(0 {vlo} 0 50p 50p {0.5 / flo - 50p} {1 / flo})
@@ -27,7 +28,7 @@ Bcos pc 0 V = (v(rf_p) - v(rf_n)) * cos(2 * pi * flo * time)
 Bsin ps 0 V = (v(rf_p) - v(rf_n)) * sin(2 * pi * flo * time)
 
 * ---- Mixer load model, the same lines as in benches/ppf.sp (tests/mixer.test) ----
-.param rl_tt=2010 rl_slow_hot=2005 rl_slow_cold=2005 rl_fast_hot=2010
+.param rl_tt=1490 rl_slow_hot=1490 rl_slow_cold=1490 rl_fast_hot=1490
 Bmodel r_model 0 V = vdd > 1.25 ? rl_fast_hot : (vdd < 1.15 ? (temper > 50 ? rl_slow_hot : rl_slow_cold) : rl_tt)
 
 .control

@@ -17,12 +17,12 @@ Xmod ppf_ip ppf_in ppf_qp ppf_qn mod_ip mod_in mod_qp mod_qn data vdd_sw 0 modul
 
 * ---- Mixer load, modelled ------------------------------------------------------
 * Each modulator output sees a running passive mixer, whose input resistance to the common
-* mode is measured at each corner by benches/mixer.sp (extracted mixer, LO running, 100 fF on
+* mode is measured at each corner by benches/mixer.sp (extracted mixer, LO running, 147 fF on
 * each RF node), which also holds this model within 10 % of it (row rin_model). The corner is
 * told by vdd and the temperature. A source at the common mode keeps the DC of the outputs
 * where the tone puts it.
 * ---- Mixer load model, the same lines as in benches/mixer.sp (tests/mixer.test) ----
-.param rl_tt=2010 rl_slow_hot=2005 rl_slow_cold=2005 rl_fast_hot=2010
+.param rl_tt=1490 rl_slow_hot=1490 rl_slow_cold=1490 rl_fast_hot=1490
 Bmodel r_model 0 V = vdd > 1.25 ? rl_fast_hot : (vdd < 1.15 ? (temper > 50 ? rl_slow_hot : rl_slow_cold) : rl_tt)
 Vcm cm 0 {vcm}
 Bli mod_ip cm I = (v(mod_ip) - v(cm)) / v(r_model)

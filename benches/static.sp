@@ -22,10 +22,10 @@ Xmod ppf_ip ppf_in ppf_qp ppf_qn mod_ip mod_in mod_qp mod_qn data vdd_sw 0 modul
 * I times LO_Q, Q times LO_I; the RF outputs sit on the driver's input capacitance
 Xmi mod_ip mod_in lo_qp lo_qn rf_ip rf_in 0 mixer
 Xmq mod_qp mod_qn lo_ip lo_in rf_qp rf_qn 0 mixer
-Cri rf_ip 0 100f
-Crin rf_in 0 100f
-Crq rf_qp 0 100f
-Crqn rf_qn 0 100f
+Cri rf_ip 0 147f
+Crin rf_in 0 147f
+Crq rf_qp 0 147f
+Crqn rf_qn 0 147f
 
 * ---- Hand sum: the kit's devices alone, one of each leaking kind -----------------
 * An off inverter nmos and pmos (vdd across each), an on switch gate of the modulator and

@@ -12,7 +12,7 @@ namespace eval errandtiles::assemble {
     variable track_w     300
     variable track_pitch 800
     variable channel_gap 1500
-    variable space       250
+    variable space       220
     variable slide_step  50
     variable edge_margin 1000
     # Escape layer for a pin on each metal, and the via between two metals
