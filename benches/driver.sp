@@ -44,6 +44,12 @@ echo "tail_margin_mv = $&tail_margin_mv"
 echo "vce_v = $&vce_a"
 echo "vce_v = $&vce_b"
 echo "out_cm_v = $&out_cm_v"
+let tail_v = v(tail)
+let bias_v = v(bias)
+let tail_vdsat_mv = @n.xcopy.nsg13_lv_nmos[vdss] * 1000
+echo "tail_v = $&tail_v"
+echo "bias_v = $&bias_v"
+echo "tail_vdsat_mv = $&tail_vdsat_mv"
 
 * Summed input to the outputs at 915 MHz
 ac lin 1 915meg 915meg

@@ -77,7 +77,9 @@ elsewhere, and low otherwise.
      - high
      - Base bias from a Vbe replica, slow_cold a locked corner in place of fast_cold, and the
        other crossings run in ``make datasheet``.
-     - The corner is in both locked limit files. The driver is ``block:driver``.
+     - The driver's bases come from a Vbe replica, and project row ``drv_tail_margin`` holds the
+       tail's Vds 69 mV over its Vdsat at slow_cold, 67 mV at the worst crossing
+       (``signoff run signoff/bfsk_upconv.toml`` and ``make datasheet``, commit d8ce19c).
    * - DR8, guard-ring check masked by other rings
      - Deleting one ring of ``npn_pair``'s double ring leaves every emitter inside the other, and
        a block-wide ring would mask any deletion, so F3 could pass.
@@ -138,7 +140,13 @@ elsewhere, and low otherwise.
      - The replica's emitter sits on an rppd carrying a current derived from the reference, and
        the sideband bench prints the tail's Vds margin and the pair's Vbc, held by binding rows of
        the project's own at every corner.
-     - ``block:driver``
+     - The replica's emitter sits on 3.42 kohm, fed from vdd through 0.98 kohm rather than by a
+       current taken from the reference, because the 60 mV that its feed has at slow_cold holds no
+       current source; its current spreads by 2.3 over the corners. The driver bench
+       holds the tail margin (at least 50 mV) and every npn13G2's Vce (at least 0.3 V) at every
+       corner in project rows ``drv_tail_margin`` and ``drv_vce`` (69 mV and 0.389 V at worst,
+       commit d8ce19c); the up-converter's datasheet, section 6.2, writes out the stack at
+       slow_cold. The same figures in the sideband bench wait for ``block:bfsk_upconv``.
    * - DR15, LO images fold onto the sidebands
      - At 3 points an LO period the square LO's 5th and 7th images fold onto 914.5 MHz, so B3
        cannot tell pass from fail near 25 dB.

@@ -12,8 +12,8 @@ follows V = LO_Q I + LO_I (+/-1) Q (the thesis, section 3.3.1, equation 3.7). Ev
 drawn by the errandtiles generators, and each cell is laid out from a connection table by
 `bin/errandtiles --block`.
 
-The PPF, the modulator and the mixer are built and signed off. The driver and the whole block
-are open in `signoff/pending`.
+The PPF, the modulator, the mixer and the driver are built and signed off as cells. The whole
+block and its sideband bench are open in `signoff/pending`.
 
 ## 2. Pins
 
@@ -394,3 +394,115 @@ inverter nmos (w=2u) and one off pmos (w=4u) with vdd across them, four modulato
 (w=4u) and four mixer switch gates (w=8u) on, and one inverter gate on. Every state holds that
 set, whatever the data and the LO. At fast_hot, the leakage corner, the two agree within 0.7 %
 (project row `static_hand`, within 25 %), and the figure is 2.4 % of the bound.
+
+## 6. Driver (`driver`)
+
+### 6.1 Circuit
+
+The two mixers' RF outputs are summed onto the bases of an npn13G2 differential pair through
+four 200 fF capacitors (`drv_c`, two 8.2 um units each): `rf_ip` and `rf_qp` onto `base_p`,
+`rf_in` and `rf_qn` onto `base_n`. The pair (`drv_q`) is cross-quad, two Nx=2 devices a side
+with a common emitter on `tail`, inside its own ptap and ntap rings. Its collectors carry
+1.11 kohm rppd loads (`drv_rl`) to vdd and are the outputs `out_n` and `out_p`. The tail is the
+output of a 1:24 nmos mirror (`drv_mir`, w=10u and 240u at l=0.5u, two rows) whose reference
+is fed from vdd through 15.5 kohm (`drv_rref`).
+
+The bases take their DC through 20.6 kohm each (`drv_rb`) from `bias`, the collector and base of
+a Vbe replica (`drv_rep`, two Nx=1 devices in parallel). The replica is fed from vdd through
+0.98 kohm and its emitter sits on 3.42 kohm (`drv_rrep`), so
+
+    V(bias) = Vbe(replica) + I_rep R_e,   V(tail) = V(bias) - Vbe(pair) = I_rep R_e
+
+to the extent that the replica and the pair run at one current density. A replica with its
+emitter on vss would leave the tail no Vds, and one stacked on the mirror's diode would need
+about 1.43 V at slow_cold (the plan's design review, finding DR14), so neither is built.
+
+The ports, in the subcircuit's order, are `rf_ip rf_in rf_qp rf_qn out_p out_n tail bias vdd
+vss`. `tail` and `bias` are ports so that the block's top can label them for the sideband bench.
+Each output is loaded by 100 fF in every bench, the input of the later tuned output stage.
+
+### 6.2 Voltage stack at slow_cold
+
+The stack was set at slow_cold (ss, 1.08 V, -20 C, wcs passives) before the sizes were fixed,
+because Vbe is highest and the supply lowest there. With the replica feed self-regulating,
+I_rep (R_f + R_e) = vdd - Vbe(I_rep), the tail voltage is R_e / (R_f + R_e) of what the supply
+leaves over one Vbe. It is given below as measured on the extracted cell (`benches/driver.sp`,
+`signoff sim signoff/bfsk_upconv.toml driver` on the tree of commit d8ce19c with the bench's
+`tail_v`, `bias_v` and `tail_vdsat_mv` lines added).
+
+| node | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| vdd | 1.080 V | 1.200 V | 1.320 V |
+| `bias`, the bases' DC | 1.020 V | 1.104 V | 1.185 V |
+| left for the replica's feed | 60 mV | 96 mV | 135 mV |
+| `tail` | 0.182 V | 0.303 V | 0.437 V |
+| tail device's Vdsat (one finger copied at its own voltages) | 113 mV | 139 mV | 171 mV |
+| collectors (`out_cm_v`) | 0.843 V | 0.840 V | 0.826 V |
+
+The replica's feed has 60 mV at slow_cold, as the plan foresaw (about 80 mV). The plan asks for
+a replica current derived from the reference; 60 mV holds no current source (a pmos mirror
+output would sit in triode and follow the supply all the same), so the feed is a resistor from
+vdd, and the replica regulates itself. Its current spreads from 61 uA at slow_cold to 138 uA at
+fast_hot, a factor 2.3, and the tail voltage with it, from 0.18 V to 0.44 V. The emitter resistor sets the low end above Vdsat + 50 mV, and the
+loads set the high end below vdd - 0.3 V less the collector drop.
+
+### 6.3 Sizing and supply current
+
+The gain at 915 MHz is gm R_L less the output pole and the summing loss. The tail was raised
+from the first choice of 1:10 with 1.3 kohm loads (0.40 mA in all at tt, 9.9 dB) to 1:16 with
+1.11 kohm (0.56 mA, 12.9 dB) and 1:24 with 1.11 kohm (0.77 mA, 15.8 dB), each an extracted run
+at tt on the way to commit d8ce19c. It stops there because the pair's Vce at
+fast_hot, where the reference current and the replica's tail voltage are both highest, falls to
+0.39 V. The supply current is 0.47 mA at slow_cold, 0.77 mA at tt and 1.16 mA at fast_hot, the
+largest share of the block's current, chosen for gain. With the driver's load the PPF passes
+-41.6 dB at tt, so each mixer hands the driver about 1.05 mV of wanted sideband, and the two add
+to about 6.5 mV at the outputs, so the stretch row `output_level` (10 mV) is not expected to be met. More
+gain needs more current or a load that does not cost headroom, the tuned output stage of a
+later release.
+
+### 6.4 Results
+
+The bench prints, at every corner, the supply current, the tail margin (Vds less Vdsat), each
+npn13G2's Vce, the gain from the summed input to the outputs at 915 MHz, the output common mode
+and the capacitance that one RF node presents to its mixer. The figures are given below
+(`signoff run signoff/bfsk_upconv.toml` in `bash .ci/run` on a fresh clone of commit d8ce19c).
+
+| corner | supply (mA) | tail margin (mV) | least Vce (V) | gain (dB) | RF node load (fF) |
+|---|---|---|---|---|---|
+| tt | 0.770 | 164 | 0.537 | 15.8 | 147 |
+| slow_hot | 0.570 | 85 | 0.555 | 12.3 | 157 |
+| slow_cold | 0.468 | 69 | 0.661 | 13.7 | 157 |
+| fast_hot | 1.156 | 265 | 0.389 | 17.0 | 137 |
+
+Project rows `drv_tail_margin` (at least 50 mV) and `drv_vce` (at least 0.3 V) hold at every
+corner. The hand check of the gain compares the base-to-output gain at 100 MHz, under the
+output pole, with gm R_L, which is the collectors' DC drop over kT/q: at tt they differ by
+-13.5 % (project row `drv_gain_hand`, within 25 %), the rest being the pair's base and emitter
+resistance and the load's own capacitance at 100 MHz.
+
+The driver presents 147 fF to each RF node at tt, not the 100 fF that the mixer's first
+calculation assumed, so the mixer bench now loads each RF node with 147 fF. With it the mixers'
+input resistance falls to 1490 ohm at every corner, the PPF bench's load model takes that
+value (project row `rin_model` holds it within 0.11 %), and the mixer's gain at 0.35 V lies
+0.92 dB under that at 0.15 V at slow_cold (row `mixer_cm_gain`, within 1 dB). The PPF's rows
+with this load read -1.137 deg at tt and -1.158 deg at the worst end of `ppf_phase_mc`, and
+fault F1 is caught at -4.34 deg at tt (same run).
+
+Outside CI the bench was run at the six corner crossings (`make datasheet` after that run).
+Each is listed below, and none misses.
+
+| crossing | supply (mA) | tail margin (mV) | least Vce (V) | gain (dB) |
+|---|---|---|---|---|
+| ss_bcs | 0.699 | 113 | 0.513 | 13.3 |
+| ss_bcs_cold | 0.573 | 81 | 0.638 | 14.7 |
+| ff_wcs | 0.947 | 221 | 0.451 | 16.1 |
+| ff_wcs_cold | 0.853 | 222 | 0.538 | 18.0 |
+| ff_low_bcs | 0.812 | 100 | 0.465 | 14.6 |
+| ff_low_wcs | 0.662 | 67 | 0.513 | 13.6 |
+
+### 6.5 Layout
+
+The cell is one row (`blocks/bfsk_upconv/driver.table`): the coupling capacitors, the base
+resistors, the pair, the loads, the replica, its resistors, the reference resistor and the
+mirror. The area is 8284 um2 against a budget of 10000 um2, with 448 fF of wiring
+capacitance over all nets (same run).
