@@ -15,7 +15,7 @@ PYTHON_EXE ?= python3
 
 # Up-converter cells, each a connection table and a schematic
 BLOCK        := blocks/bfsk_upconv
-BLOCK_CELLS  := ppf modulator mixer driver
+BLOCK_CELLS  := ppf modulator mixer driver bfsk_upconv
 BLOCK_INPUTS := $(BLOCK)/cells.tcl $(foreach c,$(BLOCK_CELLS),$(BLOCK)/$(c).table $(BLOCK)/$(c).sch)
 XSCHEMRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
@@ -39,6 +39,10 @@ blocks: build/blocks/.stamp
 build/blocks/.stamp: $(BLOCK_INPUTS) $(LIB)
 	@mkdir -p build/blocks build/xschem-home/.xschem
 	bin/errandtiles --file $(BLOCK)/cells.tcl $(foreach c,$(BLOCK_CELLS),--block $(BLOCK)/$(c).table) out=build/blocks
+	for c in $(BLOCK_CELLS); do \
+	  tclsh lib/errandtiles/block_sym.tcl $(BLOCK)/$$c.table build/blocks/$$c.sym || exit 1; \
+	  cp $(BLOCK)/$$c.sch build/blocks/$$c.sch; \
+	done
 	for c in $(BLOCK_CELLS); do \
 	  HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl "set top_is_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/blocks" \

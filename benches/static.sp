@@ -1,31 +1,26 @@
-static: static current of the modulator and both mixers, worst over data and LO states
+static: static current of the modulator and both mixers in the whole block, worst over data and LO states
 * ------------------------------------------------------------------------------
 * static.sp
 * Static current of the modulator and mixers
 * ------------------------------------------------------------------------------
 
 * ---- Supplies, data and LO ------------------------------------------------------
-* The tone stands at its common mode; each LO phase pin is either at vdd or at 0 V.
+* The whole block as laid out. The tone stands at its common mode; each LO phase pin is
+* either at vdd or at 0 V; the driver runs from vdd, which the row leaves out.
 .param vcm=0.25 vsw={vdd} data=1 lo_i=1 lo_q=1
+Vdd vdd 0 {vsw}
 Vsw vdd_sw 0 {vsw}
 Vdata data 0 {data * vsw}
 Vlip lo_ip 0 {lo_i * vsw}
 Vlin lo_in 0 {(1 - lo_i) * vsw}
 Vlqp lo_qp 0 {lo_q * vsw}
 Vlqn lo_qn 0 {(1 - lo_q) * vsw}
-Vpi ppf_ip 0 {vcm}
-Vpin ppf_in 0 {vcm}
-Vpq ppf_qp 0 {vcm}
-Vpqn ppf_qn 0 {vcm}
+Vtp tone_p 0 {vcm}
+Vtn tone_n 0 {vcm}
 
-Xmod ppf_ip ppf_in ppf_qp ppf_qn mod_ip mod_in mod_qp mod_qn data vdd_sw 0 modulator
-* I times LO_Q, Q times LO_I; the RF outputs sit on the driver's input capacitance
-Xmi mod_ip mod_in lo_qp lo_qn rf_ip rf_in 0 mixer
-Xmq mod_qp mod_qn lo_ip lo_in rf_qp rf_qn 0 mixer
-Cri rf_ip 0 147f
-Crin rf_in 0 147f
-Crq rf_qp 0 147f
-Crqn rf_qn 0 147f
+Xdut tone_p tone_n lo_ip lo_in lo_qp lo_qn data out_p out_n vdd vdd_sw 0 bfsk_upconv
+Clp out_p 0 100f
+Cln out_n 0 100f
 
 * ---- Hand sum: the kit's devices alone, one of each leaking kind -----------------
 * An off inverter nmos and pmos (vdd across each), an on switch gate of the modulator and
@@ -61,7 +56,7 @@ foreach d 0 1
       op
 
       * Current delivered by each pin, max(0, i), so that a sourcing and a sinking pin
-      * never cancel; the tone pins carry the same as in operation and are left out
+      * never cancel; the tone pins carry the same as in operation and vdd feeds the driver
       let sum = 0
       foreach src Vsw Vdata Vlip Vlin Vlqp Vlqn
         let i_pin = -i($src)

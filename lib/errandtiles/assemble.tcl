@@ -10,8 +10,8 @@ namespace eval errandtiles::assemble {
     variable pad         400
     variable escape_gap  600
     variable track_w     300
-    variable track_pitch 800
-    variable channel_gap 1500
+    variable track_pitch 600
+    variable channel_gap 1000
     variable space       220
     variable slide_step  50
     variable edge_margin 1000
@@ -84,7 +84,7 @@ proc errandtiles::assemble::read_table {path cell_ports} {
                 dict set places $inst [dict create cell $cell x $x y $y line $number]
             }
             net {
-                if {[llength $words] < 3} { table_error $path $number "give: net NAME \[port\] INSTANCE.PIN ..." }
+                if {[llength $words] < 3} { table_error $path $number "give: net NAME \[port|label\] INSTANCE.PIN ..." }
                 set net [lindex $words 1]
                 if {![regexp {^[a-z][a-z0-9_]*$} $net]} {
                     table_error $path $number "'$net' is not a net name"
@@ -94,7 +94,8 @@ proc errandtiles::assemble::read_table {path cell_ports} {
                 }
                 set rest [lrange $words 2 end]
                 set port [expr {[lindex $rest 0] eq "port"}]
-                if {$port} { set rest [lrange $rest 1 end] }
+                set label [expr {[lindex $rest 0] eq "label"}]
+                if {$port || $label} { set rest [lrange $rest 1 end] }
                 if {![llength $rest]} { table_error $path $number "net $net joins no pin" }
                 set pins {}
                 foreach pin $rest {
@@ -114,7 +115,7 @@ proc errandtiles::assemble::read_table {path cell_ports} {
                     dict set pin_line $pin $number
                     lappend pins [list $inst $port_name]
                 }
-                dict set nets $net [dict create port $port pins $pins line $number]
+                dict set nets $net [dict create port $port label $label pins $pins line $number]
             }
             default {
                 table_error $path $number "unknown line '[lindex $words 0]' (cell, trunks, place or net)"
@@ -429,6 +430,9 @@ proc errandtiles::assemble::draw {table} {
     set ht [expr {$track_w / 2}]
     set index 1
     set all_x [lmap {key e} $escapes {lindex $e 3}]
+    # Labelled trunks reach far enough left that a level above finds room for each one's escape
+    set labelled 0
+    dict for {net n} $nets { if {[dict get $n port] || [dict get $n label]} { incr labelled } }
     dict for {net n} $nets {
         set ty [dict get $tracks $net]
         set xs {}
@@ -436,11 +440,15 @@ proc errandtiles::assemble::draw {table} {
         if {[dict get $table trunks] eq "full"} { set xs $all_x }
         set x0 [expr {[tcl::mathfunc::min {*}$xs] - $hw}]
         set x1 [expr {[tcl::mathfunc::max {*}$xs] + $hw}]
-        if {[dict get $n port]} { set x0 [expr {($left - $edge_margin) / 5 * 5}] }
+        if {[dict get $n port] || [dict get $n label]} { set x0 [expr {($left - $edge_margin - $labelled * $escape_gap) / 5 * 5}] }
         paint_nm $trunk_layer $x0 [expr {$ty - $ht}] $x1 [expr {$ty + $ht}]
         if {[dict get $n port]} {
             port_nm $net $trunk_layer $x0 [expr {$ty - $ht}] [expr {$x0 + 300}] [expr {$ty + $ht}] $index
             incr index
+        } elseif {[dict get $n label]} {
+            # An inner net named for the benches' probes, not a port
+            box_nm $x0 [expr {$ty - $ht}] [expr {$x0 + 300}] [expr {$ty + $ht}]
+            label $net c $trunk_layer
         }
     }
     return [dict get $table name]
@@ -458,4 +466,11 @@ proc errandtiles::assemble::build {table outdir} {
         return -options $opts $err
     }
     return $name.gds
+}
+
+# Ports of a table's cell, in the order of its port nets
+proc errandtiles::assemble::ports {table} {
+    set out {}
+    dict for {net n} [dict get $table nets] { if {[dict get $n port]} { lappend out $net } }
+    return $out
 }

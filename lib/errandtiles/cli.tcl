@@ -47,8 +47,13 @@ proc errandtiles_cli_main {} {
             dict set cell_ports [dict get $p name] [errandtiles::${gen}::ports $p]
         }
     }
+    # A block placed in a later table is known by the ports of its own table
     set tables {}
-    foreach path $blocks { lappend tables [errandtiles::assemble::read_table $path $cell_ports] }
+    foreach path $blocks {
+        set table [errandtiles::assemble::read_table $path $cell_ports]
+        dict set cell_ports [dict get $table name] [errandtiles::assemble::ports $table]
+        lappend tables $table
+    }
 
     # Kit cores of every cell in one KLayout run. A cell with bad parameters is skipped here and
     # fails below, in its turn.

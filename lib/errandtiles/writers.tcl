@@ -53,6 +53,26 @@ proc errandtiles::sym_text {gen params name ports spice} {
     return $t
 }
 
+# The symbol of a block cell: pins only, so xschem netlists the block's own schematic
+proc errandtiles::block_sym_text {name ports} {
+    set h [expr {20 * ([llength $ports] + 1)}]
+    set t "v {xschem version=3.4.7 file_version=1.2}\n"
+    append t "G {}\n"
+    append t "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
+    append t "V {}\nS {}\nE {}\n"
+    append t "L 4 -60 0 60 0 {}\nL 4 60 0 60 $h {}\nL 4 60 $h -60 $h {}\nL 4 -60 $h -60 0 {}\n"
+    set y 20
+    foreach p $ports {
+        append t "L 7 -80 $y -60 $y {}\n"
+        append t "B 5 -82.5 [expr {$y - 2.5}] -77.5 [expr {$y + 2.5}] {name=$p dir=inout}\n"
+        append t "T {$p} -55 [expr {$y - 6}] 0 0 0.2 0.2 {}\n"
+        incr y 20
+    }
+    append t "T {@symname} -55 [expr {$h + 5}] 0 0 0.25 0.25 {}\n"
+    append t "T {@name} -55 -20 0 0 0.25 0.25 {}\n"
+    return $t
+}
+
 proc errandtiles::write_file {path text} {
     set f [open $path w]
     fconfigure $f -translation lf
