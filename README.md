@@ -8,7 +8,7 @@ tap ring, cross-quad npn13G2 pairs inside a double ring, and guard rings (ptap, 
 two double rings). From them it builds the quadrature BFSK up-converter of a 902-928 MHz
 implant transmitter, cell by cell (`blocks/bfsk_upconv/`, datasheet `doc/bfsk_upconv.md`). Its
 two-stage RC poly-phase filter, polarity-switch modulator, passive mixer and driver are signed off
-as cells. Whatever is not built or not met yet stands in
+as cells, and the whole block is laid out, DRC- and LVS-clean. Whatever is not built or not met yet stands in
 `signoff/pending`.
 
 ## Commands
@@ -82,6 +82,10 @@ needs `$HOME/.xschem` to exist. `.ci/run` installs by name what the image lacks 
 Measured on this machine (Intel Xeon at 2.0 GHz) limited to two cores with `taskset -c 0,1`, on
 2026-12-20:
 
+- `bash .ci/run` in a fresh clone of commit 4188176 (68 cells, the four cells and the whole
+  block; 179 Tcl tests, the checks, `signoff run` of both configurations): 344 s wall. Then
+  `signoff run signoff/bfsk_upconv.toml` alone in the same clone, extraction of the top
+  included: 133 s wall.
 - `bash .ci/run` in a fresh clone of commit d8ce19c (68 cells and the ppf, modulator, mixer and
   driver cells; 179 Tcl tests, the checks, `signoff run` of both configurations): 289 s wall.
 - `bash .ci/run` in a fresh clone of commit 5d7ccc6 (68 cells and the ppf, modulator and mixer

@@ -12,8 +12,9 @@ follows V = LO_Q I + LO_I (+/-1) Q (the thesis, section 3.3.1, equation 3.7). Ev
 drawn by the errandtiles generators, and each cell is laid out from a connection table by
 `bin/errandtiles --block`.
 
-The PPF, the modulator, the mixer and the driver are built and signed off as cells. The whole
-block and its sideband bench are open in `signoff/pending`.
+The PPF, the modulator, the mixer and the driver are built and signed off as cells, and the
+whole block is laid out, DRC- and LVS-clean. Its sideband bench, the guard-ring check, the
+studies and the edge bench are open in `signoff/pending`.
 
 ## 2. Pins
 
@@ -506,3 +507,77 @@ The cell is one row (`blocks/bfsk_upconv/driver.table`): the coupling capacitors
 resistors, the pair, the loads, the replica, its resistors, the reference resistor and the
 mirror. The area is 8284 um2 against a budget of 10000 um2, with 448 fF of wiring
 capacitance over all nets (same run).
+
+## 7. The whole block (`bfsk_upconv`)
+
+### 7.1 Layout
+
+The top is laid out from `blocks/bfsk_upconv/bfsk_upconv.table` like its cells: the PPF, the
+modulator, the I mixer, the Q mixer and the driver in one row, each pin leaving its cell
+downwards to one Metal3 trunk a net. The block cells' symbols are written from their tables
+(`lib/errandtiles/block_sym.tcl`), so `bfsk_upconv.sch` netlists through the cells' own
+schematics down to the primitives, and LVS compares the flat layout with that netlist, pins and
+device sizes included (1 LVS item, every device of every cell). The inner nets `ppf_ip`,
+`ppf_in`, `ppf_qp`, `ppf_qn`, `tail` and `bias` are labelled on their trunks for the benches, and
+`vss` runs between the tone's trunks and the PPF outputs' trunks as a shield.
+
+`vss` is the only net that taps the substrate. Every tap ring of every primitive is a pin of its
+cell (`bn`, `b`, `sub`, `nw`), each cell's table puts that pin on its `vss`, `vdd` or `vdd_sw`
+net, and the top's table puts every cell's `vss` on one trunk. So each ring reaches its pin
+through its own strap, a Metal4 escape and a trunk, never through the substrate alone. Magic
+would merge an unrouted ring into `vss`, so LVS cannot show a missing strap; the tables can,
+and the guard-ring check (open, `check:guard_rings`) is to trace them.
+
+The areas against the plan's budgets are given below (`signoff run signoff/bfsk_upconv.toml`,
+commit 4188176).
+
+| cell | area (um2) | budget (um2) |
+|---|---|---|
+| `ppf` | 21957 | 25000 |
+| `modulator` | 1216 | 3000 |
+| `mixer`, each of two | 333 | 2000 |
+| `driver` | 7969 | 10000 |
+| the cells together | 31808 | |
+| `bfsk_upconv` | 56541 | 60000 (row `area`: 80000) |
+
+Row `area` is met. The stretch row `area_stretch` (40000 um2) is not: 24733 um2, 44 % of the
+top, is channel and the space above the short cells beside the 74 um tall PPF, which the
+one-row assembly cannot fill.
+
+### 7.2 Rows on the top
+
+The static bench now holds the whole extracted block, with the driver on vdd, and sums the
+current delivered by `vdd_sw`, the data input and the four LO pins. Its worst state is
+23.768 nA at fast_hot, against 23.777 nA on the separate cells (row `static_current`, 1 uA), and
+the hand sum holds within 0.67 %.
+
+The PPF rows stay on the separate PPF and modulator with the mixers' operating load modelled.
+The locked row measures the PPF under that load, and an AC bench of the whole block cannot run
+the LO: with the LO held still the mixers load the filter only with their RF nodes through one
+switch each, which is not the operating load (the plan's design review, finding DR10). The
+PPF's figure inside the top is therefore taken two ways with the LO held still, on the whole
+block (`benches/ppf_top.sp`) and on the separately extracted cells joined the same way
+(`benches/ppf_cells.sp`), and compared. The figures are given below (same run), each the two
+data values.
+
+| corner | rows' figure, cells with the load (deg) | LO still, cells joined (deg) | LO still, whole block (deg) |
+|---|---|---|---|
+| tt | -1.116 | +0.081 / -0.023 | +0.746 / +1.313 |
+| slow_hot | -0.001 | +1.263 / +1.156 | +1.920 / +2.501 |
+| slow_cold | -0.193 | +1.029 / +0.972 | +1.688 / +2.301 |
+| fast_hot | +0.021 | +1.193 / +1.056 | +1.866 / +2.403 |
+
+With the LO still, the whole block reads 0.66 deg to 1.35 deg more than the cells joined. That is
+more than the 0.5 deg that a change may take unexplained, and it is not explained here: in that
+state the filter's outputs see only switched capacitances and the driver's summing node joins
+the I and Q paths through two 200 fF capacitors in series, so fF-level differences of the top's
+wiring move the phase, but no capacitance of the extracted netlist was traced to the figure.
+Two trials on the layout moved it without closing it: every trunk across the row spread it to
+-0.67 deg .. +3.50 deg at tt, and the vss shield between the tone and the PPF outputs took
+0.2 deg off. Under the operating load of 1490 ohm, 1 fF at 500 kHz is 318 Mohm, so the same
+wiring is five orders below the load. The rows' figure under that load on the whole block is
+the sideband bench's `ppf_phase_operating`, open.
+
+Outside CI, the bench with the LO still was run on the top at the six corner crossings
+(`make datasheet`, commit 4188176 with `ppf_top` added to `signoff/crossings.toml`). It reads
++1.71 deg to +2.61 deg over both data values, and none is outside 3 deg.
