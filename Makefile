@@ -85,6 +85,9 @@ datasheet: all
 	set -o pipefail; for c in $(CROSSINGS); do \
 	  signoff sim signoff/crossings.toml driver --corner $$c --samples 0 || exit 1; \
 	done | tee build/datasheet/driver_crossings.txt
+	set -o pipefail; for c in $(CROSSINGS); do \
+	  signoff sim signoff/crossings.toml ppf_top --corner $$c --samples 0 || exit 1; \
+	done | tee build/datasheet/ppf_top_crossings.txt
 
 # ---- Bench -------------------------------------------------------------------
 
