@@ -19,7 +19,7 @@ BLOCK_CELLS  := ppf modulator mixer driver bfsk_upconv
 BLOCK_INPUTS := $(BLOCK)/cells.tcl $(foreach c,$(BLOCK_CELLS),$(BLOCK)/$(c).table $(BLOCK)/$(c).sch)
 XSCHEMRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all blocks test datasheet bench check-rings check-centroids clean
+.PHONY: all blocks test datasheet sideband bench check-rings check-centroids clean
 
 # ---- Cells -------------------------------------------------------------------
 
@@ -88,6 +88,12 @@ datasheet: all
 	set -o pipefail; for c in $(CROSSINGS); do \
 	  signoff sim signoff/crossings.toml ppf_top --corner $$c --samples 0 || exit 1; \
 	done | tee build/datasheet/ppf_top_crossings.txt
+
+# Outside CI: the sideband bench on the whole block, its rows and fault F2. A run takes about
+# 24 minutes on one core, and the rows and the fault need 20 runs.
+sideband: all
+	@mkdir -p build/datasheet
+	signoff run signoff/sideband.toml | tee build/datasheet/sideband.txt
 
 # ---- Bench -------------------------------------------------------------------
 

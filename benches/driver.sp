@@ -14,14 +14,14 @@ Vin rf_in 0 dc {vcm} ac {-0.5 * ai}
 Vqp rf_qp 0 dc {vcm} ac {0.5 * aq}
 Vqn rf_qn 0 dc {vcm} ac {-0.5 * aq}
 
-Xdut rf_ip rf_in rf_qp rf_qn out_p out_n tail bias vdd 0 driver
+Xdut rf_ip rf_in rf_qp rf_qn out_p out_n tail bias gate vdd 0 driver
 Clp out_p 0 100f
 Cln out_n 0 100f
 
 * ---- Tail saturation voltage ---------------------------------------------------------
 * One finger of the tail (w=5u l=0.5u) copied at the tail's own gate and drain voltages, so
 * the kit's model gives its vdss without touching the circuit
-Egc gcopy 0 xdut.gate 0 1
+Egc gcopy 0 gate 0 1
 Edc dcopy 0 tail 0 1
 Xcopy dcopy gcopy 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
 

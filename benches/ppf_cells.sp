@@ -24,7 +24,7 @@ Xppf tone_p tone_n ppf_ip ppf_in ppf_qp ppf_qn 0 ppf
 Xmod ppf_ip ppf_in ppf_qp ppf_qn mod_ip mod_in mod_qp mod_qn data vdd_sw 0 modulator
 Xmi mod_ip mod_in lo_qp lo_qn rf_ip rf_in 0 mixer
 Xmq mod_qp mod_qn lo_ip lo_in rf_qp rf_qn 0 mixer
-Xdrv rf_ip rf_in rf_qp rf_qn out_p out_n tail bias vdd 0 driver
+Xdrv rf_ip rf_in rf_qp rf_qn out_p out_n tail bias gate vdd 0 driver
 Clp out_p 0 100f
 Cln out_n 0 100f
 

@@ -62,5 +62,6 @@ C {lab_pin.sym} 1520 100 0 0 {name=l37 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1520 120 0 0 {name=l38 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 1520 140 0 0 {name=l39 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1520 160 0 0 {name=l40 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 1520 180 0 0 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1520 200 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 180 0 0 {name=l41 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1520 200 0 0 {name=l42 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 220 0 0 {name=l43 sig_type=std_logic lab=vss}

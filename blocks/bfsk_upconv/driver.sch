@@ -14,6 +14,7 @@ C {iopin.sym} -300 160 0 0 {name=p5 lab=out_p}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=out_n}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=tail}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=bias}
+C {iopin.sym} -300 400 0 0 {name=p11 lab=gate}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -300 360 0 0 {name=p10 lab=vss}
 C {drv_c.sym} 0 0 0 0 {name=x_c}

@@ -1,0 +1,61 @@
+sideband: wanted over unwanted sideband of the whole block with the LO running
+* ------------------------------------------------------------------------------
+* sideband.sp
+* Sideband rejection of the whole block, LO running
+* ------------------------------------------------------------------------------
+
+* ---- Tone, data, LO and supplies, pin table --------------------------------------
+* The LO's I phase is high for the first half period and its Q phase a quarter period later,
+* so Q lags I as the PPF's Q lags its I: data 1 gives 915.5 MHz, data 0 gives 914.5 MHz.
+* The LO swings 0 V to vdd, 50 % duty, 50 ps edges; the tone is 100 mV peak a side.
+.param vcm=0.25 vtone=0.1 vsw={vdd} data=1 flo=915meg fs=500k
+Vdd vdd 0 {vsw}
+Vsw vdd_sw 0 {vsw}
+Vdata data 0 {data * vsw}
+Vlip lo_ip 0 pulse(0 {vsw} 0 50p 50p {0.5 / flo - 50p} {1 / flo})
+Vlin lo_in 0 pulse(0 {vsw} {0.5 / flo} 50p 50p {0.5 / flo - 50p} {1 / flo})
+Vlqp lo_qp 0 pulse(0 {vsw} {0.25 / flo} 50p 50p {0.5 / flo - 50p} {1 / flo})
+Vlqn lo_qn 0 pulse(0 {vsw} {0.75 / flo} 50p 50p {0.5 / flo - 50p} {1 / flo})
+Vtp tone_p 0 sin({vcm} {vtone} {fs})
+Vtn tone_n 0 sin({vcm} {vtone} {fs} 0 0 180)
+
+Xdut tone_p tone_n lo_ip lo_in lo_qp lo_qn data out_p out_n vdd vdd_sw 0 bfsk_upconv
+Clp out_p 0 100f
+Cln out_n 0 100f
+
+* ---- Tail saturation voltage, as benches/driver.sp -------------------------------
+Egc gcopy 0 xdut.gate 0 1
+Edc dcopy 0 xdut.tail 0 1
+Xcopy dcopy gcopy 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
+
+.control
+set num_threads=1
+option klu
+
+* The slowest pole is the PPF's first stage at 408 kHz (0.39 us): 2 us settle five of its
+* time constants, then a 2 us window of whole periods (1831, 1829 and 1830 LO cycles). The
+* step is 16 points a LO period, which keeps the LO's folded images off the fitted bins.
+tran 68.30601p 4u 0 68.30601p
+
+* Driver headroom over the window, from the labelled nets
+meas tran tail_avg AVG v(xdut.tail) from=2u to=4u
+meas tran vdsat_avg AVG @n.xcopy.nsg13_lv_nmos[vdss] from=2u to=4u
+meas tran bias_avg AVG v(xdut.bias) from=2u to=4u
+meas tran outp_avg AVG v(out_p) from=2u to=4u
+meas tran outn_avg AVG v(out_n) from=2u to=4u
+let sb_tail_margin_mv = (tail_avg - vdsat_avg) * 1000
+let vbc_p = bias_avg - outp_avg
+let vbc_n = bias_avg - outn_avg
+echo "sb_tail_margin_mv = $&sb_tail_margin_mv"
+echo "vbc_v = $&vbc_p"
+echo "vbc_v = $&vbc_n"
+
+* Waveforms for benches/post/tone_fit.py, on the uniform grid of the tran step
+linearize v(out_p) v(out_n) v(xdut.ppf_ip) v(xdut.ppf_in) v(xdut.ppf_qp) v(xdut.ppf_qn)
+let out = v(out_p) - v(out_n)
+let ppf_i = v(xdut.ppf_ip) - v(xdut.ppf_in)
+let ppf_q = v(xdut.ppf_qp) - v(xdut.ppf_qn)
+option numdgt=12
+wrdata sideband.dat out ppf_i ppf_q
+.endc
+.end

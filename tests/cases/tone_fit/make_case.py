@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# make_case.py
+# Synthetic sideband waveforms with known rejection and carrier
+# ------------------------------------------------------------------------------
+"""make_case.py DIR REJECTION_DB|pure SENSE [CARRIER] [POINTS_PER_LO]
+
+Writes DIR/sideband.dat as benches/sideband.sp does: the square LO's I and Q phases
+commutating a tone pair whose phase error gives REJECTION_DB, the Q pair at SENSE (+1 for the
+upper sideband, -1 for the lower), plus a carrier of CARRIER volts. With pure, the output is
+one 1 mV tone at the sideband of SENSE. The PPF columns hold the tone pair itself."""
+import math
+import sys
+
+import numpy as np
+
+F_C = 915e6
+F_S = 500e3
+
+
+def main(argv):
+    out_dir, sense = argv[1], int(argv[3])
+    pure = argv[2] == "pure"
+    rejection = 60.0 if pure else float(argv[2])
+    carrier = float(argv[4]) if len(argv) > 4 else 0.0
+    points = int(argv[5]) if len(argv) > 5 else 16
+    step = 1 / (F_C * points)
+    t = np.arange(int(round(2.5e-6 / step)) + 1) * step
+    # Phase error for the rejection with equal amplitudes: R = cot^2(err / 2)
+    err = 2 * math.atan(10 ** (-rejection / 20))
+    i = 1e-3 * np.cos(2 * math.pi * F_S * t)
+    q = 1e-3 * np.sin(2 * math.pi * F_S * t - err)
+    # Square LO, 0 .. 1 with 50 ps edges, as the pins swing, taken as +/-1 commutation
+    phase = (F_C * t) % 1.0
+    edge = 50e-12 * F_C
+
+    def square(p):
+        up = np.clip(p / edge + 0.5, 0, 1) * np.clip((0.5 - p) / edge + 0.5, 0, 1)
+        down = np.clip((p - 1) / edge + 0.5, 0, 1)
+        return 2 * np.maximum(up, down) - 1
+
+    lo_i = square((phase + 0.25) % 1.0)
+    lo_q = square(phase % 1.0)
+    out = lo_q * i + sense * lo_i * q
+    if pure:
+        out = 1e-3 * np.cos(2 * math.pi * (F_C + sense * F_S) * t)
+    out = out + carrier * np.cos(2 * math.pi * F_C * t)
+    with open(out_dir + "/sideband.dat", "w") as f:
+        for k in range(len(t)):
+            f.write("%.12e %.9e %.12e %.9e %.12e %.9e\n" % (t[k], out[k], t[k], i[k], t[k], q[k]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
