@@ -23,8 +23,11 @@ elsewhere, and low otherwise.
      - A counted CI budget, the edge bench as one transient a corner, the fewest points per LO
        period that a synthetic test allows, and the first tt sideband run timed once the block
        exists.
-     - ``bash .ci/run`` timed on two cores, 185 s for the primitive library (the README, section
-       Times). The sideband timing waits for the sideband bench, ``block:bfsk_upconv``.
+     - ``bash .ci/run`` timed on two cores, 344 s with the whole block (the README, section
+       Times). The first timed sideband runs on the extracted top take about 24 minutes each on
+       one core (KLU solver, 16 points a LO period over 4 us), far over the plan's 90 s, so its
+       20 runs cannot fit CI and run in ``make sideband``; its rows stay in
+       ``signoff/pending`` (``bfsk_upconv:spec:sideband`` and the rest). Open.
    * - DR2, items that could not close their own rows
      - B1, B2 and B4 were measured on the whole block, so the PPF item could hold them only to
        schematics and F1 could not be caught in its own item.
@@ -153,7 +156,10 @@ elsewhere, and low otherwise.
      - high
      - The synthetic test uses the same square LO with its images, and the points per LO period
        are a multiple of 4 and at least 16, so images fold only onto the wanted bin.
-     - The sideband bench is not written yet, ``bfsk_upconv:*`` and ``block:bfsk_upconv``.
+     - tests/tone_fit.test builds its cases from the same square LO (50 ps edges) commutating
+       I and Q, images included, at 16 points a LO period: 24.9 dB and 25.1 dB of rejection read
+       back to 0.01 dB at both senses, and a 12-point file is refused. The bench itself runs only
+       in ``make sideband`` (``bfsk_upconv:spec:sideband``).
    * - DR16, a named corner crossing was missing
      - The specification asks for the shortest bench at ff, 85 C and 1.08 V, which the plan's
        crossings left out, so the corners could not count as closed.

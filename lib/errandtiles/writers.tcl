@@ -26,39 +26,28 @@ proc errandtiles::spice_text {gen params name ports lines} {
 # the cell's subcircuit in spice_sym_def, because xschem otherwise looks for NAME.sch and, with
 # none, writes an empty subcircuit.
 proc errandtiles::sym_text {gen params name ports spice} {
-    set n [llength $ports]
-    set h [expr {20 * ($n + 1)}]
     # xschem drops quotes and backslashes from a property value, so a netlist holding either
     # can't be carried
     if {[regexp {["\\]} $spice]} {
         error "errandtiles: the netlist of $name holds a quote or backslash, which xschem would drop"
     }
     set definition [string map {\{ \\\{ \} \\\}} [string trimright $spice \n]]
-    set t "v {xschem version=3.4.7 file_version=1.2}\n"
-    append t "G {}\n"
-    append t "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n"
-    append t "spice_sym_def=\"$definition\"\n}\n"
-    append t "V {}\nS {}\nE {}\n"
-    append t "L 4 -60 0 60 0 {}\nL 4 60 0 60 $h {}\nL 4 60 $h -60 $h {}\nL 4 -60 $h -60 0 {}\n"
-    set y 20
-    foreach p $ports {
-        append t "L 7 -80 $y -60 $y {}\n"
-        append t "B 5 -82.5 [expr {$y - 2.5}] -77.5 [expr {$y + 2.5}] {name=$p dir=inout}\n"
-        append t "T {$p} -55 [expr {$y - 6}] 0 0 0.2 0.2 {}\n"
-        incr y 20
-    }
-    append t "T {@symname} -55 [expr {$h + 5}] 0 0 0.25 0.25 {}\n"
-    append t "T {@name} -55 -20 0 0 0.25 0.25 {}\n"
-    append t "T {[header_words $gen $params]} -55 [expr {$h + 25}] 0 0 0.1 0.1 {}\n"
-    return $t
+    set h [expr {20 * ([llength $ports] + 1)}]
+    return [sym_box "spice_sym_def=\"$definition\"\n" $ports \
+        "T {[header_words $gen $params]} -55 [expr {$h + 25}] 0 0 0.1 0.1 {}\n"]
 }
 
 # The symbol of a block cell: pins only, so xschem netlists the block's own schematic
 proc errandtiles::block_sym_text {name ports} {
+    return [sym_box "" $ports ""]
+}
+
+# Box, pins and names of a symbol, with more K properties and more texts
+proc errandtiles::sym_box {properties ports texts} {
     set h [expr {20 * ([llength $ports] + 1)}]
     set t "v {xschem version=3.4.7 file_version=1.2}\n"
     append t "G {}\n"
-    append t "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
+    append t "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n$properties}\n"
     append t "V {}\nS {}\nE {}\n"
     append t "L 4 -60 0 60 0 {}\nL 4 60 0 60 $h {}\nL 4 60 $h -60 $h {}\nL 4 -60 $h -60 0 {}\n"
     set y 20
@@ -70,6 +59,7 @@ proc errandtiles::block_sym_text {name ports} {
     }
     append t "T {@symname} -55 [expr {$h + 5}] 0 0 0.25 0.25 {}\n"
     append t "T {@name} -55 -20 0 0 0.25 0.25 {}\n"
+    append t $texts
     return $t
 }
 

@@ -23,7 +23,9 @@ as cells, and the whole block is laid out, DRC- and LVS-clean. Whatever is not b
 `signoff/pending`. It fails when any test fails or when signoff ends in FAIL or ERROR.
 
 `make datasheet` runs what the datasheets quote outside CI: the PPF's nodal calculation and
-the ppf bench at the corner crossings (`signoff/crossings.toml`).
+the ppf, driver and whole-block benches at the corner crossings (`signoff/crossings.toml`).
+`make sideband` runs the sideband bench on the whole block with its rows and fault F2
+(`signoff/sideband.toml`); a run takes about 24 minutes on one core, so CI does not hold it.
 
 `make bench` draws the gallery in one Magic session and prints cells per second, and
 `make clean` removes build/.
