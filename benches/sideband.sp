@@ -35,6 +35,7 @@ option klu
 * The slowest pole is the PPF's first stage at 408 kHz (0.39 us): 2 us settle five of its
 * time constants, then a 2 us window of whole periods (1831, 1829 and 1830 LO cycles). The
 * step is 16 points a LO period, which keeps the LO's folded images off the fitted bins.
+save all @n.xcopy.nsg13_lv_nmos[vdss]
 tran 68.30601p 4u 0 68.30601p
 
 * Driver headroom over the window, from the labelled nets
