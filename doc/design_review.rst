@@ -110,8 +110,10 @@ elsewhere, and low otherwise.
      - The modulator cell holds the same switch cells on both pairs, and the ppf bench with the
        PPF and the modulator extracted reads the I/Q error at the modulator's outputs within
        0.0015 deg of itself at data 0 and 1 (``signoff run signoff/bfsk_upconv.toml``, commit
-       6571a20). The load is still the modelled one until ``block:mixer``, and the comparison
-       with B1o waits for ``bfsk_upconv:spec:ppf_phase_operating``.
+       6571a20). The load model takes the mixers' measured input resistance (row ``rin_model``).
+       Outside CI the sideband bench at tt reads the PPF's error with the LO running at -0.95 deg
+       and -0.88 deg, 0.17 deg and 0.23 deg from the model's -1.12 deg (commit 605ed47); in CI
+       the comparison waits for ``bfsk_upconv:spec:ppf_phase_operating``.
    * - DR11, MOS dummies were transistors
      - In ABBA with 2 fingers a side the row ends on A's drain, so a dummy gate beyond it is an
        off transistor that netgen keeps, and LVS fails or only A's drain carries the extra junction.
@@ -135,7 +137,8 @@ elsewhere, and low otherwise.
        hand calculation before the PPF is drawn, and S3 records the result.
      - The calculation in the up-converter's datasheet (section 3.2): -36.9 dB into the 2989 ohm
        load, about 1.8 mV of wanted tone at the driver, so the driver needs 15 dB. The ppf bench
-       prints ``gain_db`` at every corner. S3 itself waits for ``bfsk_upconv:spec:sideband``.
+       prints ``gain_db`` at every corner. The sideband bench, outside CI, reads 2.11 mV at tt
+       (commit 605ed47), under S3's 10 mV; the up-converter's datasheet, section 6.3, says why.
    * - DR14, Vbe replica left the tail no headroom
      - A replica on vss leaves the tail about 24 mV of Vds at slow_cold, a stacked one needs about
        1.43 V from a 1.08 V supply, and B3 still reads about 38 dB.

@@ -13,8 +13,8 @@ drawn by the errandtiles generators, and each cell is laid out from a connection
 `bin/errandtiles --block`.
 
 The PPF, the modulator, the mixer and the driver are built and signed off as cells, and the
-whole block is laid out, DRC- and LVS-clean. Its sideband bench, the guard-ring check, the
-studies and the edge bench are open in `signoff/pending`.
+whole block is laid out, DRC- and LVS-clean. Its sideband bench runs outside CI only, and its
+rows, the guard-ring check, the studies and the edge bench are open in `signoff/pending`.
 
 ## 2. Pins
 
@@ -518,8 +518,11 @@ downwards to one Metal3 trunk a net. The block cells' symbols are written from t
 (`lib/errandtiles/block_sym.tcl`), so `bfsk_upconv.sch` netlists through the cells' own
 schematics down to the primitives, and LVS compares the flat layout with that netlist, pins and
 device sizes included (1 LVS item, every device of every cell). The inner nets `ppf_ip`,
-`ppf_in`, `ppf_qp`, `ppf_qn`, `tail` and `bias` are labelled on their trunks for the benches, and
-`vss` runs between the tone's trunks and the PPF outputs' trunks as a shield.
+`ppf_in`, `ppf_qp`, `ppf_qn`, `tail` and `bias` are labelled on their trunks for the benches (and,
+from commit f41a7b3, `mod_ip` to `mod_qn` and the driver's `gate`). The LO trunks run the length
+of the row to their labels, so from commit 605ed47 `vss` above them and `vdd` below stand
+between them and every signal trunk; at commit 4188176 `vss` stood between the tone's trunks and
+the PPF outputs' instead.
 
 `vss` is the only net that taps the substrate. Every tap ring of every primitive is a pin of its
 cell (`bn`, `b`, `sub`, `nw`), each cell's table puts that pin on its `vss`, `vdd` or `vdd_sw`
@@ -581,3 +584,55 @@ the sideband bench's `ppf_phase_operating`, open.
 Outside CI, the bench with the LO still was run on the top at the six corner crossings
 (`make datasheet`, commit 4188176 with `ppf_top` added to `signoff/crossings.toml`). It reads
 +1.71 deg to +2.61 deg over both data values, and none is outside 3 deg.
+
+## 8. Sideband (outside CI)
+
+### 8.1 Bench
+
+`benches/sideband.sp` runs the extracted whole block with the LO running: the tone at 100 mV peak
+a side around 0.25 V, the LO from 0 V to vdd with 50 % duty and 50 ps edges, the I phase high in
+the first half period and the Q phase a quarter period later, and each output on 100 fF. With
+Q lagging I in both the LO and the PPF, data 1 gives 915.5 MHz and data 0 gives 914.5 MHz, and
+the fit names the wanted tone from the data value alone. The run settles for 2 us, five time
+constants of the PPF's first stage (0.39 us), then writes a 2 us window at 16 points a LO
+period. `benches/post/tone_fit.py` fits the 915.5, 914.5 and 915 MHz tones and the 3 f_s
+spurs by least squares and prints `rejection_db`, `wanted_mv` and `carrier_dbc`, and fits the
+500 kHz component of the labelled `ppf_*` nets for `ppf_phase_err_deg`. The bench also prints
+the driver's tail margin and its pair's Vbc from the labelled `tail`, `gate` and `bias` nets.
+
+`tests/tone_fit.test` holds the fit on synthetic waveforms built from the same square LO with
+50 ps edges commutating I and Q, images included: 24.9 dB and 25.1 dB of rejection read back
+within 0.01 dB at both senses, a case of one sense read at the other data value comes out
+negative, a 1 mV tone and a 0.5 mV carrier read back, and a missing, short, garbled or
+off-grid file fails.
+
+### 8.2 Run time
+
+A run takes 22 minutes to 30 minutes of one core on the extracted top with ngspice's KLU solver
+(233001 points over 4 us at tt; without KLU a 0.2 us trial took 4.5 minutes, about three times
+as long). The rows need 8 runs at the corners and 4 for the common-mode row, and fault F2
+replays 8, so 20 runs of about 25 minutes, about 4 hours on two cores, against CI's 60 minutes.
+The bench therefore runs in `make sideband` (`signoff/sideband.toml`), and its rows stay in
+`signoff/pending` until a shorter bench holds them in CI.
+
+### 8.3 Results at tt
+
+The figures of one tt run are given below (`signoff sim signoff/sideband.toml sideband --corner
+tt --samples 0 --at data=0,1`, commit 605ed47).
+
+| data | rejection (dB) | wanted (mV) | carrier (dBc) | PPF phase error (deg) | tail margin (mV) | Vbc (V) |
+|---|---|---|---|---|---|---|
+| 0 (914.5 MHz) | 33.3 | 2.11 | +17.7 | -0.95 | 164 | 0.263 |
+| 1 (915.5 MHz) | 34.1 | 2.11 | +17.7 | -0.88 | 164 | 0.263 |
+
+At tt both data values meet `sideband` (25 dB) and `ppf_phase_operating` (3 deg), and at the
+ends of the tone's common mode (0.15 V and 0.35 V, the same run) the rejection is 31.7 dB to
+35.1 dB. The PPF's phase error while the LO runs lies 0.17 deg and 0.23 deg from the PPF bench's
+-1.12 deg under the modelled load, inside the 0.5 deg that finding DR10 asks. The wanted tone is
+2.11 mV, under the stretch row `output_level` (10 mV) as section 6.3 foresaw. The carrier stands
+17.7 dB above the wanted tone, far from the stretch row `carrier_feedthrough` (-20 dBc). A
+first run on commit f41a7b3, whose LO trunks ran beside signal trunks in the top's channel,
+read +25.5 dBc and 25.5 dB of rejection at data 0; with quiet trunks between them the carrier
+fell 7.8 dB. Where the rest of the carrier enters is not traced yet; the mixers alone put out
+160 uV to 230 uV of it (section 5.4), about 1 mV after the driver against the 16 mV seen, so
+most of it enters elsewhere.
