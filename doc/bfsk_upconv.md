@@ -625,6 +625,13 @@ tt --samples 0 --at data=0,1`, commit 605ed47).
 | 0 (914.5 MHz) | 33.3 | 2.11 | +17.7 | -0.95 | 164 | 0.263 |
 | 1 (915.5 MHz) | 34.1 | 2.11 | +17.7 | -0.88 | 164 | 0.263 |
 
+The image ratio that the PPF's own imbalance in the same run predicts, 10 log((1 + 2 g cos e +
+g^2) / (1 - 2 g cos e + g^2)) with g the I/Q amplitude ratio and e the phase error, is 34.10 dB
+at data 1, equal to the fitted rejection, and 36.53 dB at data 0, 3.25 dB above it. At data 0
+the Q pair passes the modulator's crossed switches, whose own imbalance the `ppf_*` nets do not
+see; the check that the plan asks, at the mixer inputs (`mod_*`, labelled since commit f41a7b3)
+and within 2 dB, is not built yet, nor the comparison of `wanted_mv` with ngspice's `fourier`.
+
 At tt both data values meet `sideband` (25 dB) and `ppf_phase_operating` (3 deg), and at the
 ends of the tone's common mode (0.15 V and 0.35 V, the same run) the rejection is 31.7 dB to
 35.1 dB. The PPF's phase error while the LO runs lies 0.17 deg and 0.23 deg from the PPF bench's
