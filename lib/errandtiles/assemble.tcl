@@ -257,7 +257,8 @@ proc errandtiles::assemble::slide {chunk label} {
 
 # ---- Drawing -----------------------------------------------------------------
 
-proc errandtiles::assemble::via_between {lower upper} {
+# The via from a metal to the one above it
+proc errandtiles::assemble::via_above {lower} {
     variable metals
     variable vias
     return [lindex $vias [lsearch $metals $lower]]
@@ -272,7 +273,7 @@ proc errandtiles::assemble::stack {a b x y} {
         paint_nm $m [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     }
     foreach lower [lrange $layers 0 end-1] {
-        paint_nm [via_between $lower {}] [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
+        paint_nm [via_above $lower] [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
     }
 }
 
