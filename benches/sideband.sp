@@ -52,11 +52,20 @@ echo "vbc_v = $&vbc_p"
 echo "vbc_v = $&vbc_n"
 
 * Waveforms for benches/post/tone_fit.py, on the uniform grid of the tran step
-linearize v(out_p) v(out_n) v(xdut.ppf_ip) v(xdut.ppf_in) v(xdut.ppf_qp) v(xdut.ppf_qn)
+linearize v(out_p) v(out_n) v(xdut.ppf_ip) v(xdut.ppf_in) v(xdut.ppf_qp) v(xdut.ppf_qn) v(xdut.mod_ip) v(xdut.mod_in) v(xdut.mod_qp) v(xdut.mod_qn)
 let out = v(out_p) - v(out_n)
 let ppf_i = v(xdut.ppf_ip) - v(xdut.ppf_in)
 let ppf_q = v(xdut.ppf_qp) - v(xdut.ppf_qn)
+let mod_i = v(xdut.mod_ip) - v(xdut.mod_in)
+let mod_q = v(xdut.mod_qp) - v(xdut.mod_qn)
 option numdgt=12
-wrdata sideband.dat out ppf_i ppf_q
+wrdata sideband.dat out ppf_i ppf_q mod_i mod_q
+
+* A second reading of the tones: ngspice's own fourier over the last 500 kHz period, whose
+* 1829th and 1831st harmonics are 914.5 MHz and 915.5 MHz
+set nfreqs=1832
+set fourgridsize=29280
+set polydegree=1
+fourier 500k out
 .endc
 .end

@@ -65,6 +65,12 @@ test fit-ppf-phase {the PPF's I/Q phase error is the pair's own, with its sign} 
     figure $r ppf_phase_err_deg
 } -result [format %.2f [expr {2 * atan(pow(10, -1.5)) * 180 / acos(-1)}]]
 
+test fit-second {the rejection predicted from the mixer inputs and the fourier reading agree with the fit} -body {
+    set r [fit_case second 1 24.9 1]
+    list [figure $r predicted_rejection_db] [expr {abs([dict get [lindex $r 1] rejection_pred_err_db]) < 0.01}] \
+        [expr {abs([dict get [lindex $r 1] fourier_wanted_err_db]) < 0.05}]
+} -result {24.90 1 1}
+
 # ---- Inputs that must fail ----------------------------------------------------
 
 test fit-missing {no waveform file is an error, not a figure} -body {
@@ -84,7 +90,7 @@ test fit-truncated {a waveform shorter than one window is an error} -body {
 test fit-garbled {a garbled line is an error naming the line} -body {
     set d [scratch tone-fit-garbled]
     exec $::python $::maker $d 25 1
-    set f [open $d/sideband.dat a]; puts $f "1e-6 x 1e-6 0 1e-6 0"; close $f
+    set f [open $d/sideband.dat a]; puts $f "1e-6 x 1e-6 0 1e-6 0 1e-6 0 1e-6 0"; close $f
     set r [fit_dir $d 1]
     list [lindex $r 0] [string match {*not a number*} [lindex $r 2]]
 } -result {1 1}
@@ -92,6 +98,22 @@ test fit-garbled {a garbled line is an error naming the line} -body {
 test fit-grid {a waveform of 12 points a LO period, which folds images onto the bins, is refused} -body {
     set r [fit_case grid 1 25 1 0 12]
     list [lindex $r 0] [string match {*grid*} [lindex $r 2]]
+} -result {1 1}
+
+test fit-no-log {a run without its log has no fourier reading and fails} -body {
+    set d [scratch tone-fit-no-log]
+    exec $::python $::maker $d 25 1
+    file delete $d/run.log
+    set r [fit_dir $d 1]
+    list [lindex $r 0] [string match {*no run log*} [lindex $r 2]]
+} -result {1 1}
+
+test fit-garbled-fourier {a garbled fourier line fails} -body {
+    set d [scratch tone-fit-garbled-fourier]
+    exec $::python $::maker $d 25 1
+    set f [open $d/run.log w]; puts $f "Fourier analysis for out:\n 1831 9.155e8 x 0 0 0"; close $f
+    set r [fit_dir $d 1]
+    list [lindex $r 0] [string match {*garbled fourier line*} [lindex $r 2]]
 } -result {1 1}
 
 test fit-no-data {a run without a data value is an error} -body {

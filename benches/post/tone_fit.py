@@ -3,8 +3,10 @@
 # tone_fit.py
 # Sideband, carrier and PPF phase of a sideband run
 # ------------------------------------------------------------------------------
-"""Reads the waveforms that benches/sideband.sp wrote in the run folder and prints
-rejection_db, wanted_mv, carrier_dbc and ppf_phase_err_deg as name = number lines.
+"""Reads the waveforms and the log that benches/sideband.sp wrote in the run folder and prints
+rejection_db, wanted_mv, carrier_dbc and ppf_phase_err_deg as name = number lines, with the
+rejection that the I/Q imbalance at the mixer inputs predicts and ngspice's fourier reading of
+the wanted tone as second computations.
 
     tone_fit.py [RUN_DIR]          RUN_DIR defaults to $SIGNOFF_DIR; the data value comes
                                    from $SIGNOFF_DATA (1: wanted 915.5 MHz, 0: 914.5 MHz)
@@ -77,7 +79,33 @@ def fit(time, signal, freqs):
     return out
 
 
-def sideband_figures(time, out, ppf_i, ppf_q, data):
+def image_ratio_db(amp_i, phase_i, amp_q, phase_q):
+    """Image rejection that an I/Q pair's amplitude ratio and phase error allow."""
+    g = amp_q / amp_i
+    c = math.cos(phase_i - phase_q - math.pi / 2)
+    return 10 * math.log10((1 + 2 * g * c + g * g) / (1 - 2 * g * c + g * g))
+
+
+def fourier_tone(log_path, harmonic):
+    """Magnitude of one harmonic in ngspice's fourier table for out, from the run's log."""
+    if not os.path.isfile(log_path):
+        raise CannotRun("no run log %s for the fourier reading" % log_path)
+    inside = False
+    with open(log_path) as f:
+        for line in f:
+            if line.startswith("Fourier analysis for out"):
+                inside = True
+                continue
+            words = line.split()
+            if inside and words and words[0] == str(harmonic):
+                try:
+                    return float(words[2])
+                except (IndexError, ValueError):
+                    raise CannotRun("%s: garbled fourier line %s" % (log_path, line.strip()))
+    raise CannotRun("%s holds no fourier line %d for out" % (log_path, harmonic))
+
+
+def sideband_figures(time, out, ppf_i, ppf_q, data, mod_i=None, mod_q=None):
     """The printed figures from the output and the PPF's I and Q (differential)."""
     w = window(time)
     upper, lower = F_C + F_S, F_C - F_S
@@ -91,13 +119,22 @@ def sideband_figures(time, out, ppf_i, ppf_q, data):
     (aq, pq), = fit(time[w], ppf_q[w], [F_S])
     phase = math.degrees(pi_ - pq) - 90
     phase = phase - 360 * math.ceil((phase - 180) / 360)
-    return {
+    figures = {}
+    if mod_i is not None:
+        # The Q pair at the mixer inputs carries the data's sign
+        (mi, pmi), = fit(time[w], mod_i[w], [F_S])
+        (mq, pmq), = fit(time[w], (2 * data - 1) * mod_q[w], [F_S])
+        predicted = image_ratio_db(mi, pmi, mq, pmq)
+        figures["predicted_rejection_db"] = predicted
+        figures["rejection_pred_err_db"] = 20 * math.log10(wanted / unwanted) - predicted
+    figures.update({
         "rejection_db": 20 * math.log10(wanted / unwanted),
         "wanted_mv": wanted * 1e3,
         "carrier_dbc": 20 * math.log10(carrier / wanted),
         "ppf_phase_err_deg": phase,
         "ppf_amp_imbalance_db": 20 * math.log10(ai / aq),
-    }
+    })
+    return figures
 
 
 def main(argv):
@@ -108,8 +145,11 @@ def main(argv):
             raise CannotRun("SIGNOFF_DATA is '%s', not 0 or 1" % data_text)
         data = int(float(data_text))
         time, v = read_columns(os.path.join(run_dir, "sideband.dat"),
-                               ["out", "ppf_i", "ppf_q"])
-        figures = sideband_figures(time, v["out"], v["ppf_i"], v["ppf_q"], data)
+                               ["out", "ppf_i", "ppf_q", "mod_i", "mod_q"])
+        figures = sideband_figures(time, v["out"], v["ppf_i"], v["ppf_q"], data,
+                                   v["mod_i"], v["mod_q"])
+        fourier = fourier_tone(os.path.join(run_dir, "run.log"), 1831 if data == 1 else 1829)
+        figures["fourier_wanted_err_db"] = 20 * math.log10(figures["wanted_mv"] * 1e-3 / fourier)
     except CannotRun as err:
         sys.stderr.write("tone_fit: %s\n" % err)
         return 1

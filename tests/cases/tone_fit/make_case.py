@@ -45,9 +45,22 @@ def main(argv):
     if pure:
         out = 1e-3 * np.cos(2 * math.pi * (F_C + sense * F_S) * t)
     out = out + carrier * np.cos(2 * math.pi * F_C * t)
+    mod_q = sense * q
     with open(out_dir + "/sideband.dat", "w") as f:
         for k in range(len(t)):
-            f.write("%.12e %.9e %.12e %.9e %.12e %.9e\n" % (t[k], out[k], t[k], i[k], t[k], q[k]))
+            f.write("%.12e %.9e %.12e %.9e %.12e %.9e %.12e %.9e %.12e %.9e\n"
+                    % (t[k], out[k], t[k], i[k], t[k], q[k], t[k], i[k], t[k], mod_q[k]))
+
+    # The run log's fourier table, as ngspice prints it: the last 2 us, harmonics of 500 kHz
+    window = t >= t[-1] - 2e-6 + step / 2
+    tw, ow = t[window], out[window]
+    with open(out_dir + "/run.log", "w") as f:
+        f.write("Fourier analysis for out:\n")
+        f.write("Harmonic Frequency Magnitude Phase Norm. Mag Norm. Phase\n")
+        for h in (1829, 1830, 1831):
+            w = 2 * math.pi * h * F_S
+            mag = 2 * abs(np.mean(ow * np.exp(-1j * w * tw)))
+            f.write(" %d %.6e %.6e 0.0 0.0 0.0\n" % (h, h * F_S, mag))
     return 0
 
 
