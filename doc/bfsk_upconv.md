@@ -615,7 +615,36 @@ replays 8, so 20 runs of about 25 minutes, about 4 hours on two cores, against C
 The bench therefore runs in `make sideband` (`signoff/sideband.toml`), and its rows stay in
 `signoff/pending` until a shorter bench holds them in CI.
 
-### 8.3 Results at tt
+### 8.3 Results at the corners
+
+The rows were run at the four corners outside CI (`signoff run signoff/sideband.toml --only
+spec`, started on commit 605ed47). The fit script was changed while those runs went on, so
+their figures below come from `benches/post/tone_fit.py` of commit 605ed47 run on each run's own
+waveform file.
+
+| corner | rejection, data 0 / 1 (dB) | wanted (mV) | carrier (dBc) | PPF phase error, data 0 / 1 (deg) | tail margin (mV) | Vbc (V) |
+|---|---|---|---|---|---|---|
+| tt | 33.3 / 34.1 | 2.11 | +17.7 | -0.95 / -0.88 | 164 | 0.263 |
+| slow_hot | 34.1 / 33.4 | 1.33 | +17.8 | -0.24 / +0.43 | 85 | 0.203 |
+| slow_cold | 33.6 / 34.1 | 1.58 | +17.8 | -0.44 / +0.28 | 69 | 0.177 |
+| fast_hot | 34.4 / 34.3 | 2.58 | +17.4 | +0.27 / +0.16 | 265 | 0.359 |
+
+Rows `sideband` (25 dB) and `ppf_phase_operating` (3 deg) are met at every corner and both data
+values, and so are the tail margin (50 mV) and Vbc (0.4 V). The stretch rows `output_level` and
+`carrier_feedthrough` are missed everywhere. The common-mode row at slow_cold and fault F2 had
+not finished when this was written; they stay open.
+
+### 8.4 Second computations at tt
+
+The fitted wanted tone agrees with ngspice's own `fourier` of the same waveform within 0.0005 dB
+at both data values (`signoff sim signoff/sideband.toml sideband --corner tt --samples 0 --at
+data=0,1`, commit 93f46c1). The rejection that the I/Q imbalance at the mixer inputs predicts is
+34.20 dB at data 0 and 31.66 dB at data 1, so the fit lies 0.91 dB under it and 2.44 dB over it:
+data 1 misses the 2 dB of the project row `sb_predicted`, a listed miss. The mixers and the
+driver add or cancel an imbalance of their own of that size, which the mixer-input figure
+cannot see.
+
+### 8.5 Results at tt, first reading
 
 The figures of one tt run are given below (`signoff sim signoff/sideband.toml sideband --corner
 tt --samples 0 --at data=0,1`, commit 605ed47).
