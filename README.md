@@ -84,6 +84,10 @@ needs `$HOME/.xschem` to exist. `.ci/run` installs by name what the image lacks 
 Measured on this machine (Intel Xeon at 2.0 GHz) limited to two cores with `taskset -c 0,1`, on
 2026-12-20:
 
+- One run of the sideband bench on the whole block (`signoff sim signoff/sideband.toml sideband
+  --corner tt --samples 0`, one data value, ngspice with KLU), commit f41a7b3: about 22 minutes
+  of one core, two runs side by side on the eight cores; with six or eight side by side, 25 to
+  30 minutes each. The rows and fault F2 need 20 such runs, so CI does not run them.
 - `bash .ci/run` in a fresh clone of commit 4188176 (68 cells, the four cells and the whole
   block; 179 Tcl tests, the checks, `signoff run` of both configurations): 344 s wall. Then
   `signoff run signoff/bfsk_upconv.toml` alone in the same clone, extraction of the top
