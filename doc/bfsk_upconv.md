@@ -631,8 +631,9 @@ waveform file.
 
 Rows `sideband` (25 dB) and `ppf_phase_operating` (3 deg) are met at every corner and both data
 values, and so are the tail margin (50 mV) and Vbc (0.4 V). The stretch rows `output_level` and
-`carrier_feedthrough` are missed everywhere. The common-mode row at slow_cold and fault F2 had
-not finished when this was written; they stay open.
+`carrier_feedthrough` are missed everywhere. At slow_cold with the tone's common mode at 0.15 V
+the rejection is 34.1 dB and 33.7 dB (data 0 and 1), and at 0.35 V 32.7 dB and 33.8 dB (same
+run), so the project row `sideband_tone_cm` is met too. Fault F2 was not replayed.
 
 ### 8.4 Second computations at tt
 
