@@ -78,22 +78,18 @@ CROSSINGS := ss_bcs ss_bcs_cold ff_wcs ff_wcs_cold ff_low_bcs ff_low_wcs
 
 datasheet: all
 	@mkdir -p build/datasheet
-	python3 $(BLOCK)/ppf_calc.py | tee build/datasheet/ppf_calc.txt
-	set -o pipefail; for c in $(CROSSINGS); do \
-	  signoff sim signoff/crossings.toml ppf --corner $$c --samples 0 || exit 1; \
-	done | tee build/datasheet/ppf_crossings.txt
-	set -o pipefail; for c in $(CROSSINGS); do \
-	  signoff sim signoff/crossings.toml driver --corner $$c --samples 0 || exit 1; \
-	done | tee build/datasheet/driver_crossings.txt
-	set -o pipefail; for c in $(CROSSINGS); do \
-	  signoff sim signoff/crossings.toml ppf_top --corner $$c --samples 0 || exit 1; \
-	done | tee build/datasheet/ppf_top_crossings.txt
+	set -o pipefail; python3 $(BLOCK)/ppf_calc.py | tee build/datasheet/ppf_calc.txt
+	set -o pipefail; for b in ppf driver ppf_top; do \
+	  for c in $(CROSSINGS); do \
+	    signoff sim signoff/crossings.toml $$b --corner $$c --samples 0 || exit 1; \
+	  done | tee build/datasheet/$${b}_crossings.txt || exit 1; \
+	done
 
 # Outside CI: the sideband bench on the whole block, its rows and fault F2. A run takes about
 # 24 minutes on one core, and the rows and the fault need 20 runs.
 sideband: all
 	@mkdir -p build/datasheet
-	signoff run signoff/sideband.toml | tee build/datasheet/sideband.txt
+	set -o pipefail; signoff run signoff/sideband.toml | tee build/datasheet/sideband.txt
 
 # ---- Bench -------------------------------------------------------------------
 

@@ -141,6 +141,13 @@ test file-brace {an unbalanced brace names the file's line, and no cell of the f
     list $status [string match "*unbalanced_brace.tcl:6: unmatched open brace in list*" $out] [files_in $d]
 } -result {1 1 {}}
 
+test file-bad-cell {a bad cell anywhere in a file stops the run before any cell is drawn} -body {
+    set d [scratch file-bad-cell]
+    set cases [file join $::root tests cases usage bad_second_cell.tcl]
+    lassign [errandtiles_run --file $cases out=$d] status out
+    list $status [string match "*rppd_array bad: rppd_array: w: 1.002 um is off the 5 nm grid*" $out] [files_in $d]
+} -result {1 1 {}}
+
 # ---- Guard ring nets ---------------------------------------------------------
 
 test ring-nnet {a single ring of either type refuses nnet, which it would not use} -body {

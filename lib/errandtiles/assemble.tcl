@@ -137,19 +137,6 @@ proc errandtiles::assemble::read_table {path cell_ports} {
 
 # ---- Probing -----------------------------------------------------------------
 
-# Box of the paint of layer inside a box of the loaded cell, in nm ("" when none)
-proc errandtiles::assemble::paint_in {layer x0 y0 x1 y1} {
-    select clear
-    box_nm $x0 $y0 $x1 $y1
-    select area $layer
-    # An empty selection still has a box, so ask what is selected
-    set empty [expr {![llength [lindex [what -list] 0]]}]
-    set b [select bbox]
-    select clear
-    if {$empty || $b eq ""} { return "" }
-    return [lmap v $b { expr {round($v * 1000)} }]
-}
-
 # Box a inside box b
 proc errandtiles::assemble::inside {a b} {
     lassign $a ax0 ay0 ax1 ay1
@@ -304,9 +291,7 @@ proc errandtiles::assemble::draw {table} {
         set cell [dict get $p cell]
         if {[cellname list exists $cell] eq "0"} { error "errandtiles: cell $cell is not drawn" }
         load $cell -silent
-        select top cell
-        dict set boxes $inst [lmap v [select bbox] { expr {round($v * 1000)} }]
-        select clear
+        dict set boxes $inst [cell_box]
         dict for {net n} $nets {
             foreach pin [dict get $n pins] {
                 lassign $pin pin_inst pin_name

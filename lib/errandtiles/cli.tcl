@@ -5,6 +5,11 @@
 # Magic goes on to its prompt after an error in a script, so everything runs inside one catch,
 # and bin/errandtiles trusts only the last line "errandtiles: done N cells".
 
+# The name a cell line gives, or ? where it gives none
+proc cell_name {params} {
+    expr {[llength $params] % 2 == 0 && [dict exists $params name] ? [dict get $params name] : "?"}
+}
+
 proc errandtiles_cli_main {} {
     global env
     set libdir [file dirname [file normalize [info script]]]
@@ -38,16 +43,21 @@ proc errandtiles_cli_main {} {
         }
     }
 
-    # Connection tables are read against the cells' ports before anything is drawn
+    # Every cell parses before anything is drawn, so a bad one leaves no view of any cell
     set cell_ports [dict create]
+    set cores {}
     foreach line $cells {
-        catch {
-            set gen [lindex $line 0]
-            set p [errandtiles::${gen}::parse [lrange $line 1 end]]
-            dict set cell_ports [dict get $p name] [errandtiles::${gen}::ports $p]
+        set gen [lindex $line 0]
+        set params [lrange $line 1 end]
+        if {[catch {errandtiles::parse $gen $params} p]} {
+            error "$gen [cell_name $params]: $p"
         }
+        dict set cell_ports [dict get $p name] [errandtiles::ports $gen $p]
+        lappend cores {*}[errandtiles::${gen}::cores $p]
     }
-    # A block placed in a later table is known by the ports of its own table
+
+    # Connection tables against the cells' ports; a block placed in a later table is known by
+    # the ports of its own table
     set tables {}
     foreach path $blocks {
         set table [errandtiles::assemble::read_table $path $cell_ports]
@@ -55,19 +65,13 @@ proc errandtiles_cli_main {} {
         lappend tables $table
     }
 
-    # Kit cores of every cell in one KLayout run. A cell with bad parameters is skipped here and
-    # fails below, in its turn.
-    set cores {}
-    foreach line $cells {
-        catch { lappend cores {*}[errandtiles::cores_of [lindex $line 0] [lrange $line 1 end]] }
-    }
+    # Kit cores of every cell in one KLayout run
     errandtiles::make_cores $cores
     foreach line $cells {
         set gen [lindex $line 0]
         set params [lrange $line 1 end]
         if {[catch {errandtiles::generate $gen $params $out} err]} {
-            set what [expr {[llength $params] % 2 == 0 && [dict exists $params name] ? [dict get $params name] : "?"}]
-            error "$gen $what: $err"
+            error "$gen [cell_name $params]: $err"
         }
         incr n
     }

@@ -18,12 +18,7 @@ foreach f {params order order2d writers magic core_magic guard_ring rppd_array c
 # Every parameter is parsed before anything is drawn, and the three views are written into a
 # stage first. An error removes the stage, so no view of the cell is left behind.
 proc errandtiles::generate {gen params outdir} {
-    variable generators
-    if {$gen ni $generators} {
-        error "errandtiles: '$gen' is not a generator (known: [join $generators {, }])" {} \
-            [list ERRANDTILES PARAM generator]
-    }
-    set p [${gen}::parse $params]
+    set p [parse $gen $params]
     need_magic
     set name [dict get $p name]
     set stage [stage_dir $outdir $name]
@@ -43,11 +38,20 @@ proc errandtiles::generate {gen params outdir} {
     return $files
 }
 
-# Kit cores of one cell
-proc errandtiles::cores_of {gen params} {
+# Parameters of one cell, checked by its generator
+proc errandtiles::parse {gen params} {
     variable generators
-    if {$gen ni $generators} { return {} }
-    return [${gen}::cores [${gen}::parse $params]]
+    if {$gen ni $generators} {
+        error "errandtiles: '$gen' is not a generator (known: [join $generators {, }])" {} \
+            [list ERRANDTILES PARAM generator]
+    }
+    return [${gen}::parse $params]
+}
+
+# Ports of a parsed cell; a lone guard ring's come from its drawing alone
+proc errandtiles::ports {gen p} {
+    if {[info commands ::errandtiles::${gen}::ports] eq ""} { return {} }
+    return [${gen}::ports $p]
 }
 
 package provide errandtiles 0.1

@@ -40,6 +40,30 @@ proc errandtiles::port_nm {name layer x0 y0 x1 y1 index} {
     select clear
 }
 
+# ---- Probes ------------------------------------------------------------------
+
+# Box of the paint of a layer inside a box of the loaded cell, in nm ("" when none)
+proc errandtiles::paint_in {layer x0 y0 x1 y1} {
+    select clear
+    box_nm $x0 $y0 $x1 $y1
+    select area $layer
+    # An empty selection still has a box (a dot at the origin), so ask what is selected
+    set empty [expr {![llength [lindex [what -list] 0]]}]
+    set b [select bbox]
+    select clear
+    if {$empty || $b eq ""} { return "" }
+    return [lmap v $b { expr {round($v * 1000)} }]
+}
+
+# Box of the whole loaded cell, in nm
+proc errandtiles::cell_box {} {
+    select clear
+    select top cell
+    set b [lmap v [select bbox] { expr {round($v * 1000)} }]
+    select clear
+    return $b
+}
+
 # ---- Cells -------------------------------------------------------------------
 
 # Fresh edit cell. An older cell of the name is dropped from a scratch cell, so one Magic

@@ -266,12 +266,12 @@ proc errandtiles::mos_pair::island {type w l nf} {
     set fet [expr {$type eq "nmos" ? "nfet" : "pfet"}]
     set dc [expr {$type eq "nmos" ? "ndc" : "pdc"}]
     set g [dict create]
-    set cb [probe all 0 0 0 0 1]
+    set cb [errandtiles::cell_box]
     lassign $cb bx0 by0 bx1 by1
     dict set g cell $cb
-    lassign [probe $fet $bx0 $by0 $bx1 $by1] - fy0 - fy1
-    lassign [probe pc $bx0 $fy1 $bx1 $by1] - py0 - py1
-    lassign [probe $dc $bx0 $fy0 $bx1 $fy1] - cy0 - cy1
+    lassign [errandtiles::paint_in $fet $bx0 $by0 $bx1 $by1] - fy0 - fy1
+    lassign [errandtiles::paint_in pc $bx0 $fy1 $bx1 $by1] - py0 - py1
+    lassign [errandtiles::paint_in $dc $bx0 $fy0 $bx1 $fy1] - cy0 - cy1
     dict set g gates [intervals $fet $bx0 $bx1 $fy0 $fy1]
     # Metal1 is also painted as the contacts that carry it, so probe allm1
     dict set g gate_m1 [intervals allm1 $bx0 $bx1 $py0 $py1]
@@ -288,29 +288,12 @@ proc errandtiles::mos_pair::island {type w l nf} {
     return [list $cell $g]
 }
 
-# Box of a layer inside a box, in nm ("" when none)
-proc errandtiles::mos_pair::probe {layer x0 y0 x1 y1 {whole 0}} {
-    select clear
-    if {$whole} {
-        select top cell
-    } else {
-        errandtiles::box_nm $x0 $y0 $x1 $y1
-        select area $layer
-    }
-    # An empty selection still has a box (a dot at the origin), so ask what is selected
-    set empty [expr {!$whole && ![llength [lindex [what -list] 0]]}]
-    set b [select bbox]
-    select clear
-    if {$empty || $b eq ""} { return "" }
-    return [lmap v $b { expr {round($v * 1000)} }]
-}
-
 # x intervals of a layer in a band. The 150 nm windows are narrower than the least space of
 # Metal1 and GatPoly (0.18 um), so no window holds parts of two shapes.
 proc errandtiles::mos_pair::intervals {layer x0 x1 y0 y1} {
     set out {}
     for {set x $x0} {$x < $x1} {incr x 150} {
-        set b [probe $layer $x $y0 [expr {min($x + 150, $x1)}] $y1]
+        set b [errandtiles::paint_in $layer $x $y0 [expr {min($x + 150, $x1)}] $y1]
         if {$b eq ""} continue
         lassign $b a - c -
         if {[llength $out] && [lindex $out end 1] >= $a} {

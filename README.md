@@ -44,7 +44,8 @@ It writes the layout (`NAME.gds`, or `NAME.mag` where no kit core is inside), th
 names the key and the rule. Lengths take SI suffixes (`1u`, `1000n`) or plain microns (`1`).
 The symbol carries the subcircuit in its `spice_sym_def`, so a schematic that places it
 netlists to the cell's own devices and needs no `.include` of `NAME.spice`. In a parameter file,
-a line that is not a Tcl list is an error naming the file and the line, and nothing is drawn.
+a line that is not a Tcl list is an error naming the file and the line, a cell with a bad
+parameter is an error naming the cell, and in either case nothing of the file is drawn.
 
 A block cell is laid out from its connection table, after its primitives:
 
