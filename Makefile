@@ -11,6 +11,8 @@ LIB        := $(wildcard lib/errandtiles/*.tcl lib/errandtiles/*.py) bin/errandt
 # entries read name:cc, where cc "one" marks a single device.
 RING_CELLS = $(shell tclsh cells/list.tcl rings $(CELL_FILES))
 CC_CELLS   = $(shell tclsh cells/list.tcl centroids $(CELL_FILES))
+GUARD_CELLS = $(shell tclsh cells/list.tcl guards $(CELL_FILES))
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
 # Up-converter cells, each a connection table and a schematic
@@ -19,7 +21,7 @@ BLOCK_CELLS  := ppf modulator mixer driver bfsk_upconv
 BLOCK_INPUTS := $(BLOCK)/cells.tcl $(foreach c,$(BLOCK_CELLS),$(BLOCK)/$(c).table $(BLOCK)/$(c).sch)
 XSCHEMRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all blocks test datasheet sideband bench check-rings check-centroids clean
+.PHONY: all blocks test datasheet sideband bench check-rings check-centroids check-guards clean
 
 # ---- Cells -------------------------------------------------------------------
 
@@ -70,6 +72,28 @@ check-centroids: all
 	    *) out=$$($(PYTHON_EXE) checks/centroids.py build/cells/$$c.gds); rc=$$? ;; \
 	  esac; echo "$$out" | tail -n 1; [ $$rc -eq 0 ] || fail=1; \
 	done; exit $$fail
+
+# Each primitive alone, its ring strapped to any pin of its own; then the whole block, every
+# ptap ring strapped to vss and every ntap ring to vdd or vdd_sw. The guard_ring cells are
+# Magic's .mag, written to GDS first; the capacitor arrays hold no device that needs a ring.
+check-guards: all
+	@rm -rf build/guards && mkdir -p build/guards
+	@mags="$(filter %:mag,$(GUARD_CELLS))"; { echo "crashbackups stop"; \
+	  for e in $$mags; do c=$${e%:*}; echo "load $(CURDIR)/build/cells/$$c"; \
+	    echo "gds write $(CURDIR)/build/guards/$$c.gds"; done; echo "quit -noprompt"; } > build/guards/write.tcl; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) build/guards/write.tcl </dev/null >build/guards/write.log 2>&1 || \
+	  { echo "check-guards: Magic could not write the ring cells (build/guards/write.log)"; exit 1; }
+	@fail=0; for e in $(GUARD_CELLS); do c=$${e%:*}; k=$${e#*:}; \
+	  case $$k in \
+	    none) echo "NOT JUDGED $$c: a capacitor array, no MOS gate, rppd body or npn13G2 emitter"; continue ;; \
+	    mag) g=build/guards/$$c.gds ;; \
+	    *) g=build/cells/$$c.gds ;; \
+	  esac; \
+	  out=$$($(PYTHON_EXE) checks/guard_rings.py $$g --vss '*' --supply '*'); rc=$$?; \
+	  echo "$$out" | grep -v '^guard_rings:'; [ $$rc -eq 0 ] || fail=1; \
+	done; \
+	$(PYTHON_EXE) checks/guard_rings.py build/blocks/bfsk_upconv.gds || fail=1; \
+	exit $$fail
 
 # ---- Datasheet runs ----------------------------------------------------------
 

@@ -22,6 +22,16 @@ foreach f [lrange $argv 1 end] {
                 # Names of the guard_ring cells
                 if {$gen eq "guard_ring"} { puts [dict get $p name] }
             }
+            guards {
+                # name:gds or name:mag for the cells whose devices need a ring or that are
+                # rings; name:none for the capacitor arrays, which hold neither
+                set kind [switch -- $gen {
+                    guard_ring { expr {"mag"} }
+                    cmim_array { expr {"none"} }
+                    default    { expr {"gds"} }
+                }]
+                puts "[dict get $p name]:$kind"
+            }
             centroids {
                 # name:cc, cc 1 or 0 as drawn, or one for a single device
                 set n [switch -- $gen {
@@ -33,7 +43,7 @@ foreach f [lrange $argv 1 end] {
                 if {$n == 0} continue
                 puts "[dict get $p name]:[expr {$n < 2 ? "one" : [dict get $p cc]}]"
             }
-            default { error "cells/list.tcl: rings or centroids, not '$what'" }
+            default { error "cells/list.tcl: rings, guards or centroids, not '$what'" }
         }
     }
 }

@@ -4,7 +4,8 @@
 # ------------------------------------------------------------------------------
 
 # Input of case 1 of the design review cases. Run in Magic with the kit's magicrc, beside a
-# ring_small.mag from guard_ring name=ring_small type=p w=1u h=1u.
+# ring_small.mag from guard_ring name=ring_small type=p w=1u h=1u. It writes top.mag, top.gds
+# (which tests/guard_rings.test gives to checks/guard_rings.py) and the extraction.
 load top -silent
 box values 0 0 0 0
 
@@ -23,6 +24,7 @@ select area label
 port make 1
 select clear
 save top
+gds write top.gds
 
 # Magic merges x2/sub into vss through the substrate, so extraction and LVS see no open ring.
 extract all
