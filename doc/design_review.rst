@@ -90,9 +90,14 @@ elsewhere, and low otherwise.
      - Every cell instance with devices holds its own closed ring of the required type (both for
        npn13G2), rings of other cells do not count, and F3 deletes the single ptap ring of an
        nmos pair whose substrate is tapped elsewhere.
-     - Every ``rppd_array`` and ``mos_pair`` cell draws its own ring and every ``npn_pair`` cell
-       its own double ring, drc-clean in every gallery cell. The check and F3 are
-       ``check:guard_rings`` and ``fault:guard_ring_deleted``.
+     - ``checks/guard_rings.py`` (``make check-guards``, in ``make test``) counts only the rings
+       that a device's own cell draws, a neighbour's, a parent's or a kit core's diffusion
+       aside. It passes the 55 primitives with devices or rings and the 19 device cells of the
+       whole block at commit b367aa4. ``tests/guard_rings.test`` fails a device inside a
+       neighbour's ring (both orders of placement), a ring with a 5 nm gap, an ntap ring
+       around nmos, and an npn13G2 with a ptap ring alone. Fault F3 deletes the ring of
+       ``mod_invn`` alone and is caught (``signoff run signoff/bfsk_upconv.toml --only
+       faults``, commit b367aa4).
    * - DR9, edge figure depended on the edge's place
      - An edge at a zero of Q reads near perfect and one at a peak reads worst, and one settled
        reference for both directions makes the other direction read about +3 dBc.
@@ -178,7 +183,10 @@ elsewhere, and low otherwise.
      - The guard-ring check traces every ptap ring to the top's ``vss`` pin through metal and vias
        only, ignoring the substrate, and fails this case.
      - Shown by tests/cases/review/substrate_join.tcl (Magic 8.3.629, two ``ring_small`` rings,
-       one unrouted, merged into ``vss``). The check is ``check:guard_rings``.
+       one unrouted, merged into ``vss``). Test ``substrate-join`` of
+       ``tests/guard_rings.test`` runs it: the extraction still holds one port, ``vss``, and
+       the guard-ring check fails the unrouted ring on its strap, through metal alone, and
+       passes the routed one (commit b367aa4).
    * - Case 2, tone common mode and amplitude not fixed
      - The DC-coupled tone pins leave the common mode to the source, and at slow_cold an nmos
        switch gated at 1.08 V has 351 ohm at a 0.2 V common mode, 1.36 kohm at 0.4 V and

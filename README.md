@@ -19,6 +19,7 @@ as cells, and the whole block is laid out, DRC- and LVS-clean. Whatever is not b
 
 `make test` runs the Tcl tests (`tests/all.tcl`), the stand-in check of the ring cells
 (`make check-rings`), the centroid check of the common-centroid cells (`make check-centroids`),
+the guard-ring check of every primitive and of the whole block (`make check-guards`),
 `signoff run signoff/primitives.toml` and `signoff run signoff/bfsk_upconv.toml`, then prints
 `signoff/pending`. It fails when any test fails or when signoff ends in FAIL or ERROR.
 

@@ -585,6 +585,29 @@ Outside CI, the bench with the LO still was run on the top at the six corner cro
 (`make datasheet`, commit 4188176 with `ppf_top` added to `signoff/crossings.toml`). It reads
 +1.71 deg to +2.61 deg over both data values, and none is outside 3 deg.
 
+### 7.3 Guard rings
+
+Signoff's lvs cannot see a missing ring: Magic joins every ptap to the substrate node, and the
+substrate is vss. The project's own check, `checks/guard_rings.py` (`make check-guards`, in
+`make test`), judges each cell that places devices (a MOS gate, an rppd body or an npn13G2
+emitter) at each place it stands in the top. It asks for a closed ring of the cell's own
+around all of its devices (ptap around nmos, rppd and npn13G2; ntap around pmos and npn13G2).
+Then it traces every ring to a pin of the top through contacts, metal and vias alone: ptap
+to `vss`, ntap to `vdd` or `vdd_sw`. At commit b367aa4 it passes the 19 device cells of the
+whole block:
+- the driver's seven primitives;
+- four `mix_sw`;
+- four `mod_sw`, `mod_invp` and `mod_invn`;
+- both PPF resistor arrays.
+
+It passes the 55 primitives of the library too. The capacitor arrays hold no such device and
+are not judged. Fault F3 deletes the tap diffusion and contacts of `mod_invn`'s ring in the
+layout alone. The copy still passes LVS, and the check fails it by name (`signoff run
+signoff/bfsk_upconv.toml --only faults`, commit b367aa4). Signoff's drc fails that copy too,
+through the kit's latch-up rule LU.b, because `mod_invn` stands more than 20 um from the
+modulator's other ptap rings. LU.b asks only for a tie within 20 um, so a ring deleted nearer
+another tap would pass drc; that is read from the rule, not run.
+
 ## 8. Sideband (outside CI)
 
 ### 8.1 Bench
