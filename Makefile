@@ -21,7 +21,7 @@ BLOCK_CELLS  := ppf modulator mixer driver bfsk_upconv
 BLOCK_INPUTS := $(BLOCK)/cells.tcl $(foreach c,$(BLOCK_CELLS),$(BLOCK)/$(c).table $(BLOCK)/$(c).sch)
 XSCHEMRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all blocks test datasheet sideband bench check-rings check-centroids check-guards clean
+.PHONY: all blocks test datasheet sideband bench check-rings check-centroids check-guards study-short study-full clean
 
 # ---- Cells -------------------------------------------------------------------
 
@@ -95,12 +95,45 @@ check-guards: all
 	$(PYTHON_EXE) checks/guard_rings.py build/blocks/bfsk_upconv.gds || fail=1; \
 	exit $$fail
 
+# ---- Studies -----------------------------------------------------------------
+
+# T1, the sensitivity of equation 3.8 over amplitude and phase error: the xschem testbench is
+# netlisted in batch, and sweep.sp runs in the netlist's folder. The short form holds the
+# closed-form points and the 3 deg image ratio (make test); make datasheet runs the full sweep.
+STUDY := studies/sensitivity
+
+build/studies/sensitivity/sensitivity.spice: $(STUDY)/sensitivity.sch
+	@mkdir -p build/studies/sensitivity build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  -o $(CURDIR)/build/studies/sensitivity $(STUDY)/sensitivity.sch > build/studies/sensitivity/xschem.log 2>&1
+	@grep -q '^Bout ' $@ || { echo "xschem wrote no Bout into $@"; exit 1; }
+
+study-short: build/studies/sensitivity/sensitivity.spice
+	@cd build/studies/sensitivity && rm -f points.txt && ngspice -b $(CURDIR)/$(STUDY)/sweep.sp > short.log 2>&1 || \
+	  { echo "study-short: ngspice failed (build/studies/sensitivity/short.log)"; exit 1; }
+	python3 $(STUDY)/compare.py build/studies/sensitivity/points.txt
+
+# The full sweep, its comparison and the plots in doc/img. The block's corners are placed on
+# the image-ratio curve from the last signoff runs' values.csv (make test, make sideband).
+PPF_VALUES := build/signoff/bfsk_upconv/spec/values.csv
+SB_VALUES  := build/signoff/sideband/spec/values.csv
+study-full: build/studies/sensitivity/sensitivity.spice
+	@rm -rf build/studies/sensitivity-full && mkdir -p build/studies/sensitivity-full build/datasheet
+	cp build/studies/sensitivity/sensitivity.spice build/studies/sensitivity-full/
+	@cd build/studies/sensitivity-full && ngspice -b -D full $(CURDIR)/$(STUDY)/sweep.sp > full.log 2>&1 || \
+	  { echo "study-full: ngspice failed (build/studies/sensitivity-full/full.log)"; exit 1; }
+	python3 $(STUDY)/compare.py build/studies/sensitivity-full/points.txt > build/datasheet/sensitivity_compare.txt || \
+	  { tail -n 5 build/datasheet/sensitivity_compare.txt; exit 1; }
+	set -o pipefail; python3 $(STUDY)/plot.py build/studies/sensitivity-full doc/img \
+	  $(if $(wildcard $(PPF_VALUES)),--ppf $(PPF_VALUES)) $(if $(wildcard $(SB_VALUES)),--sideband $(SB_VALUES)) \
+	  | tee build/datasheet/sensitivity_block.md
+
 # ---- Datasheet runs ----------------------------------------------------------
 
 # Outside CI: the calculations and the corner crossings that the datasheets quote
 CROSSINGS := ss_bcs ss_bcs_cold ff_wcs ff_wcs_cold ff_low_bcs ff_low_wcs
 
-datasheet: all
+datasheet: all study-full
 	@mkdir -p build/datasheet
 	set -o pipefail; python3 $(BLOCK)/ppf_calc.py | tee build/datasheet/ppf_calc.txt
 	set -o pipefail; for b in ppf driver ppf_top; do \
