@@ -133,7 +133,10 @@ elsewhere, and low otherwise.
      - low
      - T1 is plotted against the I/Q error and checked against the closed form (0.541 V at 45 deg,
        1.00 V at 90 deg, 1.41 V at 180 deg) and against tan(dphi) (-31.6 dB at 3 deg).
-     - ``study:sensitivity_sweep``
+     - ``make study-short`` in ``make test`` and ``make study-full`` (130 points within 1 % and
+       0.2 dB, commit 4d5ad91). ``tests/sensitivity.test`` fails a point that lost the factor
+       of 2 in its label, its V_ERR or its image ratio. The sensitivity study's datasheet,
+       section 4, states where the thesis's text departs from its equations.
    * - DR13, output level nobody planned
      - A PPF of about 250 kohm driving the mixers' 2.7 kohm operating load loses about 35-39 dB,
        so the wanted tone at the driver can fall under S3's 10 mV.

@@ -19,12 +19,14 @@ as cells, and the whole block is laid out, DRC- and LVS-clean. Whatever is not b
 
 `make test` runs the Tcl tests (`tests/all.tcl`), the stand-in check of the ring cells
 (`make check-rings`), the centroid check of the common-centroid cells (`make check-centroids`),
-the guard-ring check of every primitive and of the whole block (`make check-guards`),
+the guard-ring check of every primitive and of the whole block (`make check-guards`), the
+short form of the sensitivity study (`make study-short`),
 `signoff run signoff/primitives.toml` and `signoff run signoff/bfsk_upconv.toml`, then prints
 `signoff/pending`. It fails when any test fails or when signoff ends in FAIL or ERROR.
 
-`make datasheet` runs what the datasheets quote outside CI: the PPF's nodal calculation and
-the ppf, driver and whole-block benches at the corner crossings (`signoff/crossings.toml`).
+`make datasheet` runs what the datasheets quote outside CI: the PPF's nodal calculation, the
+ppf, driver and whole-block benches at the corner crossings (`signoff/crossings.toml`), and the
+full sensitivity sweep with its plots in doc/img (`make study-full`, which needs matplotlib).
 `make sideband` runs the sideband bench on the whole block with its rows and fault F2
 (`signoff/sideband.toml`); a run takes about 24 minutes on one core, so CI does not hold it.
 
