@@ -21,7 +21,7 @@ BLOCK_CELLS  := ppf modulator mixer driver bfsk_upconv
 BLOCK_INPUTS := $(BLOCK)/cells.tcl $(foreach c,$(BLOCK_CELLS),$(BLOCK)/$(c).table $(BLOCK)/$(c).sch)
 XSCHEMRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all blocks test datasheet sideband bench check-rings check-centroids check-guards study-short study-full clean
+.PHONY: all blocks test datasheet sideband bench check-rings check-centroids check-guards study-short study-full study-mismatch clean
 
 # ---- Cells -------------------------------------------------------------------
 
@@ -128,12 +128,41 @@ study-full: build/studies/sensitivity/sensitivity.spice
 	  $(if $(wildcard $(PPF_VALUES)),--ppf $(PPF_VALUES)) $(if $(wildcard $(SB_VALUES)),--sideband $(SB_VALUES)) \
 	  | tee build/datasheet/sensitivity_block.md
 
+# T2, the 100-run mismatch view: the testbench holds the extracted ppf and modulator and a
+# one-stage variant (ppf_r1 with ppf1_c) at the schematic level, each on the mixers' load model.
+MISMATCH   := studies/mismatch
+MC_CORNERS := tt slow_hot slow_cold
+MC_RUNS    := build/signoff/mismatch.sim.mismatch/spec/mismatch
+MC_OUT     := build/studies/mismatch
+
+$(MC_OUT)/mismatch.spice: $(MISMATCH)/mismatch.sch $(MISMATCH)/cells.tcl build/blocks/.stamp
+	@mkdir -p $(MC_OUT) build/xschem-home/.xschem
+	bin/errandtiles --file $(MISMATCH)/cells.tcl out=$(MC_OUT) > $(MC_OUT)/cells.log 2>&1 || \
+	  { cat $(MC_OUT)/cells.log; exit 1; }
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/blocks:$(CURDIR)/$(MC_OUT)" \
+	  -o $(CURDIR)/$(MC_OUT) $(MISMATCH)/mismatch.sch > $(MC_OUT)/xschem.log 2>&1
+	@grep -q '^\.subckt ppf1_c ' $@ || { echo "xschem wrote no ppf1_c into $@"; exit 1; }
+
+study-mismatch: $(MC_OUT)/mismatch.spice
+	@rm -f $(MC_OUT)/*.csv
+	set -e; for c in $(MC_CORNERS); do \
+	  signoff sim signoff/mismatch.toml mismatch --corner $$c --samples 0 > $(MC_OUT)/sim_$$c.log; \
+	  python3 $(MISMATCH)/view.py nominal $(MC_RUNS) $$c $(MC_OUT)/nominal_$$c.csv; \
+	  signoff sim signoff/mismatch.toml mismatch --corner $$c --samples 100 >> $(MC_OUT)/sim_$$c.log; \
+	  python3 $(MISMATCH)/view.py collect $(MC_RUNS) $$c 100 $(MC_OUT)/runs_$$c.csv; \
+	  python3 $(MISMATCH)/view.py stats $(MC_OUT)/runs_$$c.csv > $(MC_OUT)/stats_$$c.csv; \
+	done
+	python3 $(MISMATCH)/view.py check $(MC_OUT)/runs_tt.csv $(PPF_VALUES) | tee $(MC_OUT)/check.txt
+	python3 $(MISMATCH)/view.py plot doc/img $(foreach c,$(MC_CORNERS),$(c)=$(MC_OUT)/runs_$(c).csv) \
+	  --shift $(foreach c,$(MC_CORNERS),$(c)=$(MC_OUT)/nominal_$(c).csv)
+
 # ---- Datasheet runs ----------------------------------------------------------
 
 # Outside CI: the calculations and the corner crossings that the datasheets quote
 CROSSINGS := ss_bcs ss_bcs_cold ff_wcs ff_wcs_cold ff_low_bcs ff_low_wcs
 
-datasheet: all study-full
+datasheet: all study-full study-mismatch
 	@mkdir -p build/datasheet
 	set -o pipefail; python3 $(BLOCK)/ppf_calc.py | tee build/datasheet/ppf_calc.txt
 	set -o pipefail; for b in ppf driver ppf_top; do \
