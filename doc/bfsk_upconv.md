@@ -13,8 +13,9 @@ drawn by the errandtiles generators, and each cell is laid out from a connection
 `bin/errandtiles --block`.
 
 The PPF, the modulator, the mixer and the driver are built and signed off as cells, and the
-whole block is laid out, DRC- and LVS-clean. Its sideband bench runs outside CI only, and its
-rows, the guard-ring check, the studies and the edge bench are open in `signoff/pending`.
+whole block is laid out, DRC- and LVS-clean, with every device inside a ring of its own cell.
+Every binding row is met at every corner (section 9). The sideband bench runs outside CI only,
+so its rows stay in `signoff/pending`, and so does the edge bench, which is not built.
 
 ## 2. Pins
 
@@ -529,21 +530,21 @@ cell (`bn`, `b`, `sub`, `nw`), each cell's table puts that pin on its `vss`, `vd
 net, and the top's table puts every cell's `vss` on one trunk. So each ring reaches its pin
 through its own strap, a Metal4 escape and a trunk, never through the substrate alone. Magic
 would merge an unrouted ring into `vss`, so LVS cannot show a missing strap; the tables can,
-and the guard-ring check (open, `check:guard_rings`) is to trace them.
+and the guard-ring check traces them (section 7.3).
 
-The areas against the plan's budgets are given below (`signoff run signoff/bfsk_upconv.toml`,
-commit 4188176).
+The areas against the plan's budgets are given below (`signoff run signoff/bfsk_upconv.toml
+--only spec`, commit 4d5ad91).
 
 | cell | area (um2) | budget (um2) |
 |---|---|---|
 | `ppf` | 21957 | 25000 |
 | `modulator` | 1216 | 3000 |
 | `mixer`, each of two | 333 | 2000 |
-| `driver` | 7969 | 10000 |
-| the cells together | 31808 | |
-| `bfsk_upconv` | 56541 | 60000 (row `area`: 80000) |
+| `driver` | 7994 | 10000 |
+| the cells together | 31833 | |
+| `bfsk_upconv` | 57244 | 60000 (row `area`: 80000) |
 
-Row `area` is met. The stretch row `area_stretch` (40000 um2) is not: 24733 um2, 44 % of the
+Row `area` is met. The stretch row `area_stretch` (40000 um2) is not: 25411 um2, 44 % of the
 top, is channel and the space above the short cells beside the 74 um tall PPF, which the
 one-row assembly cannot fill.
 
@@ -560,30 +561,36 @@ the LO: with the LO held still the mixers load the filter only with their RF nod
 switch each, which is not the operating load (the plan's design review, finding DR10). The
 PPF's figure inside the top is therefore taken two ways with the LO held still, on the whole
 block (`benches/ppf_top.sp`) and on the separately extracted cells joined the same way
-(`benches/ppf_cells.sp`), and compared. The figures are given below (same run), each the two
-data values.
+(`benches/ppf_cells.sp`), and compared. The figures are given below, each the two data values
+(`signoff run signoff/bfsk_upconv.toml --only spec`, commit 4d5ad91, the top as laid out since
+commit 605ed47).
 
-| corner | rows' figure, cells with the load (deg) | LO still, cells joined (deg) | LO still, whole block (deg) |
+| corner | rows' figure, cells with the load (deg) | LO still, cells joined, data 0 / 1 (deg) | LO still, whole block, data 0 / 1 (deg) |
 |---|---|---|---|
-| tt | -1.116 | +0.081 / -0.023 | +0.746 / +1.313 |
-| slow_hot | -0.001 | +1.263 / +1.156 | +1.920 / +2.501 |
-| slow_cold | -0.193 | +1.029 / +0.972 | +1.688 / +2.301 |
-| fast_hot | +0.021 | +1.193 / +1.056 | +1.866 / +2.403 |
+| tt | -1.116 | +0.083 / -0.024 | -0.061 / +2.118 |
+| slow_hot | -0.001 | +1.265 / +1.154 | +1.095 / +3.310 |
+| slow_cold | -0.193 | +1.031 / +0.971 | +0.874 / +3.103 |
+| fast_hot | +0.021 | +1.195 / +1.054 | +1.063 / +3.214 |
 
-With the LO still, the whole block reads 0.66 deg to 1.35 deg more than the cells joined. That is
-more than the 0.5 deg that a change may take unexplained, and it is not explained here: in that
-state the filter's outputs see only switched capacitances and the driver's summing node joins
-the I and Q paths through two 200 fF capacitors in series, so fF-level differences of the top's
-wiring move the phase, but no capacitance of the extracted netlist was traced to the figure.
-Two trials on the layout moved it without closing it: every trunk across the row spread it to
--0.67 deg .. +3.50 deg at tt, and the vss shield between the tone and the PPF outputs took
-0.2 deg off. Under the operating load of 1490 ohm, 1 fF at 500 kHz is 318 Mohm, so the same
-wiring is five orders below the load. The rows' figure under that load on the whole block is
-the sideband bench's `ppf_phase_operating`, open.
+With the LO still, the whole block reads 0.13 deg to 0.17 deg less than the cells joined at
+data 0 and 2.13 deg to 2.16 deg more at data 1, so the stretch row `ppf_phase_top` misses 3 deg
+at the three extreme corners. At commit 4188176, before the LO trunks were separated from the
+signal trunks, the difference was 0.66 deg to 1.35 deg at both data values. The difference is
+not explained here. In that state the filter's outputs see only switched capacitances, and
+the driver's summing node joins the I and Q paths through two 200 fF capacitors in series, so
+fF-level differences of the top's wiring move the phase. No capacitance of the extracted
+netlist was traced to the figure. Two trials on the layout moved it without closing it: every
+trunk across the row spread it to -0.67 deg .. +3.50 deg at tt, and the vss shield between the
+tone and the PPF outputs took 0.2 deg off. Under the operating load of 1490 ohm, 1 fF at
+500 kHz is 318 Mohm, so the same wiring is five orders below the load. The rows' figure under
+that load on the whole block is the sideband bench's `ppf_phase_operating`, which reads within
+0.23 deg of the cells' figure at tt (section 8.5).
 
-Outside CI, the bench with the LO still was run on the top at the six corner crossings
-(`make datasheet`, commit 4188176 with `ppf_top` added to `signoff/crossings.toml`). It reads
-+1.71 deg to +2.61 deg over both data values, and none is outside 3 deg.
+Outside CI, the bench with the LO still was run on the top at the six corner crossings. Before
+the trunks were separated (`make datasheet`, commit 4188176) it read +1.71 deg to +2.61 deg over
+both data values. On the present top (`make datasheet`, commit 88efdc7) it reads +0.89 deg to
++1.25 deg at data 0 and +3.08 deg to +3.41 deg at data 1, past the stretch row's 3 deg at every
+crossing, as at the three extreme corners above.
 
 ### 7.3 Guard rings
 
@@ -629,14 +636,34 @@ within 0.01 dB at both senses, a case of one sense read at the other data value 
 negative, a 1 mV tone and a 0.5 mV carrier read back, and a missing, short, garbled or
 off-grid file fails.
 
-### 8.2 Run time
+### 8.2 Run time and numerical settings
 
-A run takes 22 minutes to 30 minutes of one core on the extracted top with ngspice's KLU solver
-(233001 points over 4 us at tt; without KLU a 0.2 us trial took 4.5 minutes, about three times
-as long). The rows need 8 runs at the corners and 4 for the common-mode row, and fault F2
-replays 8, so 20 runs of about 25 minutes, about 4 hours on two cores, against CI's 60 minutes.
-The bench therefore runs in `make sideband` (`signoff/sideband.toml`), and its rows stay in
-`signoff/pending` until a shorter bench holds them in CI.
+A run takes 22 minutes to 30 minutes of one core on the extracted top with ngspice's KLU solver.
+At tt it takes about 230000 accepted steps over the 4 us, 63 a LO period: every LO edge is a
+breakpoint, after which ngspice cuts the step to a tenth. Most of the time goes into the PSP
+model of the 130 MOS devices, 54 of them the driver's tail mirror. The rows need 8 runs at the
+corners and 4 for the common-mode row, and fault F2 replays 8, so 20 runs of about 25 minutes,
+about 4 hours on two cores, against CI's 60 minutes. The plan counted 90 s a run.
+
+Two faster forms of the same deck were tried by hand at tt and data 1, each on one core
+(`benches/sideband.sp` with one setting changed, on the extracted top of commit f41a7b3).
+Neither faster form was kept, because each moved the figures:
+- The LO drawn as a B-source of the same waveform (no breakpoints), stepped at 68 ps, 16 points
+  a LO period. It took 7.8 minutes, but the PPF outputs' common mode moved by 5 mV, and the
+  rejection read 14.1 dB and -1.5 dB (data 1 and 0) against 31.4 dB with the pulse sources.
+  The 50 ps edges fall inside one step, and the mixers' charge is then wrong. At 34 ps steps
+  the common mode was still 5 mV off in a 150 ns trial.
+- ngspice's truncation tolerance loosened from trtol 7 to 50: 17.8 minutes, 44 steps a LO
+  period, but the rejection moved from 31.4 dB to 34.2 dB.
+
+Two tighter forms were run on the present top (commit 605ed47) to see whether the default
+settings are converged. trtol 1 took 40.6 minutes and read 34.38 dB, and reltol 1e-4 took 46.7
+minutes and read 34.14 dB, against 34.10 dB at the defaults. Both moved the wanted tone by
+under 0.01 dB and the PPF phase error by under 0.03 deg. So the figures at the defaults hold to
+about 0.3 dB, and the bench keeps them.
+
+The bench therefore runs in `make sideband` (`signoff/sideband.toml`). Its rows stay in
+`signoff/pending` until a faster bench or a longer CI holds them.
 
 ### 8.3 Results at the corners
 
@@ -696,3 +723,70 @@ read +25.5 dBc and 25.5 dB of rejection at data 0; with quiet trunks between the
 fell 7.8 dB. Where the rest of the carrier enters is not traced yet; the mixers alone put out
 160 uV to 230 uV of it (section 5.4), about 1 mV after the driver against the 16 mV seen, so
 most of it enters elsewhere.
+
+## 9. Specification
+
+Every row of the specification is listed below with its figure at each corner. The figures
+marked CI come from `signoff run signoff/bfsk_upconv.toml --only spec` at commit 4d5ad91, the
+rest from the sideband bench outside CI at commit 605ed47 (section 8.3). Where a row is judged at
+both data values, both are given as data 0 / data 1.
+
+| row | bound | tt | slow_hot | slow_cold | fast_hot | run |
+|---|---|---|---|---|---|---|
+| `ppf_phase` (deg) | -3 .. 3 | -1.116 | -0.001 | -0.193 | +0.021 | CI |
+| `ppf_phase_operating` (deg) | -3 .. 3 | -0.95 / -0.88 | -0.24 / +0.43 | -0.44 / +0.28 | +0.27 / +0.16 | outside CI |
+| `ppf_phase_mc` (deg, mean -/+ 3 sigma of 40 runs) | -6 .. 6 | -1.136 .. -1.095 | | | | CI |
+| `sideband` (dB) | at least 25 | 33.3 / 34.1 | 34.1 / 33.4 | 33.6 / 34.1 | 34.4 / 34.3 | outside CI |
+| `static_current` (nA, worst state) | at most 1000 | 0.68 | 0.34 | 0.043 | 23.8 | CI |
+| `area` (um2) | at most 80000 | 57244 | | | | CI |
+
+Every binding row is met. `sideband` and `ppf_phase_operating` stay in `signoff/pending`,
+because CI cannot hold the sideband bench (section 8.2). The stretch rows are listed below,
+from the same runs.
+
+| stretch row | bound | tt | slow_hot | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|---|
+| `area_stretch` (um2) | at most 40000 | 57244 | | | | missed |
+| `output_level` (mV) | at least 10 | 2.11 | 1.33 | 1.58 | 2.58 | missed |
+| `carrier_feedthrough` (dBc) | at most -20 | +17.7 | +17.8 | +17.8 | +17.4 | missed |
+| `edge_settling` (dBc) | at most -20 | | | | | bench not built (`bench:edge`) |
+
+The project's own rows (the modulator's, the mixer's and the driver's) and their figures are in
+sections 4 to 6. The ppf bench was also run at the six corner crossings outside CI (section 3.5),
+as were the driver (section 6.4) and, before the top's trunks were separated, the top with the
+LO held still (section 7.2).
+
+## 10. Faults
+
+The faults planted in copies of the project, and what catches each, are listed below.
+
+| fault | change (its patch under `tests/faults/`) | caught by | run |
+|---|---|---|---|
+| F1 `ppf_half_resistor` | the output-stage resistor into `ppf_qn` halved, layout and schematic | row `ppf_phase`: -4.32 deg at tt | `signoff run signoff/bfsk_upconv.toml --only faults`, commit b367aa4 |
+| F3 `guard_ring_deleted` | the tap diffusion of `mod_invn`'s ring removed, layout only | `make check-guards`, naming `bfsk_upconv/modulator/mod_invn` | the same run |
+| F2 `mixer_iq_swap` | the mixers' I and Q inputs swapped, table and schematic | row `sideband` at both data values | outside CI (section 8.6) |
+
+## 11. Studies
+
+Two studies place the block against the thesis's own analyses. The sensitivity study (its own
+datasheet) reproduces the amplitude and phase sensitivity of equation 3.8 and sets the block on
+the image-ratio curve. The filter alone would allow 40 dB to 58 dB of rejection over the
+corners, while the whole block gives about 34 dB, so the rejection is set after the filter.
+
+![The block on the image-ratio curve](img/sensitivity_block.png)
+
+The mismatch study (its own datasheet) runs 100 Monte Carlo runs of the extracted filter and
+modulator at tt and at both slow corners beside a one-stage variant. Mismatch moves the phase
+error by 0.007 deg to 0.009 deg (one sigma), which a hand estimate from the kit's mismatch per area
+gives within 3 %. Over a shift of every wC of -30 % to +30 %, the two-stage filter keeps at
+least 33.3 dB of rejection at tt and the one-stage variant 15.0 dB.
+
+![Rejection over the shift of the RC product](img/mismatch_shift.png)
+
+## 12. Figures and run times
+
+`make datasheet` regenerates every figure of this datasheet and of the two studies that CI does
+not: the PPF's nodal calculation, the corner crossings (`signoff/crossings.toml`), the full
+sensitivity sweep with its plots and the mismatch study with its plots. `make sideband`
+regenerates section 8 (section 8.2 gives its run time). The run times are in the README,
+section Times.
