@@ -24,10 +24,12 @@ elsewhere, and low otherwise.
        period that a synthetic test allows, and the first tt sideband run timed once the block
        exists.
      - ``bash .ci/run`` timed on two cores, 344 s with the whole block (the README, section
-       Times). The first timed sideband runs on the extracted top take about 24 minutes each on
-       one core (KLU solver, 16 points a LO period over 4 us), far over the plan's 90 s, so its
-       20 runs cannot fit CI and run in ``make sideband``; its rows stay in
-       ``signoff/pending`` (``bfsk_upconv:spec:sideband`` and the rest). Open.
+       Times). The sideband runs on the extracted top take 22 to 30 minutes each on one core,
+       far over the plan's 90 s, and the edge bench about an hour a corner. A B-source LO and a
+       looser trtol cut a run to 8 and 18 minutes, but each moved the rejection by 2.8 dB or
+       more (the up-converter's datasheet, section 8.2). So the 20 sideband runs and the 4 edge
+       runs cannot fit CI and run in ``make sideband``; their rows stay in ``signoff/pending``
+       (``bfsk_upconv:spec:sideband``, ``bench:edge`` and the rest). Open.
    * - DR2, items that could not close their own rows
      - B1, B2 and B4 were measured on the whole block, so the PPF item could hold them only to
        schematics and F1 could not be caught in its own item.
@@ -104,7 +106,11 @@ elsewhere, and low otherwise.
      - low
      - Each edge is placed at a peak of Q, and each direction is measured against its own settled
        segment.
-     - ``bench:edge``
+     - ``benches/edge.sp`` places its edges at the peaks of the PPF's Q pair that the sideband
+       bench measured at tt (569.5 ns after each 1 us at data 1, 462.5 ns at data 0), and
+       ``benches/post/edge_fit.py`` compares each edge with its own copy 2 us on.
+       ``tests/edge.test`` holds two edges of unequal settling, in both orders, to their closed
+       forms within 1 dB (commit a9fc9c6). The bench runs outside CI (``bench:edge``).
    * - DR10, modulator in the Q path only
      - With the LO running, a gate of R_on in Q only turns the I/Q phase by about 5 deg and drops
        rejection from 38 dB to 26-31 dB, while an AC bench with the LO frozen reads +1.4 deg
@@ -116,9 +122,12 @@ elsewhere, and low otherwise.
        PPF and the modulator extracted reads the I/Q error at the modulator's outputs within
        0.0015 deg of itself at data 0 and 1 (``signoff run signoff/bfsk_upconv.toml``, commit
        6571a20). The load model takes the mixers' measured input resistance (row ``rin_model``).
-       Outside CI the sideband bench at tt reads the PPF's error with the LO running at -0.95 deg
-       and -0.88 deg, 0.17 deg and 0.23 deg from the model's -1.12 deg (commit 605ed47); in CI
-       the comparison waits for ``bfsk_upconv:spec:ppf_phase_operating``.
+       Outside CI the sideband bench reads the PPF's error with the LO running at -0.95 deg and
+       -0.88 deg at tt, 0.17 deg and 0.23 deg from the model's -1.12 deg, and at -0.24 deg and
+       +0.43 deg at slow_hot, 0.24 deg and 0.43 deg from the model's -0.00 deg (commit 605ed47,
+       compared by hand). Goals ``dr10_tt`` and ``dr10_slow_hot`` of ``signoff/sideband.toml``
+       make the comparison in ``make sideband``; they have not run yet. In CI it waits for
+       ``bfsk_upconv:spec:ppf_phase_operating``.
    * - DR11, MOS dummies were transistors
      - In ABBA with 2 fingers a side the row ends on A's drain, so a dummy gate beyond it is an
        off transistor that netgen keeps, and LVS fails or only A's drain carries the extra junction.
@@ -170,7 +179,9 @@ elsewhere, and low otherwise.
      - tests/tone_fit.test builds its cases from the same square LO (50 ps edges) commutating
        I and Q, images included, at 16 points a LO period: 24.9 dB and 25.1 dB of rejection read
        back to 0.01 dB at both senses, and a 12-point file is refused. The bench itself runs only
-       in ``make sideband`` (``bfsk_upconv:spec:sideband``).
+       in ``make sideband`` (``bfsk_upconv:spec:sideband``). Its figures at the default
+       tolerances held within 0.3 dB of two runs with tighter ones at tt (the up-converter's
+       datasheet, section 8.2).
    * - DR16, a named corner crossing was missing
      - The specification asks for the shortest bench at ff, 85 C and 1.08 V, which the plan's
        crossings left out, so the corners could not count as closed.

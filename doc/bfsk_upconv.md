@@ -724,6 +724,26 @@ fell 7.8 dB. Where the rest of the carrier enters is not traced yet; the mixers 
 160 uV to 230 uV of it (section 5.4), about 1 mV after the driver against the 16 mV seen, so
 most of it enters elsewhere.
 
+### 8.6 Fault F2
+
+F2 (`tests/faults/mixer_iq_swap.patch`) swaps the I and Q inputs of the two mixers in the top's
+table and schematic together, so the copy builds and passes LVS (`signoff run
+signoff/bfsk_upconv.toml --only lvs` on the patched copy of commit af79c51, 5 of 5 cells). The
+wanted and unwanted sidebands then trade places. The replay in a copy of the project is listed below
+(`signoff run signoff/sideband.toml --only faults`, started on commit 790dc44 with the bench's
+save lines of commit a9fc9c6).
+
+| corner | rejection, data 0 / 1 (dB) | wanted tone, data 0 / 1 (mV) |
+|---|---|---|
+| tt | -32.2 / -32.6 | 0.052 / 0.049 |
+| slow_hot | -33.5 / -33.2 | 0.028 / 0.029 |
+| slow_cold | -33.4 / -33.5 | 0.034 / 0.033 |
+| fast_hot | -31.8 / -31.5 | 0.067 / 0.069 |
+
+Every run misses the row's 25 dB, at both data values, so row `sideband` catches F2. The replay
+took 8 runs of about 28 minutes, four side by side. CI does not replay it, for the reason of
+section 8.2, and `fault:mixer_iq_swap` stays in `signoff/pending`.
+
 ## 9. Specification
 
 Every row of the specification is listed below with its figure at each corner. The figures
@@ -764,7 +784,7 @@ The faults planted in copies of the project, and what catches each, are listed b
 |---|---|---|---|
 | F1 `ppf_half_resistor` | the output-stage resistor into `ppf_qn` halved, layout and schematic | row `ppf_phase`: -4.32 deg at tt | `signoff run signoff/bfsk_upconv.toml --only faults`, commit b367aa4 |
 | F3 `guard_ring_deleted` | the tap diffusion of `mod_invn`'s ring removed, layout only | `make check-guards`, naming `bfsk_upconv/modulator/mod_invn` | the same run |
-| F2 `mixer_iq_swap` | the mixers' I and Q inputs swapped, table and schematic | row `sideband` at both data values | outside CI (section 8.6) |
+| F2 `mixer_iq_swap` | the mixers' I and Q inputs swapped, table and schematic | row `sideband`: -31.5 dB to -33.5 dB at every corner and data value | outside CI (section 8.6) |
 
 ## 11. Studies
 
