@@ -171,8 +171,9 @@ datasheet: all study-full study-mismatch
 	  done | tee build/datasheet/$${b}_crossings.txt || exit 1; \
 	done
 
-# Outside CI: the sideband bench on the whole block, its rows and fault F2. A run takes about
-# 24 minutes on one core, and the rows and the fault need 20 runs.
+# Outside CI: the sideband bench on the whole block, its rows and fault F2, and the edge bench.
+# A sideband run takes 22 to 30 minutes of one core and an edge run about an hour; the rows and
+# the fault need 20 sideband runs and 4 edge runs.
 sideband: all
 	@mkdir -p build/datasheet
 	set -o pipefail; signoff run signoff/sideband.toml | tee build/datasheet/sideband.txt

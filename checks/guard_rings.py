@@ -37,6 +37,10 @@ Python that has klayout.db.
 import os
 import sys
 
+# The layout reader and its error are the centroid check's
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from centroids import CannotRun, load  # noqa: E402
+
 # SG13G2 GDS layers
 L = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -54,32 +58,7 @@ TEXTS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (6
 DEVICE_LAYERS = ("activ", "poly", "polyres", "emwind")
 
 
-class CannotRun(Exception):
-    pass
-
-
 # ---- Layout ------------------------------------------------------------------
-
-def load(path, cell):
-    import klayout.db as db
-    if not os.path.isfile(path):
-        raise CannotRun("no layout %s" % path)
-    ly = db.Layout()
-    try:
-        ly.read(path)
-    except RuntimeError as e:
-        raise CannotRun("cannot read %s: %s" % (path, str(e).splitlines()[0]))
-    if cell:
-        top = ly.cell(cell)
-        if top is None:
-            raise CannotRun("%s holds no cell %s" % (path, cell))
-    else:
-        tops = list(ly.top_cells())
-        if len(tops) != 1:
-            raise CannotRun("%s has %d top cells; name one" % (path, len(tops)))
-        top = tops[0]
-    return db, ly, top
-
 
 class Layers:
     """Layer indexes of the kit's layers; None where the layout has no such layer."""

@@ -125,7 +125,7 @@ elsewhere, and low otherwise.
        Outside CI the sideband bench reads the PPF's error with the LO running at -0.95 deg and
        -0.88 deg at tt, 0.17 deg and 0.23 deg from the model's -1.12 deg, and at -0.24 deg and
        +0.43 deg at slow_hot, 0.24 deg and 0.43 deg from the model's -0.00 deg (commit 605ed47,
-       compared by hand). Goals ``dr10_tt`` and ``dr10_slow_hot`` of ``signoff/sideband.toml``
+       the two runs' figures set side by side). Goals ``dr10_tt`` and ``dr10_slow_hot`` of ``signoff/sideband.toml``
        make the comparison in ``make sideband``; they have not run yet. In CI it waits for
        ``bfsk_upconv:spec:ppf_phase_operating``.
    * - DR11, MOS dummies were transistors

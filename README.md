@@ -92,10 +92,10 @@ Measured on this machine (Intel Xeon at 2.0 GHz) limited to two cores with `task
 - `make datasheet` at commit 88efdc7 (the PPF's calculation, 18 crossing runs, the full
   sensitivity sweep of 130 points and the mismatch study's 303 runs), limited to
   cores 0 and 1 while sideband runs held four other cores, on 2026-12-21: 351 s wall.
-- One run of the sideband bench, by hand on one core, tt, data 1, extracted top of commit
-  f41a7b3 (2026-12-21): 29.1 minutes with the deck as committed; 17.8 minutes with trtol 50 and
-  7.8 minutes with the LO as B-sources, both not kept because they moved the rejection (the
-  up-converter's datasheet, section 8.2). On the top of commit 605ed47, trtol 1 took 40.6
+- One run of the sideband bench as a plain ngspice deck outside signoff, one core, tt, data 1,
+  extracted top of commit f41a7b3 (2026-12-21): 29.1 minutes with the deck as committed; 17.8
+  minutes with trtol 50 and 7.8 minutes with the LO as B-sources, both not kept because they
+  moved the rejection (the up-converter's datasheet, section 8.2). On the top of commit 605ed47, trtol 1 took 40.6
   minutes and reltol 1e-4 46.7 minutes.
 - One run of the sideband bench on the whole block (`signoff sim signoff/sideband.toml sideband
   --corner tt --samples 0`, one data value, ngspice with KLU), commit f41a7b3: about 22 minutes

@@ -645,7 +645,7 @@ model of the 130 MOS devices, 54 of them the driver's tail mirror. The rows need
 corners and 4 for the common-mode row, and fault F2 replays 8, so 20 runs of about 25 minutes,
 about 4 hours on two cores, against CI's 60 minutes. The plan counted 90 s a run.
 
-Two faster forms of the same deck were tried by hand at tt and data 1, each on one core
+Two faster forms of the same deck were run outside signoff at tt and data 1, each on one core
 (`benches/sideband.sp` with one setting changed, on the extracted top of commit f41a7b3).
 Neither faster form was kept, because each moved the figures:
 - The LO drawn as a B-source of the same waveform (no breakpoints), stepped at 68 ps, 16 points

@@ -64,7 +64,7 @@ mismatch of the same command).
 
 Over -30 % to +30 % at tt, the two-stage filter keeps at least 33.3 dB and the one-stage
 variant at least 15.0 dB. The thesis reports about 20 dB and 6.7 dB for the same shift. The
-one-stage figure can be checked by hand. An ideal RC stage 30 % off its pole has a phase error
+one-stage figure has a closed form. An ideal RC stage 30 % off its pole has a phase error
 of 2 (atan 1.3 - 45 deg) = 14.8 deg, so its image ratio is tan(7.4 deg), 17.7 dB. That equals
 this variant at +30 % (17.8 dB). The 6.7 dB of the thesis is less than an ideal stage allows,
 so it cannot be the same figure. The thesis drives its stage with four phases and reads the
