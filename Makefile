@@ -130,6 +130,7 @@ study-full: build/studies/sensitivity/sensitivity.spice
 
 # T2, the 100-run mismatch view: the testbench holds the extracted ppf and modulator and a
 # one-stage variant (ppf_r1 with ppf1_c) at the schematic level, each on the mixers' load model.
+# Its check reads row ppf_phase_mc from the values of make test's signoff run.
 MISMATCH   := studies/mismatch
 MC_CORNERS := tt slow_hot slow_cold
 MC_RUNS    := build/signoff/mismatch.sim.mismatch/spec/mismatch
@@ -153,7 +154,7 @@ study-mismatch: $(MC_OUT)/mismatch.spice
 	  python3 $(MISMATCH)/view.py collect $(MC_RUNS) $$c 100 $(MC_OUT)/runs_$$c.csv; \
 	  python3 $(MISMATCH)/view.py stats $(MC_OUT)/runs_$$c.csv > $(MC_OUT)/stats_$$c.csv; \
 	done
-	python3 $(MISMATCH)/view.py check $(MC_OUT)/runs_tt.csv $(PPF_VALUES) | tee $(MC_OUT)/check.txt
+	set -o pipefail; python3 $(MISMATCH)/view.py check $(MC_OUT)/runs_tt.csv $(PPF_VALUES) | tee $(MC_OUT)/check.txt
 	python3 $(MISMATCH)/view.py plot doc/img $(foreach c,$(MC_CORNERS),$(c)=$(MC_OUT)/runs_$(c).csv) \
 	  --shift $(foreach c,$(MC_CORNERS),$(c)=$(MC_OUT)/nominal_$(c).csv)
 

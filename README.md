@@ -26,7 +26,9 @@ short form of the sensitivity study (`make study-short`),
 
 `make datasheet` runs what the datasheets quote outside CI: the PPF's nodal calculation, the
 ppf, driver and whole-block benches at the corner crossings (`signoff/crossings.toml`), and the
-full sensitivity sweep with its plots in doc/img (`make study-full`, which needs matplotlib).
+full sensitivity sweep and the mismatch study with their plots in doc/img (`make study-full`
+and `make study-mismatch`, which need matplotlib and, for the rows they compare with, the
+values of a `make test` run before them).
 `make sideband` runs the sideband bench on the whole block with its rows and fault F2, and the
 edge bench (`signoff/sideband.toml`). A sideband run takes 22 to 30 minutes of one core and an
 edge run about an hour, so CI does not hold them.
