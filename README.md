@@ -91,6 +91,13 @@ needs `$HOME/.xschem` to exist. `.ci/run` installs by name what the image lacks 
 Measured on this machine (Intel Xeon at 2.0 GHz) limited to two cores with `taskset -c 0,1`, on
 2026-12-20:
 
+- `make datasheet` in the clone of `bash .ci/run` below, after its `make test`, pulled to commit
+  3f8cacd: 425 s wall on cores 0 and 1, and the plots it wrote into doc/img equal the committed
+  ones byte for byte.
+- `bash .ci/run` in a fresh clone of commit af79c51 (68 cells and the whole block; 254 Tcl
+  tests, the ring, centroid and guard-ring checks, the sensitivity study's short form,
+  `signoff run` of both configurations with faults F1 and F3), on cores 0 and 1 while
+  sideband runs held five other cores, on 2026-12-21: 594 s wall, "386 passed, 0 failed".
 - `make datasheet` at commit 88efdc7 (the PPF's calculation, 18 crossing runs, the full
   sensitivity sweep of 130 points and the mismatch study's 303 runs), limited to
   cores 0 and 1 while sideband runs held four other cores, on 2026-12-21: 351 s wall.
