@@ -740,9 +740,12 @@ save lines of commit a9fc9c6).
 | slow_cold | -33.4 / -33.5 | 0.034 / 0.033 |
 | fast_hot | -31.8 / -31.5 | 0.067 / 0.069 |
 
-Every run misses the row's 25 dB, at both data values, so row `sideband` catches F2. The replay
-took 8 runs of about 28 minutes, four side by side. CI does not replay it, for the reason of
-section 8.2, and `fault:mixer_iq_swap` stays in `signoff/pending`.
+Every run misses the row's 25 dB at both data values, as read from each run's own fit. Signoff's
+fault check did not give its verdict: after the 8 faulted runs (about 28 minutes each, four
+side by side) it replays the row on a clean copy, and that replay passed its 60-minute
+time-out, so the check ended in an error after 7072 s. `signoff/sideband.toml` now sets
+`patience = 4` for the next `make sideband`. CI does not replay F2, for the reason of section
+8.2, and `fault:mixer_iq_swap` stays in `signoff/pending`.
 
 ## 9. Specification
 
@@ -784,7 +787,7 @@ The faults planted in copies of the project, and what catches each, are listed b
 |---|---|---|---|
 | F1 `ppf_half_resistor` | the output-stage resistor into `ppf_qn` halved, layout and schematic | row `ppf_phase`: -4.32 deg at tt | `signoff run signoff/bfsk_upconv.toml --only faults`, commit b367aa4 |
 | F3 `guard_ring_deleted` | the tap diffusion of `mod_invn`'s ring removed, layout only | `make check-guards`, naming `bfsk_upconv/modulator/mod_invn` | the same run |
-| F2 `mixer_iq_swap` | the mixers' I and Q inputs swapped, table and schematic | row `sideband`: -31.5 dB to -33.5 dB at every corner and data value | outside CI (section 8.6) |
+| F2 `mixer_iq_swap` | the mixers' I and Q inputs swapped, table and schematic | row `sideband`: -31.5 dB to -33.5 dB at every corner and data value, read from the faulted runs; signoff's own check timed out | outside CI (section 8.6) |
 
 ## 11. Studies
 
