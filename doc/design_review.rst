@@ -110,7 +110,10 @@ elsewhere, and low otherwise.
        bench measured at tt (569.5 ns after each 1 us at data 1, 462.5 ns at data 0), and
        ``benches/post/edge_fit.py`` compares each edge with its own copy 2 us on.
        ``tests/edge.test`` holds two edges of unequal settling, in both orders, to their closed
-       forms within 1 dB (commit a9fc9c6). The bench runs outside CI (``bench:edge``).
+       forms within 1 dB (commit a9fc9c6). Outside CI the bench reads -31.8 dBc to -40.1 dBc at
+       the four corners, the 1-to-0 edge always the worse by 4.1 dB to 4.6 dB (``signoff sim
+       signoff/sideband.toml edge``, the up-converter's datasheet, section 8.7). In CI it waits
+       on ``bench:edge``.
    * - DR10, modulator in the Q path only
      - With the LO running, a gate of R_on in Q only turns the I/Q phase by about 5 deg and drops
        rejection from 38 dB to 26-31 dB, while an AC bench with the LO frozen reads +1.4 deg

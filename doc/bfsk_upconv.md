@@ -14,8 +14,8 @@ drawn by the errandtiles generators, and each cell is laid out from a connection
 
 The PPF, the modulator, the mixer and the driver are built and signed off as cells, and the
 whole block is laid out, DRC- and LVS-clean, with every device inside a ring of its own cell.
-Every binding row is met at every corner (section 9). The sideband bench runs outside CI only,
-so its rows stay in `signoff/pending`, and so does the edge bench, which is not built.
+Every binding row is met at every corner (section 9). The sideband and edge benches run outside
+CI only, for their run time, so their rows stay in `signoff/pending`.
 
 ## 2. Pins
 
@@ -683,7 +683,12 @@ Rows `sideband` (25 dB) and `ppf_phase_operating` (3 deg) are met at every corne
 values, and so are the tail margin (50 mV) and Vbc (0.4 V). The stretch rows `output_level` and
 `carrier_feedthrough` are missed everywhere. At slow_cold with the tone's common mode at 0.15 V
 the rejection is 34.1 dB and 33.7 dB (data 0 and 1), and at 0.35 V 32.7 dB and 33.8 dB (same
-run), so the project row `sideband_tone_cm` is met too. Fault F2 was not replayed.
+run), so the project row `sideband_tone_cm` is met too.
+
+The clean replay of F2's check (section 8.6, commit 790dc44 with the present fit) ran tt and
+slow_hot again before it timed out. It read the same figures as the table above to the digits
+printed there: 33.3 / 34.1 dB and 34.1 / 33.4 dB, 2.11 mV and 1.33 mV, +17.7 dBc and +17.8 dBc,
+-0.95 / -0.88 deg and -0.24 / +0.43 deg.
 
 ### 8.4 Second computations at tt
 
@@ -747,6 +752,45 @@ time-out, so the check ended in an error after 7072 s. `signoff/sideband.toml` n
 `patience = 4` for the next `make sideband`. CI does not replay F2, for the reason of section
 8.2, and `fault:mixer_iq_swap` stays in `signoff/pending`.
 
+### 8.7 Data edges (outside CI)
+
+`benches/edge.sp` runs the extracted block with the LO and the tone as above and one transient
+of 8.1 us a corner. The data starts at 1, steps to 0 at 2.57 us and back to 1 at 5.4625 us,
+with 50 ps edges. Each edge falls at a peak of the PPF's Q pair, taken from the sideband bench
+at tt (the phase of `ppf_q` at 500 kHz differs between data 1 and data 0, so the two edges sit
+569.5 ns and 462.5 ns after a whole microsecond). An edge at a zero of Q would read near
+perfect. `benches/post/edge_fit.py` takes the output 125 ns after each edge over 100 LO
+periods, subtracts the same 100 periods 2 us later (settled at the new data value, a whole
+period of the tone and of the LO on), and divides the rms by that of the settled copy. It also
+moves the window's start one LO period at a time from the edge to 0.5 us after it, and reports
+the first start from which every window stays under -20 dBc. Each edge is measured against its
+own settled copy, and the second edge's copy ends at 8.1 us.
+
+The figures are listed below (`signoff sim signoff/sideband.toml edge --samples 0` at commit
+a9fc9c6 for tt, slow_hot and slow_cold, and the same bench at fast_hot from a copy of the
+configuration, each on one core).
+
+| corner | opposite tone 125 ns after 1 to 0 / 0 to 1 (dBc) | under -20 dBc from, 1 to 0 / 0 to 1 (ns) |
+|---|---|---|
+| tt | -33.3 / -37.9 | 3.3 / 3.3 |
+| slow_hot | -35.6 / -40.1 | 6.6 / 4.4 |
+| slow_cold | -34.9 / -39.5 | 5.5 / 5.5 |
+| fast_hot | -31.8 / -35.9 | 3.3 / 3.3 |
+
+The stretch row `edge_settling` (-20 dBc) is met at every corner run. The opposite tone falls
+under -20 dBc within 7 ns of either edge. The edge acts after the filter, and the filter's load
+is the same at either data value, so the filter's slow state is not disturbed; that is reasoned
+from the circuit, not traced in the runs. A settling of 7 ns bounds the data rate only near
+140 Mb/s, far above what tones 1 MHz apart carry, so the edge does not set the block's data
+rate. Each run took about an hour of one core with three side by side, so the bench runs in
+`make sideband` and `bench:edge` stays in `signoff/pending`.
+
+`tests/edge.test` builds synthetic runs on the same grid. Each old tone decays exponentially
+after its edge, and the figure is held to its closed form, 10 log(A^2 tau / (2 W) (e^(-2 d /
+tau) - e^(-2 (d + W) / tau))), within 1 dB. Edges of 20 ns and 60 ns are tested in both
+orders. A residue of -19.9 dBc never settles and one of -20.1 dBc settles at once. A truncated,
+missing or garbled waveform, and a log without the edge times, each fail.
+
 ## 9. Specification
 
 Every row of the specification is listed below with its figure at each corner. The figures
@@ -765,14 +809,14 @@ both data values, both are given as data 0 / data 1.
 
 Every binding row is met. `sideband` and `ppf_phase_operating` stay in `signoff/pending`,
 because CI cannot hold the sideband bench (section 8.2). The stretch rows are listed below,
-from the same runs.
+from the same runs and the edge bench outside CI (commit a9fc9c6).
 
 | stretch row | bound | tt | slow_hot | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
 | `area_stretch` (um2) | at most 40000 | 57244 | | | | missed |
 | `output_level` (mV) | at least 10 | 2.11 | 1.33 | 1.58 | 2.58 | missed |
 | `carrier_feedthrough` (dBc) | at most -20 | +17.7 | +17.8 | +17.8 | +17.4 | missed |
-| `edge_settling` (dBc) | at most -20 | | | | | bench not built (`bench:edge`) |
+| `edge_settling` (dBc, 1 to 0 / 0 to 1) | at most -20 | -33.3 / -37.9 | -35.6 / -40.1 | -34.9 / -39.5 | -31.8 / -35.9 | met, outside CI (section 8.7) |
 
 The project's own rows (the modulator's, the mixer's and the driver's) and their figures are in
 sections 4 to 6. The ppf bench was also run at the six corner crossings outside CI (section 3.5),
