@@ -777,13 +777,15 @@ configuration, each on one core).
 | slow_cold | -34.9 / -39.5 | 5.5 / 5.5 |
 | fast_hot | -31.8 / -35.9 | 3.3 / 3.3 |
 
-The stretch row `edge_settling` (-20 dBc) is met at every corner run. The opposite tone falls
-under -20 dBc within 7 ns of either edge. The edge acts after the filter, and the filter's load
-is the same at either data value, so the filter's slow state is not disturbed; that is reasoned
-from the circuit, not traced in the runs. A settling of 7 ns bounds the data rate only near
-140 Mb/s, far above what tones 1 MHz apart carry, so the edge does not set the block's data
-rate. Each run took about an hour of one core with three side by side, so the bench runs in
-`make sideband` and `bench:edge` stays in `signoff/pending`.
+The stretch row `edge_settling` (-20 dBc) is met at every corner run. Every window of 100 LO
+periods (109 ns) that starts 7 ns or more after either edge reads under -20 dBc. Each window
+averages over its 109 ns, so the output is clean within about 0.12 us of an edge, measured
+this way, and not within 7 ns. The edge acts after the filter, and the filter's load is the
+same at either data value, so the filter's slow state is not disturbed; that is reasoned from
+the circuit, not traced in the runs. Orthogonal detection of tones 1 MHz apart needs bits of
+at least 1 us, so 0.12 us of settling does not set the block's data rate. Each run took about an hour
+of one core with three side by side, so the bench runs in `make sideband` and `bench:edge`
+stays in `signoff/pending`.
 
 `tests/edge.test` builds synthetic runs on the same grid. Each old tone decays exponentially
 after its edge, and the figure is held to its closed form, 10 log(A^2 tau / (2 W) (e^(-2 d /
