@@ -55,7 +55,6 @@ STACK = ["cont", "m1", "via1", "m2", "via2", "m3", "via3", "m4", "via4", "m5",
 # Label layers of the metals
 TEXTS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25),
          "topm1": (126, 25), "topm2": (134, 25)}
-DEVICE_LAYERS = ("activ", "poly", "polyres", "emwind")
 
 
 # ---- Layout ------------------------------------------------------------------
@@ -232,7 +231,7 @@ def um_box(b):
 class Straps:
     """Nets of the flattened top through tap Activ, contacts, metal and vias only."""
 
-    def __init__(self, db, path, top_name, lay):
+    def __init__(self, db, path, top_name):
         ly = db.Layout()
         ly.read(path)
         top = ly.cell(top_name)
@@ -293,11 +292,11 @@ class Straps:
 
 def walk(db, hier, cell, trans, path, out):
     """Owners and ring cells under the cell: (path, cell, transformation) in top coordinates."""
+    # A leaf's devices belong to its parent, unless the leaf is the top itself
     drawn_here = has_devices(hier.draws(cell))
-    places_leaf = any(not hier.is_leaf(cell) and hier.is_leaf(i.cell) and has_devices(hier.draws(i.cell))
-                      for i in cell.each_inst())
-    owner = (drawn_here and not hier.is_leaf(cell)) or places_leaf or \
-            (hier.is_leaf(cell) and drawn_here and path.count("/") == 0)
+    places_leaf = any(hier.is_leaf(i.cell) and has_devices(hier.draws(i.cell)) for i in cell.each_inst())
+    is_top = "/" not in path
+    owner = places_leaf or (drawn_here and (is_top or not hier.is_leaf(cell)))
     if owner or tap_rings(db, hier, cell, own=True):
         out.append((path, cell, trans, owner))
     insts = [i for i in cell.each_inst()
@@ -321,7 +320,7 @@ def check(path, cell_name, vss, supply, report=False):
     walk(db, hier, top, db.ICplxTrans(), top.name, judged)
     if not judged:
         raise CannotRun("%s holds no MOS gate, rppd body, npn13G2 emitter or tap ring" % top.name)
-    straps = Straps(db, path, top.name, lay)
+    straps = Straps(db, path, top.name)
     names = {"ptap": vss, "ntap": supply}
     pins = {}
     failed = 0

@@ -130,33 +130,19 @@ def sigma_ratio_bounds(n_a, n_b, draws=200000, seed=1):
 
 
 def hand_sigma(load_ohm=1490.0):
-    """Sigma of the two-stage phase error from the kit's mismatch per area, by the nodal
-    calculation of the loaded filter with each of its 16 elements moved in turn."""
+    """Sigma of the two-stage phase error from the kit's mismatch per area, by the loaded
+    filter's nodal calculation (blocks/bfsk_upconv/ppf_calc.py) under the bench's load."""
     here = os.path.dirname(os.path.abspath(__file__))
-    path = os.path.join(here, "..", "..", "blocks", "bfsk_upconv", "ppf_calc.py")
-    src = open(path).read()
-    ns = {}
-    exec(src[:src.index("# ---- Load and stage poles")], ns)
-    r, c1, c2 = ns["R"], ns["C1"], ns["C2"]
+    sys.path.insert(0, os.path.join(here, "..", "..", "blocks", "bfsk_upconv"))
+    import ppf_calc
     # ppf_r1, ppf_r2: ten w=0.5u l=40u segments; ppf_c1, ppf_c2: two units of 25.1u and 20.5u
     w, l, seg = 0.5, 40.0, 10
     per_seg = math.sqrt((RPPD_RSH / math.sqrt(w * l)) ** 2 + (RPPD_W / math.sqrt(l) / w) ** 2
                         + (RPPD_L / math.sqrt(w) / l) ** 2)
-    sig = {"r": per_seg / math.sqrt(seg), "c1": CMIM / 25.1 / math.sqrt(2), "c2": CMIM / 20.5 / math.sqrt(2)}
-
-    def phase(elems):
-        i, q = ns["solve"](*elems, load_ohm)
-        return ns["figures"](i, q)[0]
-
-    base = [[r] * 4, [c1] * 4, [r] * 4, [c2] * 4]
-    p0 = phase(base)
-    total = 0.0
-    for g, kind in enumerate(["r", "c1", "r", "c2"]):
-        for k in range(4):
-            moved = [list(x) for x in base]
-            moved[g][k] *= 1.001
-            total += ((phase(moved) - p0) / 0.001 * sig[kind]) ** 2
-    return math.sqrt(total)
+    sigma_r = 100 * per_seg / math.sqrt(seg)
+    sigma_c1 = 100 * CMIM / 25.1 / math.sqrt(2)
+    sigma_c2 = 100 * CMIM / 20.5 / math.sqrt(2)
+    return ppf_calc.phase_sigma(sigma_r, sigma_c1, sigma_c2, load_ohm)
 
 
 def row_sigma(values_csv, row="ppf_phase_mc", corner="tt"):
