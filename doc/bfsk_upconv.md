@@ -847,8 +847,8 @@ corners, while the whole block gives about 34 dB, so the rejection is set after 
 The mismatch study (its own datasheet) runs 100 Monte Carlo runs of the extracted filter and
 modulator at tt and at both slow corners beside a one-stage variant. Mismatch moves the phase
 error by 0.007 deg to 0.009 deg (one sigma), and at tt an estimate from the kit's mismatch per
-area gives the same sigma within 3 %. Over a shift of every wC of -30 % to +30 %, the two-stage filter keeps at
-least 33.3 dB of rejection at tt and the one-stage variant 15.0 dB.
+area gives the same sigma within 4 %. Over a shift of every wC of -30 % to +30 %, the two-stage
+filter keeps at least 33.3 dB of rejection at tt and the one-stage variant 15.0 dB.
 
 ![Rejection over the shift of the RC product](img/mismatch_shift.png)
 

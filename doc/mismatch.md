@@ -86,6 +86,8 @@ is `view.py check`):
   1.5 % over the root of the area, and width and length 0.01 um over the root of the other
   size. That gives 0.46 % a segment and 0.15 % a ten-segment resistor. A cap_cmim varies 1 %
   over the root of the area in um2, 0.028 % for two units of 25.1 um. The loaded filter's
-  nodal calculation (`blocks/bfsk_upconv/ppf_calc.py`) moves each of the 16 elements in turn
-  and sums the squares: 0.00674 deg. The runs give 1.022 times that, inside the factor of 1.5
-  asked. The modulator's switches, which the estimate leaves out, add little.
+  nodal calculation (`phase_sigma` of `blocks/bfsk_upconv/ppf_calc.py`, under the bench's
+  1490 ohm) moves each of the 16 elements by 1 % in turn and sums the squares: 0.00668 deg.
+  The runs give 1.032 times that, inside the factor of 1.5 asked (`view.py check`, commit
+  d0c976c). The same calculation with the sigmas of the primitives' match rows and the
+  2989 ohm load of the plan gives 0.0060 deg (the up-converter's datasheet, section 3.3).
