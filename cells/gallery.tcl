@@ -57,6 +57,9 @@ cmim_array name cmim_one w 10u l 10u units 1 rows 1 columns 2 dummies 0
 # Smallest legal finger (wmin, lmin)
 mos_pair name nmos_min type nmos w 0.15u l 0.13u fingers 2
 mos_pair name pmos_min type pmos w 0.15u l 0.13u fingers 2
+# Narrow fingers on the 10 nm step, six a device
+mos_pair name nmos_narrow type nmos w 0.25u l 0.75u fingers 6
+mos_pair name pmos_narrow type pmos w 0.17u l 0.35u fingers 6
 # Long gate
 mos_pair name nmos_long type nmos w 1u l 5u fingers 2
 mos_pair name pmos_long type pmos w 1u l 5u fingers 2
@@ -105,6 +108,8 @@ mos_pair name nmos_mir21 type nmos mode mirror ratio 2:1 w 1u l 0.5u fingers 2
 mos_pair name nmos_mir2row type nmos mode mirror ratio 1:2 w 1u l 0.5u fingers 2 rows 2
 # 1:4 on two rows, whose point-symmetric grid the islands would move
 mos_pair name nmos_mir14row2 type nmos mode mirror ratio 1:4 w 2u l 1u fingers 2 rows 2
+# Ratio 1:3 on two rows, the order found by the full grid search
+mos_pair name pmos_mir13row2 type pmos mode mirror ratio 1:3 w 1u l 0.5u fingers 2 rows 2
 
 # ---- npn_pair ----------------------------------------------------------------
 

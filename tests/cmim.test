@@ -42,6 +42,20 @@ test grid-auto-4 {an odd count on an even grid has no common-centroid order} -bo
     errandtiles::grid_auto cmim_array order {1 3} 2 2 1
 } -returnCodes error -match glob -result {cmim_array: order: no common-centroid order of units 1:3 fits a 2 x 2 array*}
 
+test grid-auto-6 {3:3 on one row of 7 has no point-symmetric order, but the search finds ABB-AAB, as given} -body {
+    list [errandtiles::grid_auto_cc {3 3} 1 7] \
+        [errandtiles::grid_string [errandtiles::grid_auto cmim_array order {3 3} 1 7 1]] \
+        [errandtiles::grid_string [errandtiles::grid_check cmim_array order ABB-AAB {3 3} 1 7 1]]
+} -result {{} ABB-AAB ABB-AAB}
+
+test grid-auto-7 {a grid search past its limit says it gave up, not that no order exists} -body {
+    set keep $::errandtiles::order_search_limit
+    set ::errandtiles::order_search_limit 2
+    set r [catch {errandtiles::grid_auto cmim_array order {3 3} 1 7 1} e]
+    set ::errandtiles::order_search_limit $keep
+    list $r $e
+} -match glob -result {1 {cmim_array: order: no common-centroid order of units 3:3 on a 1 x 7 array was found in 2 tried placements*}}
+
 test grid-auto-5 {too many units for the grid} -body {
     errandtiles::grid_auto cmim_array order {4 4} 2 3 1
 } -returnCodes error -result {cmim_array: units: 8 units do not fit a 2 x 3 array}

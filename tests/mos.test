@@ -40,7 +40,9 @@ foreach {id what extra pattern} {
     wmin     {a finger under the kit's least width}             {w=0.145u}       {*w: 0.145 um is under the kit's minimum of 0.150 um*}
     lmin     {a length under the kit's least length}            {l=0.125u}       {*l: 0.125 um is under the kit's minimum of 0.130 um*}
     wmax     {a finger over the generator's bound}              {w=10.005u}      {*w: 10.005 um is over the maximum of 10.000 um*}
-    odd      {odd finger counts that can't be common-centroid}  {fingers=3}      {*order: no common-centroid order exists for counts 3:3*}
+    wstep    {a narrow finger off the 10 nm step}               {w=0.245u}       {*w: 0.245 um is off the 10 nm step*would draw 0.250 um*}
+    lstep    {a length off the 10 nm step}                      {l=0.135u}       {*l: 0.135 um is off the 10 nm step*would draw 0.140 um*}
+    odd      {odd finger counts that can't be common-centroid}  {fingers=3}      {*order: no order of 3:3 fingers on 1 row(s) of 6 is common-centroid; with columns 7 *ABB-AAB*islands move the fingers apart*}
     type     {an unknown type}                                  {type=nfet}      {*type: 'nfet' is not one of: nmos, pmos*}
     notcc    {a given order that is not common-centroid}        {order=AABB}     {*order: 'AABB' is not common-centroid*}
     three    {three finger counts for a pair}                   {fingers=2,2,2}  {*fingers: a pair has two devices*}
@@ -66,6 +68,34 @@ test build-pmos {a pmos pair builds: two devices, total width, the bulk a port} 
     list $status [regexp -all -line {^XM[AB] d_[ab] g_[ab] s b sg13_lv_pmos w=4.000e-6 l=1.000e-6 ng=2 m=1$} $sp] \
         [regexp -line {^\.subckt p d_a g_a d_b g_b s b$} $sp]
 } -result {0 2 1}
+
+# ---- Drawn sizes -------------------------------------------------------------
+
+# Gate boxes (GatPoly over Activ) of a GDS as "l w" in nm, each size once
+proc gate_sizes {gds} {
+    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    exec $py -c {
+import sys
+import klayout.db as db
+ly = db.Layout()
+ly.read(sys.argv[1])
+top = ly.top_cell()
+gates = (db.Region(top.begin_shapes_rec(ly.layer(5, 0))) & db.Region(top.begin_shapes_rec(ly.layer(1, 0)))).merged()
+print(len(gates), " ".join(sorted({"%d,%d" % (p.bbox().width(), p.bbox().height()) for p in gates.each()})))
+} $gds
+}
+
+# The review's six-finger pair at 0.245 um is refused above; the widths on the step each side
+# of it are drawn exactly as the netlist gives them, dummies included.
+foreach {id w nm} {below 0.24u 240 above 0.25u 250} {
+    test narrow-$id "six fingers of $w are drawn $nm nm wide, as written in the netlist" -body {
+        set d [scratch mos-narrow-$id]
+        lassign [errandtiles_run mos_pair name=t type=nmos w=$w l=0.75u fingers=6 out=$d] status out
+        set f [open [file join $d t.spice]]; set sp [read $f]; close $f
+        list $status [regexp -all -line "^XM\[AB\] .* w=[errandtiles::spice_m [expr {6 * $nm}]] l=0.750e-6 ng=6 m=1$" $sp] \
+            [gate_sizes [file join $d t.gds]]
+    } -result [list 0 2 "14 750,$nm"]
+}
 
 # ---- Mirrors -----------------------------------------------------------------
 

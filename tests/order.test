@@ -58,7 +58,7 @@ test auto-3 {odd counts 3:3:3 have no mirror order; the search finds a CC one} -
 
 test auto-4 {1:1 can't be common-centroid: an error with cc, an interleave without} -body {
     list [catch {errandtiles::order_auto g order {1 1} 1} e] $e [errandtiles::order_auto g order {1 1} 0]
-} -result {1 {g: order: no common-centroid order exists for counts 1:1 (set cc 0 to accept one that is not)} AB}
+} -result {1 {g: order: no common-centroid order of counts 1:1 fills 2 slots with none empty (set cc 0 to accept one that is not)} AB}
 
 test auto-5 {the reference pair 4:4 derives ABBAABBA} -body {
     errandtiles::order_auto g order {4 4} 1

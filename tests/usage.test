@@ -91,7 +91,110 @@ test mirror-2row-orders {a 1:4 and a 4:1 mirror on two rows get an order that su
 
 test mirror-2row-none {counts with no order that survives the islands fail plainly, naming the key} -body {
     errandtiles::mos_pair::parse {name m type nmos mode mirror ratio 1:3 w 2u l 1u fingers 1 rows 2}
-} -returnCodes error -match glob -result {mos_pair: order: no common-centroid order of units 1:3*}
+} -returnCodes error -match glob -result {mos_pair: order: no order of 1:3 fingers on 2 row(s) of 2 is common-centroid}
+
+# The review's refused case, and the 1:4 case of the repair before it
+test mirror-2row-13 {a 1:3 mirror of 2-finger units on two rows derives the order that order=ABBB/BBBA draws} -body {
+    set out {}
+    foreach {ratio order} {1:3 auto 1:3 ABBB/BBBA 1:4 auto} {
+        set p [errandtiles::mos_pair::parse [list name m type pmos mode mirror ratio $ratio w 1u l 0.5u fingers 2 rows 2 order $order]]
+        lappend out [dict get $p order]
+    }
+    set out
+} -result {ABBB/BBBA ABBB/BBBA BBABB/BBABB}
+
+test mirror-2row-13-build {the 1:3 pmos mirror on two rows draws from order=auto} -body {
+    set d [scratch mirror-2row-13-build]
+    lassign [errandtiles_run mos_pair name=m type=pmos mode=mirror ratio=1:3 w=1u l=0.5u fingers=2 rows=2 order=auto out=$d] status out
+    list $status [files_in $d] [regexp -all -line {^XM[AB] } [read_text $d/m.spice]]
+} -result {0 {m.gds m.spice m.sym} 2}
+
+test mirror-2row-limit {a search past its limit says it gave up, not that no order exists} -body {
+    set keep $::errandtiles::order_search_limit
+    set ::errandtiles::order_search_limit 4
+    set r [catch {errandtiles::mos_pair::parse {name m type pmos mode mirror ratio 1:3 w 1u l 0.5u fingers 2 rows 2}} e]
+    set ::errandtiles::order_search_limit $keep
+    list $r $e
+} -match glob -result {1 {mos_pair: order: no common-centroid order of 2:6 fingers on 2 row(s) of 4 that keeps*was found in 4 tried placements; give one with order}}
+
+test explicit-islands {a given order common-centroid by slot but not once broken into islands is refused at parse} -body {
+    errandtiles::mos_pair::parse {name m type nmos mode mirror ratio 1:4 w 2u l 1u fingers 2 rows 2 order BBBAB/BABBB}
+} -returnCodes error -match glob -result {mos_pair: order: 'BBBAB/BABBB' is common-centroid by slot, but its diffusion islands move the fingers apart*}
+
+# Every distinct grid of the counts, each a list of rows
+proc all_grids {counts rows cols} {
+    set items {}
+    set i 0
+    foreach k $counts { lappend items {*}[lrepeat $k [errandtiles::letter $i]]; incr i }
+    lappend items {*}[lrepeat [expr {$rows * $cols - [llength $items]}] -]
+    set out {}
+    foreach flat [arrangements [lsort $items]] {
+        set g {}
+        for {set r 0} {$r < $rows} {incr r} { lappend g [lrange $flat [expr {$r * $cols}] [expr {$r * $cols + $cols - 1}]] }
+        lappend out $g
+    }
+    return $out
+}
+
+proc arrangements {items} {
+    if {[llength $items] <= 1} { return [list $items] }
+    set out {}
+    foreach x [lsort -unique $items] {
+        set i [lsearch -exact $items $x]
+        foreach rest [arrangements [lreplace $items $i $i]] { lappend out [concat [list $x] $rest] }
+    }
+    return $out
+}
+
+# Counts with a given order that parses and none derived, or the reverse, as "counts rows cols
+# dummies: given-order auto-error". Every grid of up to 8 slots is given in turn.
+test auto-finds-every-given {order=auto finds an order whenever some given order of the same counts is accepted} -body {
+    set misses {}
+    foreach {rows cols} {1 2 1 3 1 4 1 5 1 6 1 7 1 8 2 2 2 3 2 4} {
+        set n [expr {$rows * $cols}]
+        for {set a 1} {$a < $n} {incr a} {
+            for {set b $a} {$a + $b <= $n} {incr b} {
+                foreach dummies {1 0} {
+                    set base [list name m type nmos w 1u l 0.5u fingers $a,$b rows $rows columns $cols dummies $dummies]
+                    set auto_ok [expr {![catch {errandtiles::mos_pair::parse [concat $base order auto]} auto_err]}]
+                    set given ""
+                    foreach g [all_grids [list $a $b] $rows $cols] {
+                        if {![catch {errandtiles::mos_pair::parse [concat $base order [errandtiles::grid_string $g]]}]} {
+                            set given [errandtiles::grid_string $g]
+                            break
+                        }
+                    }
+                    if {$auto_ok != ($given ne "")} { lappend misses "$a:$b $rows $cols $dummies: $given $auto_err" }
+                }
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test auto-finds-every-given-3 {the same for mirrors of a reference and two outputs, on up to 6 slots} -body {
+    set misses {}
+    foreach {rows cols} {1 3 1 4 1 5 1 6 2 2 2 3} {
+        set n [expr {$rows * $cols}]
+        for {set a 1} {$a <= $n - 2} {incr a} {
+            for {set b 1} {$a + $b <= $n - 1} {incr b} {
+                for {set c $b} {$a + $b + $c <= $n} {incr c} {
+                    set base [list name m type nmos mode mirror ratio $a:$b:$c w 1u l 0.5u rows $rows columns $cols]
+                    set auto_ok [expr {![catch {errandtiles::mos_pair::parse [concat $base order auto]} auto_err]}]
+                    set given ""
+                    foreach g [all_grids [list $a $b $c] $rows $cols] {
+                        if {![catch {errandtiles::mos_pair::parse [concat $base order [errandtiles::grid_string $g]]}]} {
+                            set given [errandtiles::grid_string $g]
+                            break
+                        }
+                    }
+                    if {$auto_ok != ($given ne "")} { lappend misses "$a:$b:$c $rows $cols: $given $auto_err" }
+                }
+            }
+        }
+    }
+    set misses
+} -result {}
 
 test mirror-2row-build {the 1:4 mirror of 2-finger units on two rows draws} -body {
     set d [scratch mirror-2row-build]

@@ -35,6 +35,15 @@ namespace eval errandtiles::mos_pair {
 proc errandtiles::mos_pair::parse {params} {
     variable spec
     set p [errandtiles::parse_params mos_pair $spec $params]
+
+    # The kit's generator grows each gate by half of w and of l about its centre on Magic's 5 nm
+    # grid, so an odd multiple of 5 nm is drawn 5 nm larger than the netlist says.
+    foreach k {w l} {
+        set v [dict get $p $k]
+        if {$v % 10} {
+            errandtiles::param_error mos_pair $k "[errandtiles::um $v] um is off the 10 nm step: the kit's sg13_lv_[dict get $p type] generator centres each gate and would draw [errandtiles::um [expr {$v + 5}]] um"
+        }
+    }
     set f [dict get $p fingers]
     if {[dict get $p mode] eq "pair"} {
         if {[dict get $p ratio] ne "-"} {
@@ -77,6 +86,7 @@ proc errandtiles::mos_pair::parse {params} {
     }
     set cc [dict get $p cc]
     set order [dict get $p order]
+    set dummies [dict get $p dummies]
     if {$order eq "auto"} {
         if {$rows == 1 && $total == $cols} {
             set failed [catch {list [split [errandtiles::order_auto mos_pair order $f $cc] ""]} g opts]
@@ -84,19 +94,22 @@ proc errandtiles::mos_pair::parse {params} {
             set failed [catch {errandtiles::grid_auto mos_pair order $f $rows $cols $cc} g opts]
         }
         # Breaks in the diffusion move fingers, so an order that is common-centroid by slot can
-        # still be refused when drawn. Rows that read the same both ways always survive them.
-        if {$cc && ($failed || ![islands_keep_centroids $g [dict get $p dummies]])} {
-            set first $g
+        # still be refused when drawn. Rows that read the same both ways always survive them,
+        # and failing those every common-centroid grid is searched.
+        if {$cc && ($failed || ![islands_keep_centroids $g $dummies])} {
             set g [grid_rows_mirror $f $rows $cols]
-            if {$g eq "" && $failed} { return -options $opts $first }
             if {$g eq ""} {
-                errandtiles::param_error mos_pair order "no common-centroid order of [join $f :] fingers on $rows row(s) of $cols keeps its centroids once the diffusion breaks into islands; give one with order"
+                set g [errandtiles::grid_search $f $rows $cols [list [namespace current]::islands_keep_centroids_of $dummies]]
             }
+            if {$g eq ""} { search_failed $f $rows $cols $dummies }
         } elseif {$failed} {
             return -options $opts $g
         }
     } else {
         set g [errandtiles::grid_check mos_pair order $order $f $rows $cols $cc]
+        if {$cc && ![islands_keep_centroids $g $dummies]} {
+            errandtiles::param_error mos_pair order "'$order' is common-centroid by slot, but its diffusion islands move the fingers apart (a drain region joins one device only)"
+        }
     }
     dict set p grid $g
     dict set p order [errandtiles::grid_string $g]
@@ -104,6 +117,32 @@ proc errandtiles::mos_pair::parse {params} {
 }
 
 proc errandtiles::mos_pair::cores {p} { return {} }
+
+# Refusal of order auto once every search failed, with a wider row offered where one works
+proc errandtiles::mos_pair::search_failed {counts rows cols dummies} {
+    set limit $::errandtiles::order_search_limit
+    set what "[join $counts :] fingers on $rows row(s) of $cols"
+    set keep [list [namespace current]::islands_keep_centroids_of $dummies]
+    if {$::errandtiles::_grid_tries > $limit} {
+        errandtiles::param_error mos_pair order "no common-centroid order of $what that keeps its centroids once the diffusion breaks into islands was found in $limit tried placements; give one with order"
+    }
+    set by_slot [errandtiles::grid_search $counts $rows $cols errandtiles::grid_any]
+    set wider [expr {$cols + 1}]
+    set offer ""
+    set g [errandtiles::grid_search $counts $rows $wider $keep]
+    if {$g ne ""} {
+        set offer "; with columns $wider the empty slots, drawn as dummies, allow [errandtiles::grid_string $g]"
+    } else {
+        set g [errandtiles::grid_search $counts $rows $wider errandtiles::grid_any]
+        if {$g ne ""} {
+            set offer "; with columns $wider the empty slots make [errandtiles::grid_string $g] common-centroid by slot, but its diffusion islands move the fingers apart"
+        }
+    }
+    if {$by_slot eq ""} {
+        errandtiles::param_error mos_pair order "no order of $what is common-centroid$offer"
+    }
+    errandtiles::param_error mos_pair order "no common-centroid order of $what keeps its centroids once the diffusion breaks into islands$offer"
+}
 
 # ---- Orders against the islands ----------------------------------------------
 
@@ -140,6 +179,11 @@ proc errandtiles::mos_pair::islands_keep_centroids {g dummies} {
         if {[dict get $sp $d] * $k_a != [dict get $sp A] * $k} { return 0 }
     }
     return 1
+}
+
+# The same, for a search that passes the grid last
+proc errandtiles::mos_pair::islands_keep_centroids_of {dummies g} {
+    return [islands_keep_centroids $g $dummies]
 }
 
 # Grid of palindromic rows, each device's rows balanced about the middle. The counts of each

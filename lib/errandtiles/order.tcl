@@ -157,11 +157,18 @@ proc errandtiles::order_dfs {pos n left sums slots} {
 
 # order auto: mirror, else searched, else (cc off) round robin
 proc errandtiles::order_auto {gen key counts cc} {
+    variable order_search_limit
+    set ::errandtiles::_tries 0
     set o [order_mirror $counts]
     if {$o eq ""} { set o [order_search $counts] }
     if {$o ne ""} { return $o }
     if {$cc} {
-        param_error $gen $key "no common-centroid order exists for counts [join $counts {:}] (set cc 0 to accept one that is not)"
+        set n 0
+        foreach k $counts { incr n $k }
+        if {$::errandtiles::_tries > $order_search_limit} {
+            param_error $gen $key "no common-centroid order of counts [join $counts {:}] found in $order_search_limit tried placements (set cc 0 to accept one that is not)"
+        }
+        param_error $gen $key "no common-centroid order of counts [join $counts {:}] fills $n slots with none empty (set cc 0 to accept one that is not)"
     }
     set left $counts
     set o ""

@@ -171,7 +171,12 @@ proc errandtiles::grid_auto {gen key counts rows cols cc} {
     set g [grid_auto_cc $counts $rows $cols]
     if {$g ne ""} { return $g }
     if {$cc && [llength $counts] > 1} {
-        param_error $gen $key "no common-centroid order of units [join $counts :] fits a $rows x $cols array (an odd count needs an odd number of slots, and at most one count, empty slots included, may be odd; set cc 0 to accept one that is not)"
+        set g [grid_search $counts $rows $cols grid_any]
+        if {$g ne ""} { return $g }
+        if {$::errandtiles::_grid_tries > $::errandtiles::order_search_limit} {
+            param_error $gen $key "no common-centroid order of units [join $counts :] on a $rows x $cols array was found in $::errandtiles::order_search_limit tried placements (give one with order, or set cc 0 to accept one that is not)"
+        }
+        param_error $gen $key "no common-centroid order of units [join $counts :] fits a $rows x $cols array (set cc 0 to accept one that is not)"
     }
     # Round robin, row by row
     set left $counts
@@ -188,4 +193,145 @@ proc errandtiles::grid_auto {gen key counts rows cols cc} {
     set g {}
     for {set r 0} {$r < $rows} {incr r} { lappend g [lrange $flat [expr {$r * $cols}] [expr {$r * $cols + $cols - 1}]] }
     return $g
+}
+
+# ---- Searched grids ----------------------------------------------------------
+
+# Every common-centroid grid of the counts, empty slots included, until one passes the command
+# prefix accept. Point-symmetric grids are tried first, then any other. Empty when none passes;
+# the placements tried are left in _grid_tries, which is past the limit when the search gave up.
+proc errandtiles::grid_search {counts rows cols accept} {
+    variable order_search_limit
+    set n [expr {$rows * $cols}]
+    set total 0
+    foreach k $counts { incr total $k }
+    set need [concat $counts [expr {$n - $total}]]
+    set ::errandtiles::_grid_tries 0
+    set targets {}
+    foreach k $counts {
+        if {($k * ($cols - 1)) % 2 || ($k * ($rows - 1)) % 2} { return "" }
+        lappend targets [list [expr {$k * ($cols - 1) / 2}] [expr {$k * ($rows - 1) / 2}]]
+    }
+    set slots [lrepeat $n -1]
+    set g [grid_dfs_sym 0 $rows $cols $need $slots $accept]
+    if {$g eq "" && $::errandtiles::_grid_tries <= $order_search_limit} {
+        set g [grid_dfs 0 $rows $cols $need $targets $slots $accept]
+    }
+    return $g
+}
+
+proc errandtiles::grid_any {g} { return 1 }
+
+# Slots as a grid of letters, the last device index the empty slot
+proc errandtiles::grid_from_slots {slots m cols} {
+    set g {}
+    set row {}
+    foreach d $slots {
+        lappend row [expr {$d == $m ? "-" : [letter $d]}]
+        if {[llength $row] == $cols} { lappend g $row; set row {} }
+    }
+    return $g
+}
+
+# Devices to try at a slot: unlike the left and upper neighbours first
+proc errandtiles::grid_candidates {slots pos cols m} {
+    set near {}
+    if {$pos % $cols > 0} { lappend near [lindex $slots [expr {$pos - 1}]] }
+    if {$pos >= $cols} { lappend near [lindex $slots [expr {$pos - $cols}]] }
+    set first {}
+    set last {}
+    for {set d 0} {$d <= $m} {incr d} {
+        if {$d in $near} { lappend last $d } else { lappend first $d }
+    }
+    return [concat $first $last]
+}
+
+# First half of the slots, each mirrored through the centre
+proc errandtiles::grid_dfs_sym {pos rows cols need slots accept} {
+    variable order_search_limit
+    if {[incr ::errandtiles::_grid_tries] > $order_search_limit} { return "" }
+    set n [expr {$rows * $cols}]
+    set m [expr {[llength $need] - 1}]
+    if {$pos == $n / 2} {
+        if {$n % 2} {
+            set odd [lsearch -all -exact [lmap k $need {expr {$k % 2}}] 1]
+            if {[llength $odd] != 1} { return "" }
+            lset slots $pos [lindex $odd 0]
+        } elseif {[llength [lsearch -all -exact [lmap k $need {expr {$k % 2}}] 1]]} {
+            return ""
+        }
+        set g [grid_from_slots $slots $m $cols]
+        if {[{*}$accept $g]} { return $g }
+        return ""
+    }
+    foreach d [grid_candidates $slots $pos $cols $m] {
+        if {[lindex $need $d] < 2} continue
+        lset need $d [expr {[lindex $need $d] - 2}]
+        lset slots $pos $d
+        lset slots [expr {$n - 1 - $pos}] $d
+        set g [grid_dfs_sym [expr {$pos + 1}] $rows $cols $need $slots $accept]
+        if {$g ne ""} { return $g }
+        lset need $d [expr {[lindex $need $d] + 2}]
+    }
+    return ""
+}
+
+# Least and greatest sum of r columns, and of r rows, among the slots after pos
+proc errandtiles::grid_bounds {pos rows cols r} {
+    set c [expr {$pos % $cols}]
+    set full [expr {$rows - 1 - $pos / $cols}]
+    set lo_x 0; set hi_x 0
+    set left $r
+    for {set j 0} {$j < $cols && $left > 0} {incr j} {
+        set t [expr {min($left, $full + ($j > $c))}]
+        incr lo_x [expr {$t * $j}]
+        incr left -$t
+    }
+    set left $r
+    for {set j [expr {$cols - 1}]} {$j >= 0 && $left > 0} {incr j -1} {
+        set t [expr {min($left, $full + ($j > $c))}]
+        incr hi_x [expr {$t * $j}]
+        incr left -$t
+    }
+    set lo_y 0; set hi_y 0
+    set n [expr {$rows * $cols}]
+    for {set i 1} {$i <= $r} {incr i} {
+        incr lo_y [expr {($pos + $i) / $cols}]
+        incr hi_y [expr {($n - $i) / $cols}]
+    }
+    return [list $lo_x $hi_x $lo_y $hi_y]
+}
+
+# Any grid, each device's column and row sums held to its target
+proc errandtiles::grid_dfs {pos rows cols need targets slots accept} {
+    variable order_search_limit
+    if {[incr ::errandtiles::_grid_tries] > $order_search_limit} { return "" }
+    set n [expr {$rows * $cols}]
+    set m [expr {[llength $need] - 1}]
+    if {$pos == $n} {
+        set g [grid_from_slots $slots $m $cols]
+        if {[{*}$accept $g]} { return $g }
+        return ""
+    }
+    set x [expr {$pos % $cols}]
+    set y [expr {$pos / $cols}]
+    foreach d [grid_candidates $slots $pos $cols $m] {
+        set k [lindex $need $d]
+        if {$k == 0} continue
+        set t $targets
+        if {$d < $m} {
+            lassign [lindex $targets $d] tx ty
+            set tx [expr {$tx - $x}]
+            set ty [expr {$ty - $y}]
+            lassign [grid_bounds $pos $rows $cols [expr {$k - 1}]] lo_x hi_x lo_y hi_y
+            if {$tx < $lo_x || $tx > $hi_x || $ty < $lo_y || $ty > $hi_y} continue
+            lset t $d [list $tx $ty]
+        }
+        lset need $d [expr {$k - 1}]
+        lset slots $pos $d
+        set g [grid_dfs [expr {$pos + 1}] $rows $cols $need $t $slots $accept]
+        if {$g ne ""} { return $g }
+        lset need $d $k
+    }
+    return ""
 }

@@ -75,8 +75,10 @@ capacitor's centroid offset in slots.
 With `order=auto` the generator takes a point-symmetric assignment, in which each slot and its
 point reflection hold the same capacitor. Empty slots go first, to the corners, and an odd count
 takes the middle slot. When no point-symmetric assignment exists (an odd count on an even grid, or
-more than one odd count), `cc=1` is an error and `cc=0` accepts a round-robin assignment, row by
-row. A single capacitor has no second centroid to match, so any grid of it is accepted.
+more than one odd count), every other grid is searched for a common-centroid one (`ABB-AAB` for
+3,3 on one row of 7), and the search gives up after 200000 tried placements. When none is found,
+`cc=1` is an error that says whether the search ended or gave up, and `cc=0` accepts a
+round-robin assignment, row by row. A single capacitor has no second centroid to match, so any grid of it is accepted.
 
 ## 5. cmim_ref (2 capacitors x 4 units of 10u x 10u, dummy ring, order ABAB/BABA)
 

@@ -52,8 +52,8 @@ Parameters are given as `key=value` on the command line or as `key value` pairs 
     bin/errandtiles mos_pair name=m2 type=nmos mode=mirror ratio=1:4 w=2u l=1u fingers=2 out=build/x
 
 The keys are listed in the following table. Lengths take SI suffixes (`1u`, `1000n`) or plain
-microns and must lie on the 5 nm grid. A value outside its range is an error that names the key and
-the rule, and no file is written.
+microns and must lie on the 5 nm grid, and `w` and `l` on a 10 nm step (section 9). A value
+outside its range is an error that names the key and the rule, and no file is written.
 
 | key | default | range | meaning |
 |---|---|---|---|
@@ -86,15 +86,20 @@ slots.
 
 With `order=auto` on one full row, the generator takes a mirror-symmetric order where one exists
 (the pairs interleaved from the left in passes of alternating direction, an odd device in the
-middle). Otherwise it searches for a common-centroid order and gives up after 200000 tried
-placements. On two or more rows, or with empty slots, it takes a point-symmetric assignment. When
-no common-centroid order exists, `cc=1` is an error and `cc=0` accepts a round-robin interleave.
+middle). Otherwise it searches for a common-centroid order. On two or more rows, or with empty
+slots, it takes a point-symmetric assignment. When none of these is common-centroid, every other
+grid is searched. With `cc=0` an order that is not common-centroid is accepted, and auto falls
+back to a round-robin interleave.
 
-A derived order is also held against the diffusion breaks, which move fingers apart. An order
-that is common-centroid by slot but not once broken into islands (such as `BBBAB/BABBB` for a
-1:4 mirror of two-finger units on two rows) is replaced by one whose every row reads the same
-both ways, with each device's rows balanced about the middle (`BBABB/BBABB`). When no such
-order is found either, `cc=1` is an error that says so, and a given `order` can be tried.
+Every order with `cc=1`, given or derived, is also held against the diffusion breaks, which move
+fingers apart. An order that is common-centroid by slot but not once broken into islands (such as
+`BBBAB/BABBB` for a 1:4 mirror of two-finger units on two rows) is refused when given. When
+derived, it is replaced by one whose every row reads the same both ways, with each device's rows
+balanced about the middle (`BBABB/BBABB`). Failing that, every common-centroid grid is searched,
+point-symmetric ones first, for one that keeps its centroids once broken (`ABBB/BBBA` for a 1:3
+mirror of two-finger units on two rows). A search gives up after 200000 tried placements, and its
+error then says so. When no order exists, the error says whether one exists by slot, and offers an
+order one column wider where the empty slots, drawn as dummies, make one.
 
 ## 5. Reference cells (each device w=4u l=1u in 2 fingers of 2 um, ABBA, dummies)
 
@@ -200,3 +205,34 @@ between their terminals.
 
 An earlier version of this table (commit 3416be5) took Magic's selection box of the kit device,
 19.27 um2 for nmos, which holds the label boxes too. The measure above replaces it.
+
+## 9. Limits
+
+The generator refuses a size that the kit's generator would draw other than as written, and
+derives an order wherever a given one is accepted. The two cases below were found by drawing
+cells from random parameters, and each is held by the tests named in the table that follows.
+
+- The kit's `sg13_lv_nmos` and `sg13_lv_pmos` generators grow each gate by half of `w` and of `l`
+  about its centre on Magic's 5 nm grid, so an odd multiple of 5 nm was drawn 5 nm larger than
+  the netlist said. Six fingers of 0.245 um were written as w=1.47 um and drawn as 1.5 um, which
+  signoff's lvs refused. An `l` of 0.755 um was drawn as 0.76 um and passed lvs, inside its 1 %
+  tolerance. Both `w` and `l` must therefore lie on a 10 nm step. The gallery cells `nmos_narrow`
+  (six fingers of 0.25 um x 0.75 um) and `pmos_narrow` (six of 0.17 um x 0.35 um) hold narrow
+  fingers in `signoff run signoff/primitives.toml`.
+- `order=auto` refused a 1:3 pmos mirror of two-finger units on two rows, for which the given
+  order `ABBB/BBBA` was accepted and drawn. The derived orders then covered only the point-symmetric
+  assignment and rows that read the same both ways. The search of every common-centroid grid now
+  finds `ABBB/BBBA`, and the gallery cell `pmos_mir13row2` holds it in signoff's run. On one full row, counts of 3:3 have no common-centroid order. With columns 7,
+  `ABB-AAB` is common-centroid by slot, but its islands move the centroids apart, and the error
+  says both.
+
+The tests that hold each limit are given in the following table.
+
+| case | test | what it checks |
+|---|---|---|
+| `w` off the 10 nm step | tests/mos.test, error-wstep and error-lstep | 0.245 um and an `l` of 0.135 um are refused, naming the step and the drawn size |
+| `w` on the step each side | tests/mos.test, narrow-below and narrow-above | six fingers of 0.24 um and of 0.25 um, written and drawn alike (GatPoly over Activ in the GDS) |
+| 1:3 mirror on two rows | tests/usage.test, mirror-2row-13 and mirror-2row-13-build | auto derives `ABBB/BBBA` and draws it |
+| every given order | tests/usage.test, auto-finds-every-given and auto-finds-every-given-3 | for every count of two devices on grids of up to 8 slots and of three devices on up to 6, with and without dummies, auto finds an order exactly when some given order parses |
+| a given order that its islands break | tests/usage.test, explicit-islands | `BBBAB/BABBB` is refused at parse |
+| 3:3 on one row | tests/mos.test, error-odd | the error names the full row and offers columns 7 by slot |
