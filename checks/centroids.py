@@ -26,7 +26,8 @@ usage: checks/centroids.py LAYOUT.gds [CELL] [--report]
   --report: print the offsets of a cell that is not meant to be common-centroid; exit 0 unless
             the cell can't be read.
 Exit 0: pass (or --report); 1: not common-centroid; 2: the check could not run (missing or
-garbled layout, no devices, a device net without a name). Run with a Python that has klayout.db.
+garbled layout, no devices, a device net without a name, no klayout.db). Run with a Python that
+has klayout.db.
 """
 
 import os
@@ -52,7 +53,10 @@ class CannotRun(Exception):
 # ---- Layout and connectivity -------------------------------------------------
 
 def load(path, cell):
-    import klayout.db as db
+    try:
+        import klayout.db as db
+    except ImportError as e:
+        raise CannotRun("no klayout.db in %s: %s" % (sys.executable, e))
     if not os.path.isfile(path):
         raise CannotRun("no layout %s" % path)
     ly = db.Layout()

@@ -30,8 +30,8 @@ usage: checks/guard_rings.py LAYOUT.gds [CELL] [--vss NAMES] [--supply NAMES] [-
              (defaults: --vss vss, --supply vdd,vdd_sw)
   --report   also print each owner's ring holes and device boxes, in um
 Exit 0: every judged cell passes; 1: a cell fails; 2: the check could not run (missing or
-garbled layout, no such cell, a named pin missing from the top, nothing to judge). Run with a
-Python that has klayout.db.
+garbled layout, no such cell, a named pin missing from the top, nothing to judge, no klayout.db).
+Run with a Python that has klayout.db.
 """
 
 import os

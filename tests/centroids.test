@@ -117,6 +117,14 @@ test missing {a missing layout: error} -body {
     list $code [string match {ERROR*no layout*} $line]
 } -result {2 1}
 
+# -I -S leave out site-packages, where klayout is installed
+test no-klayout {a Python without klayout.db can't run the check: error} -body {
+    set lacks [catch {exec $py -I -S -c "import klayout.db" 2>@1}]
+    set status [catch {exec $py -I -S [file join $::root checks centroids.py] $cases/abba.gds 2>@1} out opts]
+    set code [expr {$status ? [lindex [dict get $opts -errorcode] 2] : 0}]
+    list $lacks $code [string match {ERROR*no klayout.db*} [lindex [split $out \n] 0]]
+} -result {1 2 1}
+
 test report {--report prints the offset of a cell not meant to be common-centroid and exits 0} -body {
     lassign [centroids $cases/aabb.gds --report] code line
     list $code [string match {REPORT case: not common-centroid*dx 2.0000 um*} $line]

@@ -119,6 +119,14 @@ test garbled-file {a garbled layout cannot be judged} -body {
     list $code [string match "ERROR*cannot read*" [lindex $lines end]]
 } -result {2 1}
 
+# -I -S leave out site-packages, where klayout is installed
+test no-klayout {a Python without klayout.db cannot judge} -body {
+    set lacks [catch {exec $py -I -S -c "import klayout.db" 2>@1}]
+    set status [catch {exec $py -I -S [file join $::root checks guard_rings.py] $cases/closed.gds 2>@1} out opts]
+    set code [expr {$status ? [lindex [dict get $opts -errorcode] 2] : 0}]
+    list $lacks $code [string match {ERROR*no klayout.db*} [lindex [split $out \n] 0]]
+} -result {1 2 1}
+
 test missing-pin {a ring whose named pin the top lacks cannot be judged} -body {
     lassign [guards $cases/closed.gds --vss gnd] code lines
     list $code [string match "ERROR*no pin gnd" [lindex $lines end]]
