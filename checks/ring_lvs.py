@@ -26,23 +26,23 @@ TIMEOUT = 120  # s, Magic extraction guard
 
 # Ports and devices of one subcircuit
 def subckt(path, cell):
-    lines, cur = [], ""
-    for raw in open(path):
+    # A continuation joins the last line that is neither blank nor a comment, as in ngspice.
+    lines = []
+    for number, raw in enumerate(open(path), 1):
         raw = raw.rstrip("\n")
-        if raw.startswith("+"):
-            cur += " " + raw[1:]
+        words = raw.split()
+        if not words or words[0].startswith("*"):
             continue
-        if cur:
-            lines.append(cur)
-        cur = raw
-    if cur:
-        lines.append(cur)
+        if raw.startswith("+"):
+            if not lines:
+                raise RuntimeError("%s line %d continues no line" % (path, number))
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
 
     ports, devices, inside = None, [], False
     for line in lines:
         words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
         key = words[0].lower()
         if key == ".subckt" and len(words) > 1 and words[1] == cell:
             if ports is not None:

@@ -31,6 +31,11 @@ test renamed {a schematic whose port has another name fails} -body {
     ring_lvs $d/ring_small.mag $cases/renamed_port.spice
 } -result {1 {FAIL ring_small: ports differ: schematic vss, layout sub}}
 
+test continued {a port on a continuation line after a comment belongs to the .subckt line} -body {
+    set d [scratch ring-lvs-continued]; ring $d
+    ring_lvs $d/ring_small.mag $cases/continued_port.spice
+} -result {0 {PASS ring_small: no device on either side; ports sub}}
+
 test unlabelled {a layout whose port label is gone fails} -body {
     set d [scratch ring-lvs-unlabelled]; ring $d
     set f [open $d/ring_small.mag]; set t [read $f]; close $f
