@@ -60,7 +60,7 @@ test: all
 
 check-rings: all
 	@fail=0; for c in $(RING_CELLS); do \
-	  python3 checks/ring_lvs.py build/cells/$$c.mag build/cells/$$c.spice $$c || fail=1; \
+	  $(PYTHON_EXE) checks/ring_lvs.py build/cells/$$c.mag build/cells/$$c.spice $$c || fail=1; \
 	done; exit $$fail
 
 # Cells drawn with cc 0 are only reported, as they are not meant to be common-centroid.

@@ -17,8 +17,19 @@ proc ring {dir} {
 
 # Run the check, return {status first-line}
 proc ring_lvs {mag spice} {
-    set status [catch {exec python3 [file join $::root checks ring_lvs.py] $mag $spice ring_small 2>@1} out]
+    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set status [catch {exec $py [file join $::root checks ring_lvs.py] $mag $spice ring_small 2>@1} out]
     return [list [expr {$status ? 1 : 0}] [lindex [split $out \n] 0]]
+}
+
+# Stand-in Python that leaves the file used beside it and runs the real one
+proc marking_python {dir real} {
+    set path [file join $dir python]
+    set f [open $path w]
+    puts $f "#!/bin/sh\ntouch '[file join $dir used]'\nexec '$real' \"\$@\""
+    close $f
+    file attributes $path -permissions 0755
+    return $path
 }
 
 test good {a generated ring passes: no device, the same port} -body {
@@ -62,5 +73,25 @@ test missing {a missing layout fails} -body {
     set d [scratch ring-lvs-missing]
     ring_lvs $d/none.mag $cases/renamed_port.spice
 } -match glob -result {1 {FAIL ring_small: no file *none.mag}}
+
+# ---- Python ------------------------------------------------------------------
+
+test python-exe {the check runs with the Python of PYTHON_EXE} -setup {
+    set saved [array get ::env PYTHON_EXE]
+} -body {
+    set d [scratch ring-lvs-python]; ring $d
+    set real [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set ::env(PYTHON_EXE) [marking_python $d $real]
+    list [ring_lvs $d/ring_small.mag $d/ring_small.spice] [file exists [file join $d used]]
+} -cleanup {
+    unset -nocomplain ::env(PYTHON_EXE)
+    array set ::env $saved
+} -result {{0 {PASS ring_small: no device on either side; ports sub}} 1}
+
+test make-python-exe {make check-rings runs the check with PYTHON_EXE} -body {
+    set out [exec make -n -C $::root check-rings PYTHON_EXE=/stand/in/python 2>@1]
+    list [string match {*/stand/in/python checks/ring_lvs.py *} $out] \
+        [string match {*python3 checks/ring_lvs.py *} $out]
+} -result {1 0}
 
 cleanupTests
