@@ -175,7 +175,7 @@ proc errandtiles::npn_pair::draw {p} {
         dict for {k y} $ybus { if {[lindex [split $k ,] 1] eq $net} { lappend ys $y } }
         errandtiles::paint_nm m5 [expr {$x - 150}] $ylab [expr {$x + 150}] [expr {[tcl::mathfunc::max {*}$ys] + 150}]
         errandtiles::port_nm $net m5 [expr {$x - 150}] $ylab [expr {$x + 150}] [expr {$ylab + 600}] \
-            [expr {[lsearch $ports $net] + 1}]
+            [expr {[lsearch -exact $ports $net] + 1}]
     }
 
     # Double ring, ptap inside
@@ -184,7 +184,7 @@ proc errandtiles::npn_pair::draw {p} {
     set iy0 [expr {$ylab - $ring_margin}]
     set ix1 [expr {max(($C - 1) * $px + $fx1 - $fx0, $sx1) + $ring_margin}]
     set iy1 [expr {$yhi + $hb + $ring_margin}]
-    errandtiles::draw_rings pn $ix0 $iy0 $ix1 $iy1 [dict get $p ring] {sub nw} [expr {[lsearch $ports sub] + 1}]
+    errandtiles::draw_rings pn $ix0 $iy0 $ix1 $iy1 [dict get $p ring] {sub nw} [expr {[lsearch -exact $ports sub] + 1}]
 
     # Subcircuit, one npn13G2 a device
     set lines {}
