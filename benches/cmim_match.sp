@@ -5,9 +5,9 @@ cmim_match: capacitance mismatch of the two capacitors of cmim_ref
 * ------------------------------------------------------------------------------
 
 * One plate net is driven at a time and every other net, dum too, sits on a 0 V source that
-* reads its current. C_A is the current into a_b with a_t driven, over 2 pi f, so it holds the
-* wiring between A's own plates and none of the wiring to other nets.
-.param f=1meg dat=1 dab=0 dbt=0 dbb=0
+* reads its current. C_A is the current into a_b with a_t driven, over 2 pi x 1 MHz, so it holds
+* the wiring between A's own plates and none of the wiring to other nets.
+.param dat=1 dab=0 dbt=0 dbb=0
 Xdut a_t a_b b_t b_b dum cmim_ref
 Vat a_t 0 dc {vdd} ac {dat}
 Vab a_b 0 dc 0 ac {dab}

@@ -22,7 +22,7 @@ def fail(msg):
 
 # ---- Drawing -----------------------------------------------------------------
 
-def core(lib, kind, name, out, params):
+def core(kind, name, out, params):
     ly = pya.Layout()
     ly.technology_name = "sg13g2"
     ly.dbu = 0.001
@@ -82,7 +82,7 @@ def main(request):
         params = dict(w.split("=", 1) for w in words[3:])
         # Digit-only values (npn13G2's Nx) go to the PCell as integers
         params = {k: int(v) if v.isdigit() else v for k, v in params.items()}
-        core(lib, words[0], words[1], words[2], params)
+        core(words[0], words[1], words[2], params)
 
 
 if "request" not in globals():
