@@ -38,9 +38,11 @@ set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 
 # ---- rppd --------------------------------------------------------------------
 
-# A segment is 10 squares at 260 ohm/sq plus two heads of rzspec / w = 35 ohm. The model's
-# 6 nm width bias leaves R_A about 1 % low, and a lost segment moves it by 25 % or more.
-test rppd-ref-ra {R_A of rppd_ref at tt, extracted, within 2 % of 4 x (260 x 10 + 2 x 35) = 10680 ohm} -body {
+# A segment is 10 squares at 260 ohm/sq plus two heads of rzspec / w = 35 ohm. The kit widens
+# the body twice, by 6 nm in the rppd subcircuit (weff) and again by the model's xw of 6 nm,
+# so the squares are counted on 1.012 um. The body's bias dependence, read against R_A at
+# 1 mV, adds under 0.001 %. A lost segment moves R_A by 25 % or more, a lost widening by 0.57 %.
+test rppd-ref-ra {R_A of rppd_ref at tt, extracted, within 0.1 % of 4 x (260 x 10 / 1.012 + 2 x 35) = 10556.7 ohm} -body {
     set net [extracted rppd_ref]
     set d [scratch handcalc-rppd]
     set v [ngspice_values $d "rppd_ref R_A at tt
@@ -52,18 +54,32 @@ Va a1 0 1.2
 Vb b1 0 1.2
 .control
 set num_threads=1
+set numdgt=10
 op
 let r_a = 1.2 / (-i(Va))
 let r_b = 1.2 / (-i(Vb))
-echo \"r_a = \$&r_a\"
-echo \"r_b = \$&r_b\"
+alter Va dc=0.001
+op
+let r_a_low = 0.001 / (-i(Va))
+let r_a = op1.r_a
+let r_b = op1.r_b
+print r_a r_b r_a_low
 .endc
 .end"]
-    set hand [expr {4 * (260.0 * 10 + 2 * 35.0)}]
+
+    # Drawn squares and heads, then the two widenings
+    set drawn [expr {4 * (260.0 * 10 + 2 * 35.0)}]
+    set weff [expr {4 * (260.0 * 10 / 1.006 + 2 * 35.0)}]
+    set hand [expr {4 * (260.0 * 10 / 1.012 + 2 * 35.0)}]
     set ra [dict get $v r_a]
+    set low [dict get $v r_a_low]
     set err [expr {100.0 * ($ra / $hand - 1)}]
-    puts "rppd_ref R_A = $ra ohm, hand $hand ohm, [format %+.2f $err] %; R_B = [dict get $v r_b] ohm"
-    expr {abs($err) < 2.0}
+    puts [format "rppd_ref R_A = %.4f ohm at 1.2 V, %.4f ohm at 1 mV; R_B = %.4f ohm" $ra $low [dict get $v r_b]]
+    puts [format "  against %.1f ohm drawn: %+.4f %%, of which weff %+.4f %%, xw %+.4f %%, bias %+.4f %%, left %+.4f %%" \
+        $drawn [expr {100.0 * ($ra / $drawn - 1)}] [expr {100.0 * ($weff - $drawn) / $drawn}] \
+        [expr {100.0 * ($hand - $weff) / $drawn}] [expr {100.0 * ($ra - $low) / $drawn}] \
+        [expr {100.0 * ($low - $hand) / $drawn}]]
+    expr {abs($err) < 0.1}
 } -result 1
 
 # ---- cmim --------------------------------------------------------------------
