@@ -90,9 +90,33 @@ The match and resistance figures of rppd_ref are given in the following table.
 | area (signoff LVS figure `area_um2`) | 235.0 um2 |
 | wiring capacitance, all nets (signoff pex figure `wiring_fF`) | 25.01 fF |
 
-The hand value of R_A is 4 x (260 ohm/sq x 10 squares + 2 x 35 ohm of head resistance) =
-10680 ohm. The extracted value lies 1.15 % below it, inside the test's bound of 2 %. A dropped or
-doubled segment, or a wrong w or l, would move it by 25 % or more.
+The drawn value of R_A is 4 x (260 ohm/sq x 10 squares + 2 x 35 ohm of head resistance) =
+10680 ohm, and the extracted value lies 1.15 % below it. The kit widens the body twice. Its rppd
+subcircuit passes W = w + 6 nm to the r3_cmc model (`weff` in resistors_mod.lib), and the model
+adds its own width offset `xw` of 6 nm, so the squares are counted on 1.012 um. The hand value
+is therefore 4 x (260 x 10 / 1.012 + 2 x 35) = 10556.68 ohm.
+
+The terms between the drawn and the extracted R_A are given in the following table. They come
+from tests/handcalc.test, rppd-ref-ra, at commit e38720a (2026-12-21), which reads R_A at 1.2 V
+(10556.710 ohm) and at 1 mV (10556.680 ohm).
+
+| term | kit parameter | effect on R_A |
+|---|---|---|
+| width offset of the rppd subcircuit | `weff` = w + 6 nm | -0.581 % |
+| width offset of the model | `xw` = 6 nm | -0.574 % |
+| bias dependence of the body at 1.2 V | `dfinf`, `dp`, `ecrit` | +0.0003 % |
+| sum, and the extracted R_A against 10680 ohm | | -1.154 % |
+
+No other term adds to R_A in this test. The heads add exactly 2 x 35 ohm, because rz =
+rzspec / w takes the drawn width. The temperature coefficients (`tc1`, `tc2`, `tc1rc`) act only
+away from the model's nominal 27 C, which is the test's temperature. The length is the drawn
+10 um, as b = 0 and the model sets no length offset. Self-heating is off (sw_et = 0), and
+res_typ applies no statistical offset. The extracted netlist passes the drawn w = 1u and
+l = 10u and holds wiring capacitance only, no wiring resistance. R_A at 1 mV equals the hand
+value to 0.0001 ohm.
+
+The test holds R_A within 0.1 % of the hand value. A dropped or doubled segment, or a wrong w or
+l, would move it by 25 % or more, and the loss of either width offset by 0.57 %.
 
 ## 6. Gallery
 
