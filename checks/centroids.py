@@ -136,7 +136,7 @@ def centroid_of(polys):
 # ---- Devices -----------------------------------------------------------------
 
 # MOS fingers by gate and source/drain nets
-def mos_devices(db, ly, top, l2n, lay, sd):
+def mos_devices(db, l2n, lay, sd):
     gates = (lay["poly"] & lay["activ"]).merged()
     devs = {}
     for g in gates.each():
@@ -159,7 +159,7 @@ def mos_devices(db, ly, top, l2n, lay, sd):
 
 
 # rppd bodies chained into resistors
-def rppd_devices(db, ly, top, l2n, lay):
+def rppd_devices(db, l2n, lay):
     bodies = lay["polyres"].merged()
     edges = []
     for body in bodies.each():
@@ -212,7 +212,7 @@ NPN_C_DY, NPN_B_DY = 1130, -1140
 
 
 # npn emitters by collector, base and emitter nets
-def npn_devices(db, ly, top, l2n, lay):
+def npn_devices(db, l2n, lay):
     devs = {}
     for em in lay["emwind"].merged().each():
         c = em.bbox().center()
@@ -233,11 +233,11 @@ def check(path, cell):
         raise CannotRun("database unit %g um, not 0.001" % ly.dbu)
     l2n, lay, sd = netlister(db, ly, top)
     if not lay["polyres"].is_empty():
-        kind, devs = "rppd body", rppd_devices(db, ly, top, l2n, lay)
+        kind, devs = "rppd body", rppd_devices(db, l2n, lay)
     elif not lay["emwind"].is_empty():
-        kind, devs = "emitter", npn_devices(db, ly, top, l2n, lay)
+        kind, devs = "emitter", npn_devices(db, l2n, lay)
     else:
-        kind, devs = "gate", mos_devices(db, ly, top, l2n, lay, sd)
+        kind, devs = "gate", mos_devices(db, l2n, lay, sd)
 
     if len(devs) < 2:
         raise CannotRun("found %d matched device(s) in %s; a centroid check needs two or more" % (len(devs), top.name))

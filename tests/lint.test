@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # lint.test
-# Unread bench parameters and unread arguments of the library
+# Unread bench parameters and unread Python arguments
 # ------------------------------------------------------------------------------
 
 package require tcltest
@@ -75,10 +75,14 @@ test bench-params-seen {an unread .param is found, and one read only in another'
     unread_params $d/deck.sp
 } -result {unused}
 
-# ---- Library Python ----------------------------------------------------------
+# ---- Project Python ----------------------------------------------------------
 
-test library-arguments {every argument of a function in lib/errandtiles/*.py is read} -body {
-    exec $py -c $unread_arguments {*}[lsort [glob -directory [file join $::root lib errandtiles] *.py]]
+test library-arguments {every argument of a function in the project's Python is read} -body {
+    set files {}
+    foreach dir {lib/errandtiles checks benches benches/post blocks/bfsk_upconv studies/mismatch studies/sensitivity} {
+        lappend files {*}[glob -nocomplain -directory [file join $::root $dir] *.py]
+    }
+    exec $py -c $unread_arguments {*}[lsort $files]
 } -result {}
 
 cleanupTests

@@ -522,7 +522,7 @@ proc errandtiles::mos_pair::draw {p} {
     set iy1 [expr {($R - 1) * $pitch + $zbot + ($cy1 - $cy0) + $ztop + $ring_margin}]
     set rtype [expr {$type eq "nmos" ? "p" : "n"}]
     set ports [ports $p]
-    lassign [errandtiles::draw_ring $rtype $ix0 $iy0 $ix1 $iy1 $rw b [expr {[lsearch $ports b] + 1}]] ox0 oy0 ox1 oy1
+    lassign [errandtiles::draw_ring $rtype $ix0 $iy0 $ix1 $iy1 $rw b [expr {[lsearch -exact $ports b] + 1}]] ox0 oy0 ox1 oy1
     if {$type eq "pmos"} {
         # n-well under the pmos rows and the ntap ring
         set e $::errandtiles::nwell_enc
@@ -556,7 +556,7 @@ proc errandtiles::mos_pair::draw {p} {
         set k [expr {[dict exists $ybus 0,b,$net] ? "0,b,$net" : "0,t,$net"}]
         set y [dict get $ybus $k]
         errandtiles::port_nm $net m2 $sx0 [expr {$y - $hb}] [expr {$sx0 + 300}] [expr {$y + $hb}] \
-            [expr {[lsearch $ports $net] + 1}]
+            [expr {[lsearch -exact $ports $net] + 1}]
     }
 
     # Subcircuit, shorted dummies left out
