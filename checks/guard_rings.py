@@ -106,7 +106,8 @@ class Hierarchy:
             self.drawn[cell.cell_index()] = devices_drawn(self.db, self.lay, cell)
         return self.drawn[cell.cell_index()]
 
-    def is_leaf(self, cell):
+    @staticmethod
+    def is_leaf(cell):
         return cell.child_instances() == 0
 
     def holds_devices(self, cell):
