@@ -37,19 +37,21 @@ build/cells/.stamp: $(CELL_FILES) $(LIB)
 
 blocks: build/blocks/.stamp
 
-# xschem writes into $HOME/.xschem, so it gets a HOME of its own under build/
+# xschem writes into $HOME/.xschem, so it gets a HOME of its own under build/. Each symbol
+# takes its pin order from the netlist of the cell's own schematic, so the cells are netlisted
+# in turn and bfsk_upconv, which places the others, comes last. xschem would order a top's ports
+# by a symbol of the same name beside its schematic, so the schematic is netlisted from
+# $(BLOCK) and the old symbol is removed first.
 build/blocks/.stamp: $(BLOCK_INPUTS) $(LIB)
 	@mkdir -p build/blocks build/xschem-home/.xschem
 	bin/errandtiles --file $(BLOCK)/cells.tcl $(foreach c,$(BLOCK_CELLS),--block $(BLOCK)/$(c).table) out=build/blocks
 	for c in $(BLOCK_CELLS); do \
-	  tclsh lib/errandtiles/block_sym.tcl $(BLOCK)/$$c.table build/blocks/$$c.sym || exit 1; \
+	  rm -f build/blocks/$$c.sym build/blocks/$$c.spice; \
 	  cp $(BLOCK)/$$c.sch build/blocks/$$c.sch; \
-	done
-	for c in $(BLOCK_CELLS); do \
 	  HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl "set top_is_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/blocks" \
 	    -o $(CURDIR)/build/blocks $(BLOCK)/$$c.sch > build/blocks/$$c.xschem.log 2>&1 || exit 1; \
-	  grep -q "^\.subckt $$c " build/blocks/$$c.spice || { echo "xschem wrote no subckt $$c"; exit 1; }; \
+	  tclsh lib/errandtiles/block_sym.tcl $$c build/blocks/$$c.spice build/blocks/$$c.sym || exit 1; \
 	done
 	@touch $@
 

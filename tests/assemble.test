@@ -54,23 +54,6 @@ test table-bad-trunks {a trunks line of an unknown kind names its line} -body {
     table bad_trunks
 } -returnCodes error -match glob -result {*bad_trunks.table:6: give: trunks fit*}
 
-# ---- Block symbols -------------------------------------------------------------
-
-test block-sym {a block's symbol lists its port nets in table order and carries no netlist} -body {
-    set d [scratch block-sym]
-    exec tclsh [file join $::root lib errandtiles block_sym.tcl] [file join $cases labelled.table] $d/t.sym
-    set f [open $d/t.sym]; set sym [read $f]; close $f
-    set pins {}
-    foreach {- pin} [regexp -all -inline {name=(\w+) dir=inout} $sym] { lappend pins $pin }
-    list $pins [string match *spice_sym_def* $sym]
-} -result {{in out vss} 0}
-
-test block-sym-no-port {a table without a port net gives no symbol} -body {
-    set d [scratch block-sym-no-port]
-    list [catch {exec tclsh [file join $::root lib errandtiles block_sym.tcl] [file join $cases no_port.table] $d/t.sym} msg] \
-        [string match {*holds no cell line or no port net*} $msg] [files_in $d]
-} -result {1 1 {}}
-
 test table-missing-file {a table that is not there is an error} -body {
     table no_such_table
 } -returnCodes error -match glob -result {*no connection table*}

@@ -1,27 +1,37 @@
 # ------------------------------------------------------------------------------
 # block_sym.tcl
-# xschem symbol of a block cell from its table
+# xschem symbol of a block cell from its netlist
 # ------------------------------------------------------------------------------
-# tclsh lib/errandtiles/block_sym.tcl TABLE OUT.sym. The symbol holds no netlist, so xschem
-# descends into the block's own schematic beside it. The table is checked in full when the
-# block is drawn; here only its cell line and port nets are read.
+# tclsh lib/errandtiles/block_sym.tcl CELL NETLIST OUT.sym. The pins take the order of the
+# cell's .subckt line, which xschem writes from the cell's own schematic and which signoff's
+# extraction keeps, so a placed symbol joins each pin by name. The symbol holds no netlist, so
+# xschem descends into the block's own schematic beside it.
 set libdir [file dirname [file normalize [info script]]]
 source [file join $libdir writers.tcl]
 
-lassign $argv path out
+proc fail {message} {
+    puts stderr "block_sym: $message"
+    exit 1
+}
+
+if {[llength $argv] != 3} { fail "usage: block_sym.tcl CELL NETLIST OUT.sym" }
+lassign $argv cell path out
+if {![file isfile $path]} { fail "no netlist $path" }
 set f [open $path]
-set lines [split [read $f] \n]
+set text [regsub -all {\n\+} [read $f] { }]
 close $f
 
-set name ""
-set ports {}
-foreach line $lines {
-    set line [string trim $line]
-    if {$line eq "" || [string index $line 0] eq "#"} continue
-    switch -- [lindex $line 0] {
-        cell { set name [lindex $line 1] }
-        net  { if {[lindex $line 2] eq "port"} { lappend ports [lindex $line 1] } }
-    }
+# First subcircuit, the cell's own
+if {![regexp -line -nocase {^\.subckt[ \t]+(.*)$} $text -> line]} { fail "$path holds no .subckt line" }
+set words [regexp -all -inline {\S+} $line]
+if {[lindex $words 0] ne $cell} { fail "$path: the first subcircuit is [lindex $words 0], not $cell" }
+set ports [lrange $words 1 end]
+if {![llength $ports]} { fail "$path: subcircuit $cell has no port" }
+
+foreach port $ports {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $port]} { fail "$path: port '$port' of $cell is not a plain name" }
+    if {[info exists seen($port)]} { fail "$path: port $port of $cell is given twice" }
+    set seen($port) 1
 }
-if {$name eq "" || ![llength $ports]} { error "block_sym: $path holds no cell line or no port net" }
-errandtiles::write_file $out [errandtiles::block_sym_text $name $ports]
+
+errandtiles::write_file $out [errandtiles::block_sym_text $cell $ports]

@@ -1,0 +1,7 @@
+* ------------------------------------------------------------------------------
+* no_port.spice
+* Subcircuit without a port
+* ------------------------------------------------------------------------------
+.subckt t_block
+.ends
+.end
