@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {mismatch: the extracted two-stage filter and modulator beside a one-stage variant, each on the mixers' load model} -300 -300 0 0 0.4 0.4 {}
-T {the extracted ppf and modulator are placed in the code block, in their schematics' port order} -300 -220 0 0 0.3 0.3 {}
+T {ppf and modulator are the block's symbols, and signoff runs the extracted cells in their place} -300 -220 0 0 0.3 0.3 {}
 T {one stage: ppf_r1 with ppf1_c (500 kHz), its four outputs taken as the two-stage filter's} -300 -260 0 0 0.3 0.3 {}
 C {ppf_r1.sym} 0 400 0 0 {name=x_r1}
 C {lab_pin.sym} -80 420 0 0 {name=l19 sig_type=std_logic lab=tone_p}
@@ -26,12 +26,39 @@ C {lab_pin.sym} 320 500 0 0 {name=l32 sig_type=std_logic lab=o1_c}
 C {lab_pin.sym} 320 520 0 0 {name=l33 sig_type=std_logic lab=tone_p}
 C {lab_pin.sym} 320 540 0 0 {name=l34 sig_type=std_logic lab=o1_d}
 C {lab_pin.sym} 320 560 0 0 {name=l35 sig_type=std_logic lab=tone_n}
-C {code_shown.sym} -300 800 0 0 {name=BENCH only_toplevel=false value="* ---- The extracted cells, in the port order of their schematics ----
-x_ppf tone_p tone_n ppf_ip ppf_in ppf_qp ppf_qn 0 ppf
-x_mod ppf_ip ppf_in ppf_qp ppf_qn mod_ip mod_in mod_qp mod_qn data vdd_sw 0 modulator
-x_mod1 o1_a o1_c o1_d o1_b mod1_ip mod1_in mod1_qp mod1_qn data vdd_sw 0 modulator
-
-* ---- Tone, data and supplies, pin table ----
+C {ppf.sym} 0 0 0 0 {name=x_ppf}
+C {lab_pin.sym} -80 20 0 0 {name=l1 sig_type=std_logic lab=tone_p}
+C {lab_pin.sym} -80 40 0 0 {name=l2 sig_type=std_logic lab=tone_n}
+C {lab_pin.sym} -80 60 0 0 {name=l3 sig_type=std_logic lab=ppf_ip}
+C {lab_pin.sym} -80 80 0 0 {name=l4 sig_type=std_logic lab=ppf_in}
+C {lab_pin.sym} -80 100 0 0 {name=l5 sig_type=std_logic lab=ppf_qp}
+C {lab_pin.sym} -80 120 0 0 {name=l6 sig_type=std_logic lab=ppf_qn}
+C {lab_pin.sym} -80 140 0 0 {name=l7 sig_type=std_logic lab=0}
+C {modulator.sym} 400 0 0 0 {name=x_mod}
+C {lab_pin.sym} 320 20 0 0 {name=l8 sig_type=std_logic lab=ppf_ip}
+C {lab_pin.sym} 320 40 0 0 {name=l9 sig_type=std_logic lab=ppf_in}
+C {lab_pin.sym} 320 60 0 0 {name=l10 sig_type=std_logic lab=ppf_qp}
+C {lab_pin.sym} 320 80 0 0 {name=l11 sig_type=std_logic lab=ppf_qn}
+C {lab_pin.sym} 320 100 0 0 {name=l12 sig_type=std_logic lab=mod_ip}
+C {lab_pin.sym} 320 120 0 0 {name=l13 sig_type=std_logic lab=mod_in}
+C {lab_pin.sym} 320 140 0 0 {name=l14 sig_type=std_logic lab=mod_qp}
+C {lab_pin.sym} 320 160 0 0 {name=l15 sig_type=std_logic lab=mod_qn}
+C {lab_pin.sym} 320 180 0 0 {name=l16 sig_type=std_logic lab=data}
+C {lab_pin.sym} 320 200 0 0 {name=l17 sig_type=std_logic lab=vdd_sw}
+C {lab_pin.sym} 320 220 0 0 {name=l18 sig_type=std_logic lab=0}
+C {modulator.sym} 800 0 0 0 {name=x_mod1}
+C {lab_pin.sym} 720 20 0 0 {name=l36 sig_type=std_logic lab=o1_a}
+C {lab_pin.sym} 720 40 0 0 {name=l37 sig_type=std_logic lab=o1_c}
+C {lab_pin.sym} 720 60 0 0 {name=l38 sig_type=std_logic lab=o1_d}
+C {lab_pin.sym} 720 80 0 0 {name=l39 sig_type=std_logic lab=o1_b}
+C {lab_pin.sym} 720 100 0 0 {name=l40 sig_type=std_logic lab=mod1_ip}
+C {lab_pin.sym} 720 120 0 0 {name=l41 sig_type=std_logic lab=mod1_in}
+C {lab_pin.sym} 720 140 0 0 {name=l42 sig_type=std_logic lab=mod1_qp}
+C {lab_pin.sym} 720 160 0 0 {name=l43 sig_type=std_logic lab=mod1_qn}
+C {lab_pin.sym} 720 180 0 0 {name=l44 sig_type=std_logic lab=data}
+C {lab_pin.sym} 720 200 0 0 {name=l45 sig_type=std_logic lab=vdd_sw}
+C {lab_pin.sym} 720 220 0 0 {name=l46 sig_type=std_logic lab=0}
+C {code_shown.sym} -300 800 0 0 {name=BENCH only_toplevel=false value="* ---- Tone, data and supplies, pin table ----
 * 100 mV peak a side around the 0.25 V common mode
 .param vcm=0.25 vtone=0.1 vsw=\{vdd\} data=1
 Vp tone_p 0 dc \{vcm\} ac \{vtone\}
