@@ -62,6 +62,15 @@ A table places each instance (`place INSTANCE CELL X Y`, one row) and lists each
 row, where the net has one Metal3 trunk. A pin on no net, a net or pin given twice, or a name
 that is not there is an error naming the table's line, and nothing is drawn.
 
+`make` also writes each block cell's xschem symbol, `build/blocks/NAME.sym`. It holds no
+netlist, so xschem descends into the cell's schematic beside it. Its pins follow the `.subckt`
+line that xschem writes from that schematic (`build/blocks/NAME.spice`), which is also the port
+order of signoff's extraction, so a testbench that places the symbol runs unchanged on the
+extracted cell. A netlist that is missing, whose first subcircuit is not the cell's, or whose
+ports are not distinct plain names is an error naming the file, and no symbol is written.
+`tests/block_sym.test` places every block symbol alone in xschem and runs it on the extracted
+cell (the up-converter's datasheet, section 7.1).
+
 Every generator has a datasheet in doc/ (`doc/rppd_array.md`, `doc/cmim_array.md`,
 `doc/mos_pair.md`, `doc/npn_pair.md`, `doc/guard_ring.md`) with its design, ports, parameters and
 measured figures. `doc/design_review.rst` lists the findings of the design reviews and what covers
@@ -91,6 +100,9 @@ needs `$HOME/.xschem` to exist. `.ci/run` installs by name what the image lacks 
 Measured on this machine (Intel Xeon at 2.0 GHz) limited to two cores with `taskset -c 0,1`, on
 2026-12-20:
 
+- `make` from an empty build/ at commit 91b0dca, on 2026-12-21: 35.7 s wall. Then
+  `tclsh tests/all.tcl` (271 tests): 148.7 s wall, of which `tests/block_sym.test` (18 tests,
+  `signoff extract` of the five block cells included) takes 15 s to 18 s.
 - `make datasheet` in the clone of `bash .ci/run` below, after its `make test`, pulled to commit
   3f8cacd: 425 s wall on cores 0 and 1, and the plots it wrote into doc/img equal the committed
   ones byte for byte.

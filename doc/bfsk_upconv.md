@@ -36,6 +36,9 @@ tone's common mode reaches the modulator and mixer switches through the PPF resi
 sets their gate drive. An nmos switch driven to vdd keeps at least 0.7 V of gate drive at
 slow_cold over the whole range, while a pmos switch would barely conduct (second review, case 2).
 
+The block's symbol (`build/blocks/bfsk_upconv.sym`) lists the pins in the order of this table,
+which is the port order of the cell's netlist and of its extraction (section 7.4).
+
 ## 3. Poly-phase filter (`ppf`)
 
 ### 3.1 Circuit
@@ -515,15 +518,15 @@ capacitance over all nets (same run).
 
 The top is laid out from `blocks/bfsk_upconv/bfsk_upconv.table` like its cells: the PPF, the
 modulator, the I mixer, the Q mixer and the driver in one row, each pin leaving its cell
-downwards to one Metal3 trunk a net. The block cells' symbols are written from their tables
-(`lib/errandtiles/block_sym.tcl`), so `bfsk_upconv.sch` netlists through the cells' own
-schematics down to the primitives, and LVS compares the flat layout with that netlist, pins and
-device sizes included (1 LVS item, every device of every cell). The inner nets `ppf_ip`,
-`ppf_in`, `ppf_qp`, `ppf_qn`, `tail` and `bias` are labelled on their trunks for the benches (and,
-from commit f41a7b3, `mod_ip` to `mod_qn` and the driver's `gate`). The LO trunks run the length
-of the row to their labels, so from commit 605ed47 `vss` above them and `vdd` below stand
-between them and every signal trunk; at commit 4188176 `vss` stood between the tone's trunks and
-the PPF outputs' instead.
+downwards to one Metal3 trunk a net. The block cells' symbols hold no netlist
+(`lib/errandtiles/block_sym.tcl`, section 7.4), so `bfsk_upconv.sch` netlists through the
+cells' own schematics down to the primitives, and LVS compares the flat layout with that
+netlist, pins and device sizes included (1 LVS item, every device of every cell). The inner
+nets `ppf_ip`, `ppf_in`, `ppf_qp`, `ppf_qn`, `tail` and `bias` are labelled on their trunks for
+the benches (and, from commit f41a7b3, `mod_ip` to `mod_qn` and the driver's `gate`). The LO
+trunks run the length of the row to their labels, so from commit 605ed47 `vss` above them and
+`vdd` below stand between them and every signal trunk; at commit 4188176 `vss` stood between the
+tone's trunks and the PPF outputs' instead.
 
 `vss` is the only net that taps the substrate. Every tap ring of every primitive is a pin of its
 cell (`bn`, `b`, `sub`, `nw`), each cell's table puts that pin on its `vss`, `vdd` or `vdd_sw`
@@ -614,6 +617,41 @@ signoff/bfsk_upconv.toml --only faults`, commit b367aa4). Signoff's drc fails th
 through the kit's latch-up rule LU.b, because `mod_invn` stands more than 20 um from the
 modulator's other ptap rings. LU.b asks only for a tie within 20 um, so a ring deleted nearer
 another tap would pass drc; that is read from the rule, not run.
+
+### 7.4 Symbols
+
+`make` writes an xschem symbol of each of the five cells into build/blocks. Its pins follow the
+`.subckt` line that xschem writes from the cell's own schematic, and signoff's extraction keeps
+that port order, so a testbench that places the symbol joins each pin of the extracted cell by
+name. `tests/block_sym.test` compares each symbol's pins with its cell's `.subckt` line. It then
+places each symbol alone in xschem with every pin labelled by its own name, and runs the
+netlisted instance on the extracted cell (`signoff extract`) beside two more copies: one joined
+to the extracted ports by name and one with the symbol's pins reversed. Every port net is driven
+through 10 kohm, the supplies at 0 V and 1.2 V and each other port at a DC level and an AC phase
+of its own. An operating point and an AC analysis at 100 MHz (1 V sources) are compared at tt
+and 27 C. A placed symbol must move no node by 1 uV or more from the copy joined by name, and the
+reversed pins must move some node by at least 10 mV at DC or 0.1 V at 100 MHz.
+
+The largest differences at commit 91b0dca are listed below.
+
+| cell | placed symbol, DC / 100 MHz | pins reversed, DC / 100 MHz |
+|---|---|---|
+| `ppf` | 0 / 0 | 34.8 mV / 0.309 V |
+| `modulator` | 0 / 0 | 317 mV / 1.34 V |
+| `mixer` | 0 / 0 | 259 mV / 1.01 V |
+| `driver` | 0 / 0 | 537 mV / 0.892 V |
+| `bfsk_upconv` | 0 / 0 | 489 mV / 0.798 V |
+
+The symbols of commit 2819bbb, whose pins followed the port nets of the tables, fail the same
+test for every cell. There a placed symbol moves some node by 14 mV to 0.40 V at DC and by
+0.43 V to 1.73 V at 100 MHz. The driver's swapped pins are symmetric at DC, so only its AC
+figure shows the fault.
+
+A schematic that placed the symbols of an earlier commit must be relabelled to the new pin
+positions, as `bfsk_upconv.sch` and the schematic part of fault F2's patch were at commit
+9f67458. The top then netlists to the same connections by pin name as before, and `signoff run
+signoff/bfsk_upconv.toml --only lvs` passes its 5 items, on the top as committed (commit
+91b0dca) and on a copy with F2's patch applied (commit 9f67458).
 
 ## 8. Sideband (outside CI)
 

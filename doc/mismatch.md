@@ -7,7 +7,8 @@ High Data-Rate Wireless Transmitter for Medical Implantable Devices*, section 4.
 and sets the two-stage filter beside a one-stage variant. `studies/mismatch/mismatch.sch` is an
 xschem testbench with two filters, each followed by a modulator and loaded by the mixers'
 operating resistance (the load model of the ppf bench, 1490 ohm at every corner):
-- the extracted `ppf` and `modulator` cells of the block;
+- the block's `ppf` and `modulator` cells, placed as their symbols, on which signoff runs the
+  extracted cells;
 - a one-stage variant at the schematic level, `ppf_r1` (205.6 kohm) with `ppf1_c` (1.55 pF of
   two cap_cmim units, `studies/mismatch/cells.tcl`), so its pole is at 500 kHz. It is wired as
   the block's first stage, and its four outputs are taken as the two-stage filter's. It is not
@@ -20,12 +21,19 @@ and the load held. `signoff/mismatch.toml` runs the testbench on the extracted n
 Monte Carlo runs with fixed seeds at each of tt, slow_hot and slow_cold, and one run without
 mismatch at each. `make study-mismatch` (in `make datasheet`) makes the runs, the tables and the
 plots. `studies/mismatch/view.py` reads every run's log and fails on a missing run, a missing or
-doubled figure or a value that is no number (`tests/mismatch.test`).
+doubled figure or a value that is no number (`tests/mismatch.test`). The symbols stand after the
+one-stage variant in the schematic, because the mismatch draws depend on the instance order of
+the netlist (with the symbols placed ahead of it, the tt sigma of the two-stage filter read
+0.00696 deg instead of 0.00689 deg).
 
 ## 2. Mismatch
 
 The figures of the 100 runs at each corner are listed below (`make study-mismatch`, commit
-88efdc7).
+88efdc7). `make study-mismatch` wrote the same runs, tables and check byte for byte at commit
+9f67458, with the cells placed as instance lines in the testbench's code block, and at commit
+91b0dca, with their symbols placed. Both equal the figures below. The plot step of those two
+runs failed, because matplotlib is not installed on this machine, so the plots are those of
+commit 88efdc7.
 
 | corner | stages | phase error, mean (deg) | phase error, sigma (deg) | amplitude imbalance, mean / sigma (dB) | image rejection, least of 100 (dB) |
 |---|---|---|---|---|---|
