@@ -103,6 +103,10 @@ Measured on this machine (Intel Xeon at 2.0 GHz) limited to two cores with `task
 - `make` from an empty build/ at commit 91b0dca, on 2026-12-21: 35.7 s wall. Then
   `tclsh tests/all.tcl` (271 tests): 148.7 s wall, of which `tests/block_sym.test` (18 tests,
   `signoff extract` of the five block cells included) takes 15 s to 18 s.
+- `bash .ci/run` in a fresh clone of commit a777f20 (71 cells and the whole block; 291 Tcl
+  tests, the ring, centroid and guard-ring checks, the sensitivity study's short form, `signoff
+  run` of both configurations with faults F1 and F3), on cores 0 and 1 while probe runs of the
+  sideband bench held four other cores, on 2026-12-21: 498 s wall, "429 passed, 0 failed".
 - `make datasheet` in the clone of `bash .ci/run` below, after its `make test`, pulled to commit
   3f8cacd: 425 s wall on cores 0 and 1, and the plots it wrote into doc/img equal the committed
   ones byte for byte.
