@@ -116,9 +116,9 @@ study-short: build/studies/sensitivity/sensitivity.spice
 	python3 $(STUDY)/compare.py build/studies/sensitivity/points.txt
 
 # The full sweep, its comparison and the plots in doc/img. The block's corners are placed on
-# the image-ratio curve from the last signoff runs' values.csv (make test, make sideband).
+# the image-ratio curve from the last signoff run's values.csv (make test).
 PPF_VALUES := build/signoff/bfsk_upconv/spec/values.csv
-SB_VALUES  := build/signoff/sideband/spec/values.csv
+SB_VALUES  := $(PPF_VALUES)
 study-full: build/studies/sensitivity/sensitivity.spice
 	@rm -rf build/studies/sensitivity-full && mkdir -p build/studies/sensitivity-full build/datasheet
 	cp build/studies/sensitivity/sensitivity.spice build/studies/sensitivity-full/
@@ -174,12 +174,22 @@ datasheet: all study-full study-mismatch
 	  done | tee build/datasheet/$${b}_crossings.txt || exit 1; \
 	done
 
-# Outside CI: the sideband bench on the whole block, its rows and fault F2, and the edge bench.
-# A sideband run takes 22 to 30 minutes of one core and an edge run about an hour; the rows and
-# the fault need 20 sideband runs and 4 edge runs.
+# Outside CI: the long forms of the sideband and edge benches at every point of their rows, the
+# short forms at the same points, and their comparison, kept in benches/short_form_record.json
+# with the digest of what the block and both forms are built from. A long sideband run or edge
+# run takes about an hour of one core.
+JOBS      ?= 2
+LONG_OUT  := build/sideband/long
+SHORT_OUT := build/sideband/short
 sideband: all
-	@mkdir -p build/datasheet
-	set -o pipefail; signoff run signoff/sideband.toml | tee build/datasheet/sideband.txt
+	@rm -rf build/sideband && mkdir -p build/sideband
+	signoff sim signoff/bfsk_upconv.toml sideband edge -D form=long --samples 0 -j $(JOBS) \
+	  --out $(LONG_OUT) > build/sideband/long.log 2>&1 || { tail -n 20 build/sideband/long.log; exit 1; }
+	signoff sim signoff/bfsk_upconv.toml sideband edge -D form=short --samples 0 -j $(JOBS) \
+	  --out $(SHORT_OUT) > build/sideband/short.log 2>&1 || { tail -n 20 build/sideband/short.log; exit 1; }
+	set -o pipefail; python3 benches/post/compare_forms.py record $(LONG_OUT) $(SHORT_OUT) \
+	  benches/short_form_record.json --runs "make sideband on commit $$(git rev-parse --short HEAD)" \
+	  | tee build/sideband/compare.md
 
 # ---- Bench -------------------------------------------------------------------
 

@@ -19,11 +19,11 @@ Clp out_p 0 100f
 Cln out_n 0 100f
 
 * ---- Tail saturation voltage ---------------------------------------------------------
-* One finger of the tail (w=5u l=0.5u) copied at the tail's own gate and drain voltages, so
+* One finger of the tail (w=10u l=0.5u) copied at the tail's own gate and drain voltages, so
 * the kit's model gives its vdss without touching the circuit
 Egc gcopy 0 gate 0 1
 Edc dcopy 0 tail 0 1
-Xcopy dcopy gcopy 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
+Xcopy dcopy gcopy 0 0 sg13_lv_nmos w=10u l=0.5u ng=1
 
 * Thermal voltage at the run's temperature
 Bvt vt 0 V = 8.617333e-5 * (temper + 273.15)

@@ -26,7 +26,7 @@ Cln out_n 0 100f
 * ---- Tail saturation voltage, as benches/driver.sp -------------------------------
 Egc gcopy 0 xdut.gate 0 1
 Edc dcopy 0 xdut.tail 0 1
-Xcopy dcopy gcopy 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
+Xcopy dcopy gcopy 0 0 sg13_lv_nmos w=10u l=0.5u ng=1
 
 .control
 set num_threads=1
@@ -35,14 +35,15 @@ option klu
 * The slowest pole is the PPF's first stage at 408 kHz (0.39 us): 2 us settle five of its
 * time constants, then a 2 us window of whole periods (1831, 1829 and 1830 LO cycles). The
 * waveforms are written at 16 points a LO period, which keeps the LO's folded images off the
-* fitted bins; the simulator's own steps are finer, set by the LO's edges and the truncation
-* error at ngspice's default tolerances. Looser settings were tried at tt and not kept: an LO
-* drawn as a B-source without breakpoints, stepped at 68 ps, and trtol=50 each moved the
-* rejection by 2.8 dB or more (the up-converter's datasheet, section 8.2).
+* fitted bins. The simulator's steps are held to a 96th of a LO period: at slow_cold, data 1
+* the rejection read 34.12, 35.06 and 34.84 dB at a 16th, a 48th and a 96th (the
+* up-converter's datasheet, section 8.2). A run takes about an hour of one core.
+* Looser settings were tried at tt and not kept: an LO drawn as a B-source without
+* breakpoints, stepped at 68 ps, and trtol=50 each moved the rejection by 2.8 dB or more.
 save v(out_p) v(out_n) v(xdut.tail) v(xdut.bias) @n.xcopy.nsg13_lv_nmos[vdss]
 save v(xdut.ppf_ip) v(xdut.ppf_in) v(xdut.ppf_qp) v(xdut.ppf_qn)
 save v(xdut.mod_ip) v(xdut.mod_in) v(xdut.mod_qp) v(xdut.mod_qn)
-tran 68.30601p 4u 0 68.30601p
+tran 68.30601p 4u 0 11.384335p
 
 * Driver headroom over the window, from the labelled nets
 meas tran tail_avg AVG v(xdut.tail) from=2u to=4u
@@ -64,8 +65,10 @@ let ppf_i = v(xdut.ppf_ip) - v(xdut.ppf_in)
 let ppf_q = v(xdut.ppf_qp) - v(xdut.ppf_qn)
 let mod_i = v(xdut.mod_ip) - v(xdut.mod_in)
 let mod_q = v(xdut.mod_qp) - v(xdut.mod_qn)
+let ppf_ci = (v(xdut.ppf_ip) + v(xdut.ppf_in)) / 2
+let ppf_cq = (v(xdut.ppf_qp) + v(xdut.ppf_qn)) / 2
 option numdgt=12
-wrdata sideband.dat out ppf_i ppf_q mod_i mod_q
+wrdata sideband.dat out ppf_i ppf_q mod_i mod_q ppf_ci ppf_cq
 
 * A second reading of the tones: ngspice's own fourier over the last 500 kHz period, whose
 * 1829th and 1831st harmonics are 914.5 MHz and 915.5 MHz

@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-Every finding of the plan's design review (DR1 to DR16, rounds 1 and 3) and both cases of the
-second review of the plan are listed below with their severity, their fix and the test, run or
+Every finding of the plan's design reviews (DR1 to DR25, rounds 1, 3, 4 and 5) and both cases
+of the second review of the plan are listed below with their severity, their fix and the test, run or
 open row of ``signoff/pending`` that covers them. Severity is high where a binding row or a
 planted fault would pass wrongly or fail, medium where a figure or check is off but caught
 elsewhere, and low otherwise.
@@ -23,13 +23,13 @@ elsewhere, and low otherwise.
      - A counted CI budget, the edge bench as one transient a corner, the fewest points per LO
        period that a synthetic test allows, and the first tt sideband run timed once the block
        exists.
-     - ``bash .ci/run`` timed on two cores, 344 s with the whole block (the README, section
-       Times). The sideband runs on the extracted top take 22 to 30 minutes each on one core,
-       far over the plan's 90 s, and the edge bench about an hour a corner. A B-source LO and a
-       looser trtol cut a run to 8 and 18 minutes, but each moved the rejection by 2.8 dB or
-       more (the up-converter's datasheet, section 8.2). So the 20 sideband runs and the 4 edge
-       runs cannot fit CI and run in ``make sideband``; their rows stay in ``signoff/pending``
-       (``bfsk_upconv:spec:sideband``, ``bench:edge`` and the rest). Open.
+     - ``bash .ci/run`` timed on two cores (the README, section Times). The long form of the
+       sideband bench takes about an hour of one core a run at the step it needs, and its short
+       form by harmonic transfer about ten minutes of one core a point, so the rows, fault F2
+       and the edge bench (twenty points and eight edge runs) need over three hours of one core
+       even in the short form (the up-converter's datasheet, section 8.4). CI runs neither form,
+       and their rows stay in ``signoff/pending`` (``bfsk_upconv:spec:sideband``, ``bench:edge``
+       and the rest). Open.
    * - DR2, items that could not close their own rows
      - B1, B2 and B4 were measured on the whole block, so the PPF item could hold them only to
        schematics and F1 could not be caught in its own item.
@@ -83,8 +83,9 @@ elsewhere, and low otherwise.
      - Base bias from a Vbe replica, slow_cold a locked corner in place of fast_cold, and the
        other crossings run in ``make datasheet``.
      - The driver's bases come from a Vbe replica, and project row ``drv_tail_margin`` holds the
-       tail's Vds 69 mV over its Vdsat at slow_cold, 67 mV at the worst crossing
-       (``signoff run signoff/bfsk_upconv.toml`` and ``make datasheet``, commit d8ce19c).
+       tail's Vds 67 mV over its Vdsat at slow_cold with the mirror redrawn in one row
+       (``signoff run signoff/bfsk_upconv.toml``); before, 69 mV at slow_cold and 67 mV at the
+       worst crossing (``make datasheet``, commit d8ce19c).
    * - DR8, guard-ring check masked by other rings
      - Deleting one ring of ``npn_pair``'s double ring leaves every emitter inside the other, and
        a block-wide ring would mask any deletion, so F3 could pass.
@@ -110,10 +111,11 @@ elsewhere, and low otherwise.
        bench measured at tt (569.5 ns after each 1 us at data 1, 462.5 ns at data 0), and
        ``benches/post/edge_fit.py`` compares each edge with its own copy 2 us on.
        ``tests/edge.test`` holds two edges of unequal settling, in both orders, to their closed
-       forms within 1 dB (commit a9fc9c6). Outside CI the bench reads -31.8 dBc to -40.1 dBc at
-       the four corners, the 1-to-0 edge always the worse by 4.1 dB to 4.6 dB (``signoff sim
-       signoff/sideband.toml edge``, the up-converter's datasheet, section 8.7). In CI it waits
-       on ``bench:edge``.
+       forms within 1 dB (commit a9fc9c6). Outside CI the long form reads -31.8 dBc to -40.2 dBc
+       at the four corners, the 1-to-0 edge always the worse by 4.1 dB to 5.2 dB (``signoff sim
+       signoff/bfsk_upconv.toml edge -D form=long``, the up-converter's datasheet, section 8.8).
+       The short form places each edge at a peak of Q from its own solution. In CI it waits on
+       ``bench:edge``.
    * - DR10, modulator in the Q path only
      - With the LO running, a gate of R_on in Q only turns the I/Q phase by about 5 deg and drops
        rejection from 38 dB to 26-31 dB, while an AC bench with the LO frozen reads +1.4 deg
@@ -125,11 +127,13 @@ elsewhere, and low otherwise.
        PPF and the modulator extracted reads the I/Q error at the modulator's outputs within
        0.0015 deg of itself at data 0 and 1 (``signoff run signoff/bfsk_upconv.toml``, commit
        6571a20). The load model takes the mixers' measured input resistance (row ``rin_model``).
-       Outside CI the sideband bench reads the PPF's error with the LO running at -0.95 deg and
-       -0.88 deg at tt, 0.17 deg and 0.23 deg from the model's -1.12 deg, and at -0.24 deg and
-       +0.43 deg at slow_hot, 0.24 deg and 0.43 deg from the model's -0.00 deg (commit 605ed47,
-       the two runs' figures set side by side). Goals ``dr10_tt`` and ``dr10_slow_hot`` of ``signoff/sideband.toml``
-       make the comparison in ``make sideband``; they have not run yet. In CI it waits for
+       Outside CI the short form of the sideband bench reads the PPF's error with the LO running
+       at -0.99 deg and -0.91 deg at tt (data 0 and 1), 0.13 deg and 0.21 deg from the model's
+       -1.12 deg, and at -0.31 deg and +0.34 deg at slow_hot, 0.31 deg and 0.34 deg from the
+       model's -0.00 deg (``signoff sim signoff/bfsk_upconv.toml sideband -D form=short``, the
+       up-converter's datasheet, section 8.6). Goals ``dr10_tt`` and ``dr10_slow_hot`` of
+       ``signoff/sideband_short.toml`` make the comparison in ``signoff run -D form=short``,
+       which was not run at this commit. In CI it waits for
        ``bfsk_upconv:spec:ppf_phase_operating``.
    * - DR11, MOS dummies were transistors
      - In ABBA with 2 fingers a side the row ends on A's drain, so a dummy gate beyond it is an
@@ -157,8 +161,8 @@ elsewhere, and low otherwise.
        hand calculation before the PPF is drawn, and S3 records the result.
      - The calculation in the up-converter's datasheet (section 3.2): -36.9 dB into the 2989 ohm
        load, about 1.8 mV of wanted tone at the driver, so the driver needs 15 dB. The ppf bench
-       prints ``gain_db`` at every corner. The sideband bench, outside CI, reads 2.11 mV at tt
-       (commit 605ed47), under S3's 10 mV; the up-converter's datasheet, section 6.3, says why.
+       prints ``gain_db`` at every corner. The sideband bench, outside CI, reads 2.17 mV at tt
+       in its short form, under S3's 10 mV; the up-converter's datasheet, section 6.3, says why.
    * - DR14, Vbe replica left the tail no headroom
      - A replica on vss leaves the tail about 24 mV of Vds at slow_cold, a stacked one needs about
        1.43 V from a 1.08 V supply, and B3 still reads about 38 dB.
@@ -170,9 +174,11 @@ elsewhere, and low otherwise.
        current taken from the reference, because the 60 mV that its feed has at slow_cold holds no
        current source; its current spreads by 2.3 over the corners. The driver bench
        holds the tail margin (at least 50 mV) and every npn13G2's Vce (at least 0.3 V) at every
-       corner in project rows ``drv_tail_margin`` and ``drv_vce`` (69 mV and 0.389 V at worst,
-       commit d8ce19c); the up-converter's datasheet, section 6.2, writes out the stack at
-       slow_cold. The same figures in the sideband bench wait for ``block:bfsk_upconv``.
+       corner in project rows ``drv_tail_margin`` and ``drv_vce`` (67 mV and 0.380 V at worst
+       with the mirror redrawn in one row); the up-converter's datasheet, section 6.2, writes out the stack at
+       slow_cold. With the LO running, the short form of the sideband bench reads the tail
+       margin at 67 mV and Vbc at 0.369 V at worst (project rows ``sb_tail_margin`` and
+       ``sb_vbc`` of ``signoff/sideband_short.toml``, outside CI).
    * - DR15, LO images fold onto the sidebands
      - At 3 points an LO period the square LO's 5th and 7th images fold onto 914.5 MHz, so B3
        cannot tell pass from fail near 25 dB.
@@ -183,8 +189,9 @@ elsewhere, and low otherwise.
        I and Q, images included, at 16 points a LO period: 24.9 dB and 25.1 dB of rejection read
        back to 0.01 dB at both senses, and a 12-point file is refused. The bench itself runs only
        in ``make sideband`` (``bfsk_upconv:spec:sideband``). Its figures at the default
-       tolerances held within 0.3 dB of two runs with tighter ones at tt (the up-converter's
-       datasheet, section 8.2).
+       tolerances held within 0.3 dB of two runs with tighter ones at tt, but the simulator's
+       step moved them by up to 1.55 dB from a 16th to a 48th of a LO period, so the bench now
+       steps at a 96th (the up-converter's datasheet, section 8.2).
    * - DR16, a named corner crossing was missing
      - The specification asks for the shortest bench at ff, 85 C and 1.08 V, which the plan's
        crossings left out, so the corners could not count as closed.
@@ -193,6 +200,98 @@ elsewhere, and low otherwise.
      - ``make datasheet`` runs the ppf bench at six crossings (``signoff/crossings.toml``), ff at
        85 C and 1.08 V with bcs and with wcs passives among them. Every one is within 0.25 deg;
        the up-converter's datasheet, section 3.5, lists them.
+   * - DR17, F2 unseen where the forced nets sit past the swapped wires
+     - With the forced nets on the mixers' side of the wires that F2 swaps, H and A come out as
+       for the good block and ``spec:sideband`` passes at all 8 points.
+     - high
+     - The short form forces the ``ppf_*`` nets, so the modulator and every wire to the mixers
+       lie inside what it measures, and a test traces the PPF's Q pair in the extracted top.
+     - ``tests/short_form.test`` f2-clean and f2-swapped extract the top and the copy with F2
+       built and trace the PPF's Q pair through the modulator to its mixer's LO pins: the clean
+       top joins it to the mixer of ``lo_ip`` and ``lo_in`` and the F2 copy to that of
+       ``lo_qp`` and ``lo_qn``. The finding names the clean case the other way round; in this
+       block the I mixer takes the LO's Q phase, as equation 3.7 asks (the up-converter's
+       datasheet, section 5.1). Fault F2 is declared with the short form
+       (``signoff/sideband_short.toml``); its replay was not run at this commit (section 8.7).
+   * - DR18, CI count under the plan's own run rate
+     - At 5.5 to 7.5 minutes of one core a microsecond the short runs, the edges and F2's
+       replay on one core came to about 58 minutes on two cores before installs and B2's runs.
+     - high
+     - Every run counted at its measured time, both edges of a corner from one short form,
+       the driver's tail mirror drawn with fewer gate stripes, and the first tt run timed.
+     - The tail mirror is one 10 um gate a unit in one row (``drv_mir``), which takes the
+       block from 130 to 103 MOS devices; the driver passes drc, lvs and pex. The short form
+       still takes about ten minutes of one core a point, about four hours of one core for the
+       rows, F2 and the edges (the up-converter's datasheet, section 8.4), so CI runs neither
+       form; the timed ``bash .ci/run`` is in the README, section Times. Open.
+   * - DR19, ideal sources on the mixer inputs leave out the modulator's switch
+     - At slow_cold and 0.35 V the switch is about 700 ohm, and H from the mixer inputs reads
+       ``wanted_mv`` 1.5 dB high and 17 deg off.
+     - medium
+     - Steps at the ``ppf_*`` nets with the modulator at the run's data value, the PPF solved
+       alone with Y, and both common-mode ends at slow_cold in the comparison.
+     - ``benches/post/harmonic.py`` forces the ``ppf_*`` nets of the whole extracted top, and
+       the comparison with the long form (the up-converter's datasheet, section 8.5) holds
+       ``wanted_mv`` within its 0.2 dB.
+   * - DR20, H's accuracy beside a carrier 7.7 times the wanted tone
+     - Near 25 dB an error of about 8e-4 in H_Q, ngspice's default reltol, can put the rejection
+       on either side of the row.
+     - medium
+     - Each pair at +dV and -dV, H from the difference and the carrier from the mean, and the
+       figure fails when the last two windows disagree by more than 2e-4 of the carrier.
+     - The four difference copies run side by side in a Hadamard pattern, and the figure fails
+       when the carrier or any copy's step moves by more than 2e-4 of the carrier between the
+       last two windows of 10 LO periods; ``tests/short_form.test`` change-* reads changes of
+       1.9e-4 and 2.1e-4 in the carrier and in a step, and consistency-under and -over pass and
+       fail them. The simulator's step was found to matter more than its tolerances: at
+       slow_cold, data 1 the short form read 37.01, 36.30, 35.03 and 34.99 dB at a 16th, 48th,
+       96th and 192nd of a LO period, so it runs at a 96th (the up-converter's datasheet,
+       section 8.2).
+   * - DR21, comparison not tied to what CI signs off
+     - A later cell change could move the short form's error past its bounds while CI passes on
+       a stale comparison, and the carrier and the edge reference left out the pumped DC and
+       the LO harmonics.
+     - medium
+     - A record of the comparison with a digest of the block's sources, failed in CI when
+       stale; the offsets solved from the pumped current; the common-mode ends, the carrier
+       and the edge figure in the comparison; the edge reference with the LO harmonics.
+     - ``benches/post/compare_forms.py`` writes ``benches/short_form_record.json`` with the
+       digest of the block's tables and cells, the generators and both forms, and
+       ``tests/short_form.test`` record-digest fails when it is stale (record-stale fails an
+       older record and a missing one). The offsets come from the solve with P and Y and
+       match the long form's within 0.02 mV (section 8.5).
+   * - DR22, ideal sources on the ``ppf_*`` nets short the ripple there
+     - On ideal sources Y read 5 % high, A 0.4 dB low and the rejection 0.51 dB low at tt, data 1.
+     - high
+     - Each source reaches its net through an RF choke, 2 uH in parallel with 3 kohm, with the
+       PPF connected behind it.
+     - ``benches/post/harmonic.py`` (``copies_netlist``). The first version of the short form,
+       one copy driven through 2 kohm and stepped in segments, read the rejection 1.5 dB to
+       2.4 dB over the long form at the slow corners, both then stepping at a 16th or a 48th of
+       a LO period (section 8.5).
+   * - DR23, floating RF nets at the operating point kick the driver's bases
+     - With every LO switch off at t = 0 the bases settle in 16 ns to 19 ns and move H by 1e-2
+       over the first 100 ns.
+     - medium
+     - ``.ic`` on the ``rf_*`` nets at their pair's common mode, and the copies side by side.
+     - Each copy's ``rf_*`` nets start at their pair's common mode; H settles to 1e-5 of the
+       carrier within 25 LO periods, while the bases still move the carrier by about 1e-4 every
+       10 periods at 60 periods at slow_cold, which sets the run to 70 LO periods (section 8.3).
+   * - DR24, averages of the forcing currents from a resampled grid
+     - Resampled at 16 points a LO period the currents read 2.9 uA of common-mode current that
+       the long form does not have.
+     - medium
+     - The chokes, and currents averaged by ``meas tran ... AVG`` over whole LO periods.
+     - The chokes' currents are averaged by ngspice's ``meas ... AVG`` over windows that start
+       an eighth of a period after a LO edge, and the output's harmonics are integrated on the
+       simulator's own time points (``benches/post/harmonic.py``).
+   * - DR25, Y without its common-mode columns
+     - At fast_hot, data 0 the PPF solved with Y's differential columns alone read the rejection
+       0.57 dB high.
+     - medium
+     - Two copies with common-mode steps give Y's common-mode columns.
+     - Copies ``ci`` and ``cq`` hold one pair's common mode 1 mV up; ``tests/short_form.test``
+       transfer-copies recovers all four columns of a known load (section 8.3).
    * - Case 1, ring grounded only through the substrate
      - Magic joins every ptap ring to the substrate node, so a ring with no metal route to
        ``vss`` still extracts onto ``vss`` and passes LVS, extraction and a closed-ring check.

@@ -71,6 +71,14 @@ test fit-second {the rejection predicted from the mixer inputs and the fourier r
         [expr {abs([dict get [lindex $r 1] fourier_wanted_err_db]) < 0.05}]
 } -result {24.90 1 1}
 
+test fit-common {the pairs' common modes and the I pair's offset read their levels and phases} -body {
+    # The window is the run's last 2 us of 16 points a LO period, which starts at its 7321st
+    # point (36600 steps of the 2.5 us run, less 29280), a quarter tone period and a step on
+    set r [fit_case common 1 30 1]
+    lmap name {ppf_ci_mv ppf_ci_deg ppf_cq_mv ppf_cq_deg ppf_i_dc_mv ppf_q_dc_mv} {figure $r $name}
+} -result [list 0.40 [format %.2f [expr {0.5 * 180 / acos(-1) + 360 * 500e3 * 7321 / (915e6 * 16)}]] 0.20 \
+               [format %.2f [expr {-1.0 * 180 / acos(-1) + 360 * 500e3 * 7321 / (915e6 * 16)}]] -2.50 0.00]
+
 # ---- Inputs that must fail ----------------------------------------------------
 
 test fit-missing {no waveform file is an error, not a figure} -body {
@@ -90,7 +98,7 @@ test fit-truncated {a waveform shorter than one window is an error} -body {
 test fit-garbled {a garbled line is an error naming the line} -body {
     set d [scratch tone-fit-garbled]
     exec $::python $::maker $d 25 1
-    set f [open $d/sideband.dat a]; puts $f "1e-6 x 1e-6 0 1e-6 0 1e-6 0 1e-6 0"; close $f
+    set f [open $d/sideband.dat a]; puts $f "1e-6 x 1e-6 0 1e-6 0 1e-6 0 1e-6 0 1e-6 0 1e-6 0"; close $f
     set r [fit_dir $d 1]
     list [lindex $r 0] [string match {*not a number*} [lindex $r 2]]
 } -result {1 1}
@@ -116,11 +124,13 @@ test fit-garbled-fourier {a garbled fourier line fails} -body {
     list [lindex $r 0] [string match {*garbled fourier line*} [lindex $r 2]]
 } -result {1 1}
 
-test fit-no-data {a run without a data value is an error} -body {
+test fit-no-data {a run without a data value reads as data 1, the deck's default, and a garbled one is an error} -body {
     set d [scratch tone-fit-no-data]
     exec $::python $::maker $d 25 1
     set status [catch {exec $::python $::fitter $d 2>@1} out]
-    list $status [string match {*SIGNOFF_DATA*} $out]
-} -result {1 1}
+    regexp {rejection_db = (\S+)} $out -> rejection
+    set r [fit_dir $d x]
+    list $status [format %.2f $rejection] [lindex $r 0] [string match {*SIGNOFF_DATA*} [lindex $r 2]]
+} -result {0 25.00 1 1}
 
 cleanupTests

@@ -6,10 +6,14 @@
 """Reads the waveforms and the log that benches/sideband.sp wrote in the run folder and prints
 rejection_db, wanted_mv, carrier_dbc and ppf_phase_err_deg as name = number lines, with the
 rejection that the I/Q imbalance at the mixer inputs predicts and ngspice's fourier reading of
-the wanted tone as second computations.
+the wanted tone as second computations. For the comparison with the short form it also prints
+the carrier in mV, the 500 kHz phasors of the PPF's I and Q differences and of their common
+modes (level in mV, phase in degrees from the window's start, a cosine's convention) and the
+two differences' DC offsets.
 
     tone_fit.py [RUN_DIR]          RUN_DIR defaults to $SIGNOFF_DIR; the data value comes
-                                   from $SIGNOFF_DATA (1: wanted 915.5 MHz, 0: 914.5 MHz)
+                                   from $SIGNOFF_DATA (1: wanted 915.5 MHz, 0: 914.5 MHz),
+                                   1 where it is unset, as the deck's default
 
 Exits 1 when a waveform is missing, short, garbled or not on the expected grid."""
 import math
@@ -105,8 +109,10 @@ def fourier_tone(log_path, harmonic):
     raise CannotRun("%s holds no fourier line %d for out" % (log_path, harmonic))
 
 
-def sideband_figures(time, out, ppf_i, ppf_q, data, mod_i=None, mod_q=None):
-    """The printed figures from the output and the PPF's I and Q (differential)."""
+def sideband_figures(time, out, ppf_i, ppf_q, data, mod_i=None, mod_q=None, ppf_ci=None,
+                     ppf_cq=None):
+    """The printed figures from the output, the PPF's I and Q (differential) and, where given,
+    the mixer inputs and the PPF pairs' common modes."""
     w = window(time)
     upper, lower = F_C + F_S, F_C - F_S
     tones = [upper, lower, F_C, F_C + 3 * F_S, F_C - 3 * F_S]
@@ -133,21 +139,35 @@ def sideband_figures(time, out, ppf_i, ppf_q, data, mod_i=None, mod_q=None):
         "carrier_dbc": 20 * math.log10(carrier / wanted),
         "ppf_phase_err_deg": phase,
         "ppf_amp_imbalance_db": 20 * math.log10(ai / aq),
+        "ppf_i_mv": ai * 1e3,
+        "ppf_i_deg": math.degrees(pi_),
+        "ppf_q_mv": aq * 1e3,
+        "ppf_q_deg": math.degrees(pq),
+        "carrier_mv": carrier * 1e3,
+        # The window is one whole tone period, so the mean is the DC offset
+        "ppf_i_dc_mv": float(np.mean(ppf_i[w])) * 1e3,
+        "ppf_q_dc_mv": float(np.mean(ppf_q[w])) * 1e3,
     })
+    for name, wave in (("ppf_ci", ppf_ci), ("ppf_cq", ppf_cq)):
+        if wave is not None:
+            (amp, ph), = fit(time[w], wave[w], [F_S])
+            figures[name + "_mv"] = amp * 1e3
+            figures[name + "_deg"] = math.degrees(ph)
     return figures
 
 
 def main(argv):
     run_dir = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
-    data_text = os.environ.get("SIGNOFF_DATA", "")
+    # A row without a data value runs the deck's own default, data 1
+    data_text = os.environ.get("SIGNOFF_DATA") or "1"
     try:
         if data_text not in ("0", "1", "0.0", "1.0"):
             raise CannotRun("SIGNOFF_DATA is '%s', not 0 or 1" % data_text)
         data = int(float(data_text))
         time, v = read_columns(os.path.join(run_dir, "sideband.dat"),
-                               ["out", "ppf_i", "ppf_q", "mod_i", "mod_q"])
+                               ["out", "ppf_i", "ppf_q", "mod_i", "mod_q", "ppf_ci", "ppf_cq"])
         figures = sideband_figures(time, v["out"], v["ppf_i"], v["ppf_q"], data,
-                                   v["mod_i"], v["mod_q"])
+                                   v["mod_i"], v["mod_q"], v["ppf_ci"], v["ppf_cq"])
         fourier = fourier_tone(os.path.join(run_dir, "run.log"), 1831 if data == 1 else 1829)
         figures["fourier_wanted_err_db"] = 20 * math.log10(figures["wanted_mv"] * 1e-3 / fourier)
     except CannotRun as err:

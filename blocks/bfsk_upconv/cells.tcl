@@ -29,7 +29,7 @@ cmim_array name drv_c w 8.2u l 8.2u units 2,2,2,2 rows 2 columns 4 dummies 0
 rppd_array name drv_rb w 0.5u l 20u resistors 2 segments 4 order auto dummies 1
 # Differential pair, two Nx=2 devices a side, cross-quad, common emitter
 npn_pair name drv_q nx 2 devices 2 order auto emitters common
-# Collector loads, 1.3 kohm each
+# Collector loads, 1.11 kohm each
 rppd_array name drv_rl w 1u l 1.9u resistors 2 segments 2 order auto dummies 1
 # Vbe replica: two Nx=1 devices in parallel, diode-connected
 npn_pair name drv_rep nx 1 devices 1 emitters common cc 0
@@ -37,5 +37,5 @@ npn_pair name drv_rep nx 1 devices 1 emitters common cc 0
 rppd_array name drv_rref w 0.5u l 20u resistors 1 segments 3 order auto dummies 1
 # Replica feed (0.98 kohm) and replica emitter (3.42 kohm), 489 ohm segments
 rppd_array name drv_rrep w 1u l 1.64u segments 2,7 order auto dummies 1
-# Tail mirror, reference 10u and tail 100u, l=0.5u
-mos_pair name drv_mir type nmos mode mirror ratio 1:24 w 5u l 0.5u fingers 2 rows 2
+# Tail mirror 1:24, reference 10u and tail 240u at l=0.5u: one 10u gate a unit, in one row
+mos_pair name drv_mir type nmos mode mirror ratio 1:24 w 10u l 0.5u fingers 1 rows 1

@@ -14,7 +14,8 @@ RUN_DIR holds points.txt and wave_P (P the dphi of each waveform). OUT_DIR gets:
   sensitivity_spectrum.png  tones near 915 MHz at dphi 2, 23, 45, 77, 90 deg (figure 3.8)
   sensitivity_block.png     the image ratio near the block's errors, each corner placed on it
 --ppf takes the values.csv of a signoff run of signoff/bfsk_upconv.toml (rows ppf_phase and
-ppf_amplitude), --sideband that of signoff/sideband.toml (row sideband). Each figure names the
+ppf_amplitude), --sideband the one that holds row sideband, the same file since the row runs in
+CI. Each figure names the
 command that made it. Needs numpy and matplotlib."""
 import csv
 import math

@@ -8,7 +8,9 @@
 Writes DIR/sideband.dat as benches/sideband.sp does: the square LO's I and Q phases
 commutating a tone pair whose phase error gives REJECTION_DB, the Q pair at SENSE (+1 for the
 upper sideband, -1 for the lower), plus a carrier of CARRIER volts. With pure, the output is
-one 1 mV tone at the sideband of SENSE. The PPF columns hold the tone pair itself."""
+one 1 mV tone at the sideband of SENSE. The PPF columns hold the tone pair itself, the I pair
+offset by -2.5 mV, and the pairs' common modes tones of 0.4 mV at +0.5 rad and 0.2 mV at -1 rad
+from t = 0."""
 import math
 import sys
 
@@ -46,10 +48,12 @@ def main(argv):
         out = 1e-3 * np.cos(2 * math.pi * (F_C + sense * F_S) * t)
     out = out + carrier * np.cos(2 * math.pi * F_C * t)
     mod_q = sense * q
+    ci = 0.4e-3 * np.cos(2 * math.pi * F_S * t + 0.5)
+    cq = 0.2e-3 * np.cos(2 * math.pi * F_S * t - 1.0)
+    columns = (out, i - 2.5e-3, q, i, mod_q, ci, cq)
     with open(out_dir + "/sideband.dat", "w") as f:
         for k in range(len(t)):
-            f.write("%.12e %.9e %.12e %.9e %.12e %.9e %.12e %.9e %.12e %.9e\n"
-                    % (t[k], out[k], t[k], i[k], t[k], q[k], t[k], i[k], t[k], mod_q[k]))
+            f.write(" ".join("%.12e %.12e" % (t[k], c[k]) for c in columns) + "\n")
 
     # The run log's fourier table, as ngspice prints it: the last 2 us, harmonics of 500 kHz
     window = t >= t[-1] - 2e-6 + step / 2

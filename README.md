@@ -22,16 +22,21 @@ as cells, and the whole block is laid out, DRC- and LVS-clean. Whatever is not b
 the guard-ring check of every primitive and of the whole block (`make check-guards`), the
 short form of the sensitivity study (`make study-short`),
 `signoff run signoff/primitives.toml` and `signoff run signoff/bfsk_upconv.toml`, then prints
-`signoff/pending`. It fails when any test fails or when signoff ends in FAIL or ERROR.
+`signoff/pending`. It fails when any test fails or when signoff ends in FAIL or ERROR. The
+up-converter's sideband and edge benches do not run there, for their run time (the
+up-converter's datasheet, section 8.4); `signoff run signoff/bfsk_upconv.toml -D form=short`
+runs their short form by harmonic transfer, with fault F2, outside CI.
 
 `make datasheet` runs what the datasheets quote outside CI: the PPF's nodal calculation, the
 ppf, driver and whole-block benches at the corner crossings (`signoff/crossings.toml`), and the
 full sensitivity sweep and the mismatch study with their plots in doc/img (`make study-full`
 and `make study-mismatch`, which need matplotlib and, for the rows they compare with, the
 values of a `make test` run before them).
-`make sideband` runs the sideband bench on the whole block with its rows and fault F2, and the
-edge bench (`signoff/sideband.toml`). A sideband run takes 22 to 30 minutes of one core and an
-edge run about an hour, so CI does not hold them.
+`make sideband` runs the long forms of the sideband and edge benches (`signoff sim
+signoff/bfsk_upconv.toml sideband edge -D form=long`, each run about an hour of one core) and
+the short forms at the same points, and writes their comparison with the digest of the block's
+sources into `benches/short_form_record.json`. A test fails CI when the block or either form
+has changed since, so every such change runs `make sideband JOBS=N` again.
 
 `make bench` draws the gallery in one Magic session and prints cells per second, and
 `make clean` removes build/.
@@ -117,15 +122,23 @@ Measured on this machine (Intel Xeon at 2.0 GHz) limited to two cores with `task
 - `make datasheet` at commit 88efdc7 (the PPF's calculation, 18 crossing runs, the full
   sensitivity sweep of 130 points and the mismatch study's 303 runs), limited to
   cores 0 and 1 while sideband runs held four other cores, on 2026-12-21: 351 s wall.
+- One point of the sideband bench's short form (a free run of one copy over 40 LO periods, six
+  copies over 70 at a 96th of a LO period, an operating point and the solve) in `signoff sim
+  signoff/bfsk_upconv.toml sideband -D form=short -j 3`, while other runs held the rest of the
+  eight cores (about twelve runs in all), on 2026-12-21: 12 to 14 minutes wall each. The same
+  point at a 192nd of a LO period outside signoff: 17 to 18 minutes.
+- One run of the sideband bench's long form as a plain ngspice deck at slow_cold, data 1, with
+  about ten runs side by side on the eight cores, on 2026-12-21: 26 minutes with the steps held
+  to a 48th of a LO period and 54 minutes at a 96th.
 - One run of the sideband bench as a plain ngspice deck outside signoff, one core, tt, data 1,
   extracted top of commit f41a7b3 (2026-12-21): 29.1 minutes with the deck as committed; 17.8
   minutes with trtol 50 and 7.8 minutes with the LO as B-sources, both not kept because they
   moved the rejection (the up-converter's datasheet, section 8.2). On the top of commit 605ed47, trtol 1 took 40.6
   minutes and reltol 1e-4 46.7 minutes.
-- One run of the sideband bench on the whole block (`signoff sim signoff/sideband.toml sideband
-  --corner tt --samples 0`, one data value, ngspice with KLU), commit f41a7b3: about 22 minutes
+- One run of the sideband bench on the whole block at a 16th of a LO period (then
+  `signoff/sideband.toml`, one data value, ngspice with KLU), commit f41a7b3: about 22 minutes
   of one core, two runs side by side on the eight cores; with six or eight side by side, 25 to
-  30 minutes each. The rows and fault F2 need 20 such runs, so CI does not run them.
+  30 minutes each.
 - `bash .ci/run` in a fresh clone of commit 4188176 (68 cells, the four cells and the whole
   block; 179 Tcl tests, the checks, `signoff run` of both configurations): 344 s wall. Then
   `signoff run signoff/bfsk_upconv.toml` alone in the same clone, extraction of the top

@@ -14,8 +14,9 @@ drawn by the errandtiles generators, and each cell is laid out from a connection
 
 The PPF, the modulator, the mixer and the driver are built and signed off as cells, and the
 whole block is laid out, DRC- and LVS-clean, with every device inside a ring of its own cell.
-Every binding row is met at every corner (section 9). The sideband and edge benches run outside
-CI only, for their run time, so their rows stay in `signoff/pending`.
+Every binding row reads met at every corner (section 9). The sideband and edge benches run
+outside CI only, in a long form and in a short form by harmonic transfer, for their run time,
+so their rows stay in `signoff/pending`.
 
 ## 2. Pins
 
@@ -409,7 +410,8 @@ four 200 fF capacitors (`drv_c`, two 8.2 um units each): `rf_ip` and `rf_qp` ont
 `rf_in` and `rf_qn` onto `base_n`. The pair (`drv_q`) is cross-quad, two Nx=2 devices a side
 with a common emitter on `tail`, inside its own ptap and ntap rings. Its collectors carry
 1.11 kohm rppd loads (`drv_rl`) to vdd and are the outputs `out_n` and `out_p`. The tail is the
-output of a 1:24 nmos mirror (`drv_mir`, w=10u and 240u at l=0.5u, two rows) whose reference
+output of a 1:24 nmos mirror (`drv_mir`, w=10u and 240u at l=0.5u, one 10u gate a unit in one
+row) whose reference
 is fed from vdd through 15.5 kohm (`drv_rref`).
 
 The bases take their DC through 20.6 kohm each (`drv_rb`) from `bias`, the collector and base of
@@ -470,14 +472,19 @@ later release.
 The bench prints, at every corner, the supply current, the tail margin (Vds less Vdsat), each
 npn13G2's Vce, the gain from the summed input to the outputs at 915 MHz, the output common mode
 and the capacitance that one RF node presents to its mixer. The figures are given below
-(`signoff run signoff/bfsk_upconv.toml` in `bash .ci/run` on a fresh clone of commit d8ce19c).
+(`signoff run signoff/bfsk_upconv.toml` on the commit that redrew the tail mirror in one row,
+section 6.5; the RF node load from commit d8ce19c).
 
 | corner | supply (mA) | tail margin (mV) | least Vce (V) | gain (dB) | RF node load (fF) |
 |---|---|---|---|---|---|
-| tt | 0.770 | 164 | 0.537 | 15.8 | 147 |
-| slow_hot | 0.570 | 85 | 0.555 | 12.3 | 157 |
-| slow_cold | 0.468 | 69 | 0.661 | 13.7 | 157 |
-| fast_hot | 1.156 | 265 | 0.389 | 17.0 | 137 |
+| tt | 0.789 | 162 | 0.529 | 15.6 | 147 |
+| slow_hot | 0.586 | 81 | 0.547 | 12.1 | 157 |
+| slow_cold | 0.484 | 67 | 0.653 | 13.6 | 157 |
+| fast_hot | 1.175 | 263 | 0.380 | 16.8 | 137 |
+
+With the mirror's two rows of 5 um fingers (commit d8ce19c) the supply read 0.770, 0.570, 0.468
+and 1.156 mA; the mirror drawn with one 10 um gate a unit gives 2.4 % more current at every
+corner.
 
 Project rows `drv_tail_margin` (at least 50 mV) and `drv_vce` (at least 0.3 V) hold at every
 corner. The hand check of the gain compares the base-to-output gain at 100 MHz, under the
@@ -509,8 +516,10 @@ Each is listed below, and none misses.
 
 The cell is one row (`blocks/bfsk_upconv/driver.table`): the coupling capacitors, the base
 resistors, the pair, the loads, the replica, its resistors, the reference resistor and the
-mirror. The area is 8284 um2 against a budget of 10000 um2, with 448 fF of wiring
-capacitance over all nets (same run).
+mirror. The mirror was first drawn as 5 um fingers, two a unit, in two rows (54 of the block's
+130 MOS devices with its dummies); it is now one 10 um gate a unit in one row, which leaves the
+block 103 MOS devices for the sideband bench's runs. The area is 7994 um2 against a
+budget of 10000 um2 (8284 um2 before).
 
 ## 7. The whole block (`bfsk_upconv`)
 
@@ -587,7 +596,7 @@ trunk across the row spread it to -0.67 deg .. +3.50 deg at tt, and the vss shie
 tone and the PPF outputs took 0.2 deg off. Under the operating load of 1490 ohm, 1 fF at
 500 kHz is 318 Mohm, so the same wiring is five orders below the load. The rows' figure under
 that load on the whole block is the sideband bench's `ppf_phase_operating`, which reads within
-0.23 deg of the cells' figure at tt (section 8.5).
+0.21 deg of the cells' figure at tt (section 8.6).
 
 Outside CI, the bench with the LO still was run on the top at the six corner crossings. Before
 the trunks were separated (`make datasheet`, commit 4188176) it read +1.71 deg to +2.61 deg over
@@ -655,7 +664,7 @@ signoff/bfsk_upconv.toml --only lvs` passes its 5 items, on the top as committed
 
 ## 8. Sideband (outside CI)
 
-### 8.1 Bench
+### 8.1 Long form
 
 `benches/sideband.sp` runs the extracted whole block with the LO running: the tone at 100 mV peak
 a side around 0.25 V, the LO from 0 V to vdd with 50 % duty and 50 ps edges, the I phase high in
@@ -663,118 +672,225 @@ the first half period and the Q phase a quarter period later, and each output on
 Q lagging I in both the LO and the PPF, data 1 gives 915.5 MHz and data 0 gives 914.5 MHz, and
 the fit names the wanted tone from the data value alone. The run settles for 2 us, five time
 constants of the PPF's first stage (0.39 us), then writes a 2 us window at 16 points a LO
-period. `benches/post/tone_fit.py` fits the 915.5, 914.5 and 915 MHz tones and the 3 f_s
-spurs by least squares and prints `rejection_db`, `wanted_mv` and `carrier_dbc`, and fits the
-500 kHz component of the labelled `ppf_*` nets for `ppf_phase_err_deg`. The bench also prints
-the driver's tail margin and its pair's Vbc from the labelled `tail`, `gate` and `bias` nets.
+period, with the simulator's steps held to a 96th of a LO period. `benches/post/tone_fit.py`
+fits the 915.5, 914.5 and 915 MHz tones and the 3 f_s spurs by least squares and prints
+`rejection_db`, `wanted_mv`, `carrier_dbc` and `carrier_mv`, and fits the 500 kHz component and
+the mean of the labelled `ppf_*` nets for `ppf_phase_err_deg`, the I and Q differences'
+phasors and offsets and the pairs' common-mode phasors. The bench also prints the driver's tail
+margin and its pair's Vbc from the labelled `tail`, `gate` and `bias` nets. A row without a
+data value runs at data 1, the deck's default.
 
 `tests/tone_fit.test` holds the fit on synthetic waveforms built from the same square LO with
 50 ps edges commutating I and Q, images included: 24.9 dB and 25.1 dB of rejection read back
 within 0.01 dB at both senses, a case of one sense read at the other data value comes out
-negative, a 1 mV tone and a 0.5 mV carrier read back, and a missing, short, garbled or
-off-grid file fails.
+negative, a 1 mV tone, a 0.5 mV carrier, the common-mode tones and the I pair's offset read
+back, and a missing, short, garbled or off-grid file or a garbled data value fails.
 
-### 8.2 Run time and numerical settings
+### 8.2 Numerical settings
 
-A run takes 22 minutes to 30 minutes of one core on the extracted top with ngspice's KLU solver.
-At tt it takes about 230000 accepted steps over the 4 us, 63 a LO period: every LO edge is a
-breakpoint, after which ngspice cuts the step to a tenth. Most of the time goes into the PSP
-model of the 130 MOS devices, 54 of them the driver's tail mirror. The rows need 8 runs at the
-corners and 4 for the common-mode row, and fault F2 replays 8, so 20 runs of about 25 minutes,
-about 4 hours on two cores, against CI's 60 minutes. The plan counted 90 s a run.
+The rejection is a near-cancellation: an error of 0.005 dB in the ratio of the I and Q paths
+moves it by about 0.25 dB. Both forms were therefore run at several limits on the simulator's
+step, at slow_cold and data 1 on the extracted top of this commit. The rejection in dB is
+listed below (long form: `benches/sideband.sp` as a plain ngspice deck with the step limit
+changed, and the T/48 run of the comparison; short form: `benches/post/harmonic.py` run from
+Python with its `STEP_DIVISION` changed).
 
-Two faster forms of the same deck were run outside signoff at tt and data 1, each on one core
-(`benches/sideband.sp` with one setting changed, on the extracted top of commit f41a7b3).
-Neither faster form was kept, because each moved the figures:
-- The LO drawn as a B-source of the same waveform (no breakpoints), stepped at 68 ps, 16 points
-  a LO period. It took 7.8 minutes, but the PPF outputs' common mode moved by 5 mV, and the
-  rejection read 14.1 dB and -1.5 dB (data 1 and 0) against 31.4 dB with the pulse sources.
-  The 50 ps edges fall inside one step, and the mixers' charge is then wrong. At 34 ps steps
-  the common mode was still 5 mV off in a 150 ns trial.
-- ngspice's truncation tolerance loosened from trtol 7 to 50: 17.8 minutes, 44 steps a LO
-  period, but the rejection moved from 31.4 dB to 34.2 dB.
+| step limit (LO period T) | T/16 | T/48 | T/96 | T/192 |
+|---|---|---|---|---|
+| long form | 34.12 | 35.06 | 34.84 | |
+| short form | 37.01 | 36.30 | 35.03 | 34.99 |
 
-Two tighter forms were run on the present top (commit 605ed47) to see whether the default
-settings are converged. trtol 1 took 40.6 minutes and read 34.38 dB, and reltol 1e-4 took 46.7
-minutes and read 34.14 dB, against 34.10 dB at the defaults. Both moved the wanted tone by
-under 0.01 dB and the PPF phase error by under 0.03 deg. So the figures at the defaults hold to
-about 0.3 dB, and the bench keeps them.
+The short form holds to 0.04 dB from T/96 to T/192 here and to 0.01 dB at tt, data 0 (33.62 dB
+and 33.64 dB), so it runs at T/96. The long form moved by 0.94 dB from T/16 to T/48 here and by
+1.55 dB at tt, data 0 (33.32 dB to 34.87 dB), then by 0.22 dB from T/48 to T/96. At T/16, its
+setting until this commit, it was not converged, and the sideband figures of earlier
+revisions of this datasheet carry errors of that size. At T/96 the two forms read 34.84 dB and
+35.03 dB here, and the wanted tone 1.6495 mV and 1.6482 mV. The long form now runs at T/96. A
+run took 26 minutes at T/48 and 54 minutes at T/96, each on one core with about ten runs side
+by side on the eight cores.
 
-The bench therefore runs in `make sideband` (`signoff/sideband.toml`). Its rows stay in
-`signoff/pending` until a faster bench or a longer CI holds them.
+Looser settings were tried on the long form earlier and not kept (commit f41a7b3, tt, data 1):
+the LO drawn as a B-source without breakpoints moved the PPF outputs' common mode by 5 mV and
+the rejection from 31.4 dB to 14.1 dB, and trtol 50 moved it to 34.2 dB. On commit 605ed47,
+trtol 1 and reltol 1e-4 moved the rejection by 0.28 dB and 0.04 dB against the defaults.
 
-### 8.3 Results at the corners
+### 8.3 Short form
 
-The rows were run at the four corners outside CI (`signoff run signoff/sideband.toml --only
-spec`, started on commit 605ed47). The fit script was changed while those runs went on, so
-their figures below come from `benches/post/tone_fit.py` of commit 605ed47 run on each run's own
-waveform file.
+The short form (`benches/sideband_short.py` on `benches/post/harmonic.py`) uses the block's
+linearity in the tone. The tone at the PPF outputs is about 1 mV at 500 kHz, far below every RF
+pole, so the modulator, the wiring, the mixers and the driver with the LO running are described
+from the four PPF outputs by quasi-static terms. Each LO harmonic h of the output is
 
-| corner | rejection, data 0 / 1 (dB) | wanted (mV) | carrier (dBc) | PPF phase error, data 0 / 1 (deg) | tail margin (mV) | Vbc (V) |
+    X_h(v) = C_h + sum_k H_hk (v_k - o_k)
+
+about an origin o of the four outputs, and each output draws the current P_k + sum_j Y_kj (v_j - o_j).
+A phasor X stands for Re(X exp(j w t)) with t from the start of the run, the convention of
+ngspice's AC analysis and of the long form's fit. A tone with phasors A_k on the outputs
+puts U_h = sum_k H_hk A_k / 2 on the upper sideband of harmonic h and L_h = sum_k H_hk conj(A_k) / 2
+on the lower one. The LO's Q phase lags its I phase by a quarter period, as the PPF's Q output
+lags its I output, so data 1 wants the upper sideband (915.5 MHz) and data 0, where the
+modulator turns the Q pair over, the lower one (914.5 MHz). `rejection_db` is the wanted
+sideband of harmonic 1 over the unwanted one, `wanted_mv` the wanted one, and the carrier is
+C_1 + sum_k H_1k (D_k - o_k), with D the outputs' DC solution below.
+
+The terms come from three runs of the extracted top at the run's corner, data value and tone
+common mode, the tone's inputs held at the common mode:
+
+- A free run of one copy, 40 LO periods with the PPF outputs free, finds the origin. The
+  switches pump a DC current into the outputs, which the mixers' input conductance turns into
+  offsets of about -2.5 mV (I) and -5.3 mV (Q) within a few LO periods. The origin takes these
+  differences, with each pair's common mode at the tone's.
+- Six copies on the same LO, data and supplies, 70 LO periods at a 96th of a LO period. Each copy's four outputs are
+  forced from DC sources through RF chokes (2 uH in parallel with 3 kohm), so at baseband they
+  sit at the sources' levels while at the LO and its harmonics they keep the PPF's impedance.
+  Four copies hold the I and Q differences at +dV and -dV about the origin in the sign
+  patterns (+,+), (-,-), (+,-), (-,+), with dV = 2 mV. Two copies hold one pair's common mode
+  1 mV up. The RF nets start at their pair's common mode (`.ic`), so the driver's bases are not
+  kicked when the LO starts. Over the last 10 LO periods, the output's first 7 LO harmonics
+  (integrated on the simulator's own time points) and the chokes' mean currents (averaged by
+  the simulator) are fitted on the copies' levels. With the Hadamard pattern, C is the mean of
+  the four difference copies, each difference column of H and Y the signed sum, and even-order
+  terms cancel. Each common-mode copy gives its column against that mean.
+- An operating point of the same six copies with the modulator unpowered (vdd_sw and data at
+  0 V) gives the PPF's own current at the same levels, which is taken out of Y and P.
+
+The PPF with the modulator unpowered is then solved on the same netlist with the load as
+current sources P and transconductances Y on its outputs: an operating point gives the offsets
+D, and an AC analysis at 500 kHz with the tone's sources (100 mV peak a side, the long form's
+phase) gives the phasors A. `ppf_phase_err_deg` is phase(A_ip - A_in) - phase(A_qp - A_qn) - 90
+deg. The driver's tail margin and Vbc come from the difference copies' mean voltages, with the
+tail's Vdsat from one 10 um finger copied at the mean gate and tail voltages in the solve.
+
+The origin matters. The carrier at the driver's output is 7.7 times the wanted tone and is
+set by the offsets, and the sidebands' gain through the driver moves with it. About the tone's
+common mode
+instead of the offsets, the short form read the rejection at tt, data 1 0.66 dB lower (33.43 dB
+against 34.09 dB, both at a 48th of a LO period, outside signoff on the extracted top of this
+commit).
+
+The figure fails when the carrier or any copy's step moves by more than 2e-4 of the carrier
+between the last two windows of 10 LO periods (`window_change`), when a run or a measure
+fails, or when a printed value is missing or garbled.
+
+### 8.4 Checks, tests and run time
+
+`tests/short_form.test` holds the algebra and the measures on synthetic terms:
+
+- A quadrature error that gives 24.9 dB and 25.1 dB of rejection reads back within 0.01 dB at
+  data 1 (upper sideband) and data 0 (lower, the Q flip inside H), and the PPF phase error of
+  the same case reads back. With the mixers' I and Q inputs swapped as in fault F2 it reads
+  -25.00 dB at both data values.
+- Offsets at the PPF outputs add H times them to the carrier (5 mV and 1 mV give 6 mV).
+- Six copies of a known linear block with an even-order term on the carrier give back H, the
+  load without the PPF's own conductance, P and C within rounding.
+- Two windows whose carrier or step moves by 1.9e-4 and 2.1e-4 of the carrier read that
+  change, and the figure passes at 1.9e-4 and fails at 2.1e-4.
+- The origin keeps a free run's differences, in both orders of the pair's nets, and puts each
+  pair's common mode at the tone's.
+- Missing or garbled run conditions, waveform files and echo lines fail.
+- The extracted top joins the PPF's Q pair, through the modulator, to the mixer driven by
+  `lo_ip` and `lo_in`, and the extracted copy with fault F2 built joins it to the mixer of
+  `lo_qp` and `lo_qn`, so the forced nets lie before the wires that F2 swaps.
+- The comparison (`benches/post/compare_forms.py`) passes a rejection 0.49 dB off and fails one
+  0.51 dB off either way, fails the wanted tone, carrier, phase and phasor bounds just past
+  each, passes an edge figure 0.99 dB off and fails one 1.01 dB off, keeps a failed short edge
+  run as a miss, and fails on a missing point, figure or folder. The record test fails when
+  the digest of the block's sources differs from the recorded one.
+
+The hand check of H and Y that the plan asks (2/pi and 1/(4 f_LO C) at one point) is not built
+yet; the mixer's own bench holds the same two figures against them within 0.2 dB and 5 %
+(section 5).
+
+One point of the short form takes about 10 to 12 minutes of one core on this machine with ten
+to twelve runs side by side on its eight cores (`signoff sim signoff/bfsk_upconv.toml sideband
+-D form=short -j 3` on the uncommitted tree of this commit, README section Times). Most of it is the six copies' 70 LO periods at a 96th of a period.
+The sideband rows need 12 points, fault F2 replays 8, and the edge bench adds 8 runs of one
+copy over 315 LO periods, about four hours of one core in all against CI's 60 minutes on two
+cores. CI therefore runs neither form (`form = "none"`), and the rows stay in
+`signoff/pending`. For the count, the driver's tail mirror was redrawn with one 10 um gate a
+unit in one row, which takes the block from 130 to 103 MOS devices; the driver cell passes
+drc, lvs and pex and its area falls from 8284 um2 to 7994 um2.
+
+### 8.5 Comparison with the long form
+
+The short form was compared with the long form at each corner and data value, and at both
+common-mode ends at slow_cold, against the plan's bounds: rejection within 0.5 dB, wanted tone
+within 0.2 dB, carrier within 1 dB, PPF phase error within 0.1 deg, and the PPF outputs' I and
+Q phasors within 0.1 dB and 0.2 deg. The differences (short less long) are listed below, with
+the long form at a 96th of a LO period (`signoff sim signoff/bfsk_upconv.toml sideband -D
+form=long --at data=0,1`, seven points; fast_hot at data 1 and the common-mode ends did not
+finish in the session) and the short form at a 96th (`signoff sim ... sideband -D form=short`),
+both on the tree committed with the record.
+`benches/short_form_record.json` keeps the comparison with the digest of the block's sources
+and both forms.
+
+| corner, data, common mode | rejection, long / short (dB) | difference (dB) | wanted (dB) | carrier (dB) | PPF phase (deg) | I phasor (dB / deg) | Q phasor (dB / deg) |
+|---|---|---|---|---|---|---|---|
+| tt, 0 | 33.90 / 33.62 | -0.28 | +0.002 | -0.00 | -0.048 | +0.002 / +0.02 | +0.009 / +0.06 |
+| tt, 1 | 34.25 / 34.29 | +0.04 | -0.000 | -0.00 | -0.021 | -0.004 / -0.00 | +0.001 / +0.02 |
+| slow hot, 0 | 34.93 / 34.59 | -0.34 | -0.007 | +0.01 | -0.087 | +0.007 / -0.03 | +0.005 / +0.06 |
+| slow hot, 1 | 34.22 / 34.45 | +0.24 | -0.002 | +0.01 | -0.078 | +0.003 / -0.03 | +0.004 / +0.05 |
+| slow cold, 0 | 34.31 / 34.09 | -0.23 | -0.017 | +0.00 | -0.090 | +0.010 / -0.03 | +0.003 / +0.06 |
+| slow cold, 1 | 34.84 / 35.03 | +0.20 | -0.007 | +0.00 | -0.105 | +0.007 / -0.05 | +0.007 / +0.05 |
+| fast hot, 0 | 34.42 / 34.18 | -0.23 | +0.010 | -0.01 | -0.032 | -0.001 / +0.04 | +0.003 / +0.08 |
+
+At every point compared the rejection lies within 0.34 dB, the wanted tone within 0.02 dB, the
+carrier within 0.01 dB and the PPF outputs' phasors within 0.01 dB and 0.08 deg. The PPF phase
+error lies within 0.09 deg except at slow_cold, data 1, where it misses the 0.1 deg bound by
+0.005 deg (-0.105 deg). The short form reads the phase error 0.02 deg to 0.10 deg more negative
+at every point, a bias that the common-mode load, taken at DC only, may explain (the pairs'
+common-mode phasors differ by up to 18 deg and 1.6 dB between the forms); this is not traced. The edge
+figures are in section 8.8. The record holds 55 of 64 comparisons within their bounds: the
+missed one above and the eight edge figures.
+
+Three earlier forms were compared the same way and not kept:
+
+- One copy driven through 2 kohm from sources stepped in segments (a baseline of 100 LO
+  periods, then each difference and common mode up and down for 16 periods each), the
+  currents of the PPF's own share from a second run with the LO held low, at a 48th of a LO
+  period. Against the long form at a 16th, it read the rejection within 0.62 dB at tt (33.94
+  dB and 34.01 dB against 33.32 dB and 34.13 dB) and 1.9 dB to 2.4 dB high at the slow
+  corners (35.53 dB to 36.40 dB against 33.36 dB to 34.12 dB).
+- Six copies through the chokes about the tone's common mode instead of the offsets, at a 48th
+  of a LO period: 33.43 dB at tt, data 1, against 34.13 dB in the long form at a 16th, and
+  34.09 dB with the origin at the offsets.
+- The same six copies about the offsets at a 48th of a LO period: 36.30 dB at slow_cold,
+  data 1, against 34.12 dB in the long form at a 16th and 35.06 dB at a 48th. Section 8.2
+  shows that both forms were then short of converged.
+
+### 8.6 Results at the corners
+
+The short form's figures at the four corners are listed below (`signoff sim
+signoff/bfsk_upconv.toml sideband -D form=short`, the tree of this commit).
+
+| corner | rejection, data 0 / 1 (dB) | wanted, data 0 / 1 (mV) | carrier (dBc) | PPF phase error, data 0 / 1 (deg) | tail margin (mV) | Vbc (V) |
 |---|---|---|---|---|---|---|
-| tt | 33.3 / 34.1 | 2.11 | +17.7 | -0.95 / -0.88 | 164 | 0.263 |
-| slow_hot | 34.1 / 33.4 | 1.33 | +17.8 | -0.24 / +0.43 | 85 | 0.203 |
-| slow_cold | 33.6 / 34.1 | 1.58 | +17.8 | -0.44 / +0.28 | 69 | 0.177 |
-| fast_hot | 34.4 / 34.3 | 2.58 | +17.4 | +0.27 / +0.16 | 265 | 0.359 |
+| tt | 33.62 / 34.29 | 2.169 / 2.171 | +17.7 | -0.99 / -0.91 | 162 | 0.273 |
+| slow hot | 34.59 / 34.45 | 1.378 / 1.378 | +17.7 | -0.31 / +0.34 | 81 | 0.212 |
+| slow cold | 34.09 / 35.03 | 1.648 / 1.648 | +17.7 | -0.53 / +0.18 | 67 | 0.187 |
+| fast hot | 34.18 / 34.41 | 2.628 / 2.629 | +17.5 | +0.20 / +0.19 | 263 | 0.369 |
 
-Rows `sideband` (25 dB) and `ppf_phase_operating` (3 deg) are met at every corner and both data
-values, and so are the tail margin (50 mV) and Vbc (0.4 V). The stretch rows `output_level` and
-`carrier_feedthrough` are missed everywhere. At slow_cold with the tone's common mode at 0.15 V
-the rejection is 34.1 dB and 33.7 dB (data 0 and 1), and at 0.35 V 32.7 dB and 33.8 dB (same
-run), so the project row `sideband_tone_cm` is met too.
+Rows `sideband` (25 dB) and `ppf_phase_operating` (3 deg) read met at every corner and both
+data values, and so do the project rows on the tail margin (50 mV) and Vbc (0.4 V). At
+slow_cold the rejection reads 34.82 dB and 34.91 dB (data 0 and 1) at the common mode's low
+end, 0.15 V; the runs at 0.35 V did not finish in the session (row `sideband_tone_cm`, 25 dB). The stretch rows `output_level` and `carrier_feedthrough` are
+missed everywhere. The PPF's phase error with the LO running lies 0.13 deg and 0.21 deg from the
+ppf bench's -1.12 deg under its load model at tt and 0.31 deg and 0.34 deg from its -0.00 deg at
+slow_hot, inside the 0.5 deg of finding DR10. None of these is signed off, because neither form
+runs in CI and the comparison above misses its bounds.
 
-The clean replay of F2's check (section 8.6, commit 790dc44 with the present fit) ran tt and
-slow_hot again before it timed out. It read the same figures as the table above to the digits
-printed there: 33.3 / 34.1 dB and 34.1 / 33.4 dB, 2.11 mV and 1.33 mV, +17.7 dBc and +17.8 dBc,
--0.95 / -0.88 deg and -0.24 / +0.43 deg.
-
-### 8.4 Second computations at tt
-
-The fitted wanted tone agrees with ngspice's own `fourier` of the same waveform within 0.0005 dB
-at both data values (`signoff sim signoff/sideband.toml sideband --corner tt --samples 0 --at
-data=0,1`, commit 93f46c1). The rejection that the I/Q imbalance at the mixer inputs predicts is
-34.20 dB at data 0 and 31.66 dB at data 1, so the fit lies 0.91 dB under it and 2.44 dB over it:
-data 1 misses the 2 dB of the project row `sb_predicted`, a listed miss. The mixers and the
-driver add or cancel an imbalance of their own of that size, which the mixer-input figure
-cannot see.
-
-### 8.5 Results at tt, first reading
-
-The figures of one tt run are given below (`signoff sim signoff/sideband.toml sideband --corner
-tt --samples 0 --at data=0,1`, commit 605ed47).
-
-| data | rejection (dB) | wanted (mV) | carrier (dBc) | PPF phase error (deg) | tail margin (mV) | Vbc (V) |
-|---|---|---|---|---|---|---|
-| 0 (914.5 MHz) | 33.3 | 2.11 | +17.7 | -0.95 | 164 | 0.263 |
-| 1 (915.5 MHz) | 34.1 | 2.11 | +17.7 | -0.88 | 164 | 0.263 |
-
-The image ratio that the PPF's own imbalance in the same run predicts, 10 log((1 + 2 g cos e +
-g^2) / (1 - 2 g cos e + g^2)) with g the I/Q amplitude ratio and e the phase error, is 34.10 dB
-at data 1, equal to the fitted rejection, and 36.53 dB at data 0, 3.25 dB above it. At data 0
-the Q pair passes the modulator's crossed switches, whose own imbalance the `ppf_*` nets do not
-see; the check that the plan asks, at the mixer inputs (`mod_*`, labelled since commit f41a7b3)
-and within 2 dB, is not built yet, nor the comparison of `wanted_mv` with ngspice's `fourier`.
-
-At tt both data values meet `sideband` (25 dB) and `ppf_phase_operating` (3 deg), and at the
-ends of the tone's common mode (0.15 V and 0.35 V, the same run) the rejection is 31.7 dB to
-35.1 dB. The PPF's phase error while the LO runs lies 0.17 deg and 0.23 deg from the PPF bench's
--1.12 deg under the modelled load, inside the 0.5 deg that finding DR10 asks. The wanted tone is
-2.11 mV, under the stretch row `output_level` (10 mV) as section 6.3 foresaw. The carrier stands
-17.7 dB above the wanted tone, far from the stretch row `carrier_feedthrough` (-20 dBc). A
-first run on commit f41a7b3, whose LO trunks ran beside signal trunks in the top's channel,
-read +25.5 dBc and 25.5 dB of rejection at data 0; with quiet trunks between them the carrier
-fell 7.8 dB. Where the rest of the carrier enters is not traced yet; the mixers alone put out
-160 uV to 230 uV of it (section 5.4), about 1 mV after the driver against the 16 mV seen, so
-most of it enters elsewhere.
-
-### 8.6 Fault F2
+### 8.7 Fault F2
 
 F2 (`tests/faults/mixer_iq_swap.patch`) swaps the I and Q inputs of the two mixers in the top's
 table and schematic together, so the copy builds and passes LVS (`signoff run
 signoff/bfsk_upconv.toml --only lvs` on the patched copy of commit af79c51, 5 of 5 cells). The
-wanted and unwanted sidebands then trade places. The replay in a copy of the project is listed below
-(`signoff run signoff/sideband.toml --only faults`, started on commit 790dc44 with the bench's
-save lines of commit a9fc9c6).
+wanted and unwanted sidebands then trade places. The fault is declared with the short form
+(`signoff/sideband_short.toml`, `fails = "spec:sideband"`), and `tests/short_form.test` holds
+that the short form sees it: the extracted F2 copy joins the PPF's Q pair to the other mixer
+(section 8.4), and the algebra turns the rejection over. Signoff's replay with the short form,
+8 points of about 10 minutes and the clean replay, was not run at this commit. The replay with
+the long form at 16 steps a LO period is listed below (started on commit 790dc44 with the
+bench's save lines of commit a9fc9c6).
 
 | corner | rejection, data 0 / 1 (dB) | wanted tone, data 0 / 1 (mV) |
 |---|---|---|
@@ -783,80 +899,96 @@ save lines of commit a9fc9c6).
 | slow_cold | -33.4 / -33.5 | 0.034 / 0.033 |
 | fast_hot | -31.8 / -31.5 | 0.067 / 0.069 |
 
-Every run misses the row's 25 dB at both data values, as read from each run's own fit. Signoff's
-fault check did not give its verdict: after the 8 faulted runs (about 28 minutes each, four
-side by side) it replays the row on a clean copy, and that replay passed its 60-minute
-time-out, so the check ended in an error after 7072 s. `signoff/sideband.toml` now sets
-`patience = 4` for the next `make sideband`. CI does not replay F2, for the reason of section
-8.2, and `fault:mixer_iq_swap` stays in `signoff/pending`.
+Every run misses the row's 25 dB at both data values, as read from each run's own fit, but
+signoff's own check ended in an error when its clean replay passed the tool's time-out, so
+`fault:mixer_iq_swap` stays in `signoff/pending`.
 
-### 8.7 Data edges (outside CI)
+### 8.8 Data edges
 
-`benches/edge.sp` runs the extracted block with the LO and the tone as above and one transient
-of 8.1 us a corner. The data starts at 1, steps to 0 at 2.57 us and back to 1 at 5.4625 us,
-with 50 ps edges. Each edge falls at a peak of the PPF's Q pair, taken from the sideband bench
-at tt (the phase of `ppf_q` at 500 kHz differs between data 1 and data 0, so the two edges sit
-569.5 ns and 462.5 ns after a whole microsecond). An edge at a zero of Q would read near
-perfect. `benches/post/edge_fit.py` takes the output 125 ns after each edge over 100 LO
-periods, subtracts the same 100 periods 2 us later (settled at the new data value, a whole
-period of the tone and of the LO on), and divides the rms by that of the settled copy. It also
-moves the window's start one LO period at a time from the edge to 0.5 us after it, and reports
-the first start from which every window stays under -20 dBc. Each edge is measured against its
-own settled copy, and the second edge's copy ends at 8.1 us.
+`benches/edge.sp`, the long form, runs the extracted block with the LO and the tone as above
+and one transient of 8.1 us a corner at 16 steps a LO period. The data starts at 1, steps to 0
+at 2.57 us and back to 1 at 5.4625 us, with 50 ps edges. Each edge falls at a peak of the PPF's
+Q pair, taken from the sideband bench at tt (569.5 ns and 462.5 ns after a whole microsecond).
+An edge at a zero of Q would read near perfect. `benches/post/edge_fit.py` takes the output
+125 ns after each edge over 100 LO periods, subtracts the same 100 periods 2 us later (settled
+at the new data value, a whole period of the tone and of the LO on), and divides the rms by
+that of the settled copy. It also reports the first start, moved one LO period at a time, from
+which every window stays under -20 dBc.
 
-The figures are listed below (`signoff sim signoff/sideband.toml edge --samples 0` at commit
-a9fc9c6 for tt, slow_hot and slow_cold, and the same bench at fast_hot from a copy of the
-configuration, each on one core).
+The short form (`benches/edge_short.py`) runs each edge in its own run of one copy, 1 to 0 and
+0 to 1, each 315 LO periods at a 96th of a LO period. The PPF's nets start from the short
+form's DC and AC solution at the old data value (`.ic`, without uic), with the tone's phase set
+so that the edge falls at a peak of the Q pair 100 LO periods in, and the RF nets start at their
+pair's common mode. The run fails when either pair's difference stands more than 5 % of its
+tone off the solution over the 20 LO periods before the edge. The pairs' common mode is not
+checked: the charge of the LO's first edges leaves it about 9 mV high, and it returns only
+through the PPF, over microseconds. The settled output after an edge is the LO harmonics that
+the other run shows before its own edge, with the short form's sidebands of the new data value
+taken out and put back at this run's phase, and the figure is the same rms ratio over the same
+window.
+
+The short form gives no usable figure at this commit. At 16 steps a LO period the output before
+the edge stood only 20 dB under its own reconstruction from seven LO harmonics, because the
+trapezoid rule cannot integrate the 5th and 7th harmonics on so coarse a step, and slow_hot and
+slow_cold read -20.6 dBc and -18.9 dBc where the long form reads -35 dBc to -40 dBc. At 96
+steps a LO period tt read -30.1 dBc and -29.4 dBc against the long form's -33.3 dBc and
+-38.5 dBc, past the comparison's 1 dB; at fast_hot the Q pair's difference stood 5.89e-5 V off
+its solution before the 0 to 1 edge, just past the 5 % check; and at 96 and, on the retry, 97
+steps a LO period ngspice's step collapsed on a LO edge ("timestep too small",
+edge 1 to 0 at slow_hot and at slow_cold), as it had at tt at 16 and 32 steps, while the copies of the sideband short form
+and the long form never did. The cause is not found, and `bench:edge` stays in
+`signoff/pending`.
+
+The long form's figures are listed below (`signoff sim signoff/bfsk_upconv.toml edge -D
+form=long` on the extracted top of this commit, at 16 steps a LO period).
 
 | corner | opposite tone 125 ns after 1 to 0 / 0 to 1 (dBc) | under -20 dBc from, 1 to 0 / 0 to 1 (ns) |
 |---|---|---|
-| tt | -33.3 / -37.9 | 3.3 / 3.3 |
-| slow_hot | -35.6 / -40.1 | 6.6 / 4.4 |
-| slow_cold | -34.9 / -39.5 | 5.5 / 5.5 |
+| tt | -33.3 / -38.5 | 3.3 / 3.3 |
+| slow_hot | -35.6 / -40.2 | 6.6 / 4.4 |
+| slow_cold | -34.8 / -39.6 | 5.5 / 5.5 |
 | fast_hot | -31.8 / -35.9 | 3.3 / 3.3 |
 
 The stretch row `edge_settling` (-20 dBc) is met at every corner run. Every window of 100 LO
-periods (109 ns) that starts 7 ns or more after either edge reads under -20 dBc. Each window
-averages over its 109 ns, so the output is clean within about 0.12 us of an edge, measured
-this way, and not within 7 ns. The edge acts after the filter, and the filter's load is the
-same at either data value, so the filter's slow state is not disturbed; that is reasoned from
-the circuit, not traced in the runs. Orthogonal detection of tones 1 MHz apart needs bits of
-at least 1 us, so 0.12 us of settling does not set the block's data rate. Each run took about an hour
-of one core with three side by side, so the bench runs in `make sideband` and `bench:edge`
-stays in `signoff/pending`.
+periods (109 ns) that starts 7 ns or more after either edge reads under -20 dBc, so the output
+is clean within about 0.12 us of an edge, measured this way. Orthogonal detection of tones
+1 MHz apart needs bits of at least 1 us, so this does not set the block's data rate. The long
+form's step was not refined with the sideband bench's; its figure is a residue 30 dB to 40 dB
+under the tone and is less sensitive to it.
 
-`tests/edge.test` builds synthetic runs on the same grid. Each old tone decays exponentially
-after its edge, and the figure is held to its closed form, 10 log(A^2 tau / (2 W) (e^(-2 d /
-tau) - e^(-2 (d + W) / tau))), within 1 dB. Edges of 20 ns and 60 ns are tested in both
-orders. A residue of -19.9 dBc never settles and one of -20.1 dBc settles at once. A truncated,
-missing or garbled waveform, and a log without the edge times, each fail.
+`tests/edge.test` builds synthetic runs on the long form's grid. Each old tone decays
+exponentially after its edge, and the figure is held to its closed form, 10 log(A^2 tau / (2 W)
+(e^(-2 d / tau) - e^(-2 (d + W) / tau))), within 1 dB. Edges of 20 ns and 60 ns are tested in
+both orders. A residue of -19.9 dBc never settles and one of -20.1 dBc settles at once. A
+truncated, missing or garbled waveform, and a log without the edge times, each fail.
 
 ## 9. Specification
 
 Every row of the specification is listed below with its figure at each corner. The figures
 marked CI come from `signoff run signoff/bfsk_upconv.toml --only spec` at commit 4d5ad91, the
-rest from the sideband bench outside CI at commit 605ed47 (section 8.3). Where a row is judged at
-both data values, both are given as data 0 / data 1.
+rest from the short form of the sideband bench outside CI (section 8.6). Where a row is judged
+at both data values, both are given as data 0 / data 1.
 
 | row | bound | tt | slow_hot | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|---|
 | `ppf_phase` (deg) | -3 .. 3 | -1.116 | -0.001 | -0.193 | +0.021 | CI |
-| `ppf_phase_operating` (deg) | -3 .. 3 | -0.95 / -0.88 | -0.24 / +0.43 | -0.44 / +0.28 | +0.27 / +0.16 | outside CI |
+| `ppf_phase_operating` (deg) | -3 .. 3 | -0.99 / -0.91 | -0.31 / +0.34 | -0.53 / +0.18 | +0.20 / +0.19 | outside CI |
 | `ppf_phase_mc` (deg, mean -/+ 3 sigma of 40 runs) | -6 .. 6 | -1.136 .. -1.095 | | | | CI |
-| `sideband` (dB) | at least 25 | 33.3 / 34.1 | 34.1 / 33.4 | 33.6 / 34.1 | 34.4 / 34.3 | outside CI |
+| `sideband` (dB) | at least 25 | 33.62 / 34.29 | 34.59 / 34.45 | 34.09 / 35.03 | 34.18 / 34.41 | outside CI |
 | `static_current` (nA, worst state) | at most 1000 | 0.68 | 0.34 | 0.043 | 23.8 | CI |
 | `area` (um2) | at most 80000 | 57244 | | | | CI |
 
-Every binding row is met. `sideband` and `ppf_phase_operating` stay in `signoff/pending`,
-because CI cannot hold the sideband bench (section 8.2). The stretch rows are listed below,
-from the same runs and the edge bench outside CI (commit a9fc9c6).
+Every binding row reads met. `sideband` and `ppf_phase_operating` stay in `signoff/pending`,
+because CI cannot hold the sideband bench in either form and the short form's comparison with
+the long form misses its bounds (sections 8.4 and 8.5). The stretch rows are listed below, from
+the same runs and the long form of the edge bench outside CI (section 8.8).
 
 | stretch row | bound | tt | slow_hot | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
 | `area_stretch` (um2) | at most 40000 | 57244 | | | | missed |
-| `output_level` (mV) | at least 10 | 2.11 | 1.33 | 1.58 | 2.58 | missed |
-| `carrier_feedthrough` (dBc) | at most -20 | +17.7 | +17.8 | +17.8 | +17.4 | missed |
-| `edge_settling` (dBc, 1 to 0 / 0 to 1) | at most -20 | -33.3 / -37.9 | -35.6 / -40.1 | -34.9 / -39.5 | -31.8 / -35.9 | met, outside CI (section 8.7) |
+| `output_level` (mV) | at least 10 | 2.17 | 1.38 | 1.65 | 2.63 | missed |
+| `carrier_feedthrough` (dBc) | at most -20 | +17.7 | +17.7 | +17.7 | +17.5 | missed |
+| `edge_settling` (dBc, 1 to 0 / 0 to 1) | at most -20 | -33.3 / -38.5 | -35.6 / -40.2 | -34.8 / -39.6 | -31.8 / -35.9 | met, outside CI (section 8.8) |
 
 The project's own rows (the modulator's, the mixer's and the driver's) and their figures are in
 sections 4 to 6. The ppf bench was also run at the six corner crossings outside CI (section 3.5),
@@ -871,7 +1003,7 @@ The faults planted in copies of the project, and what catches each, are listed b
 |---|---|---|---|
 | F1 `ppf_half_resistor` | the output-stage resistor into `ppf_qn` halved, layout and schematic | row `ppf_phase`: -4.32 deg at tt | `signoff run signoff/bfsk_upconv.toml --only faults`, commit b367aa4 |
 | F3 `guard_ring_deleted` | the tap diffusion of `mod_invn`'s ring removed, layout only | `make check-guards`, naming `bfsk_upconv/modulator/mod_invn` | the same run |
-| F2 `mixer_iq_swap` | the mixers' I and Q inputs swapped, table and schematic | row `sideband`: -31.5 dB to -33.5 dB at every corner and data value, read from the faulted runs; signoff's own check timed out | outside CI (section 8.6) |
+| F2 `mixer_iq_swap` | the mixers' I and Q inputs swapped, table and schematic | row `sideband`: -31.5 dB to -33.5 dB at every corner and data value in the long form's faulted runs; signoff's own check timed out, and the short form's replay was not run | outside CI (section 8.7) |
 
 ## 11. Studies
 
@@ -895,5 +1027,5 @@ filter keeps at least 33.3 dB of rejection at tt and the one-stage variant 15.0 
 `make datasheet` regenerates every figure of this datasheet and of the two studies that CI does
 not: the PPF's nodal calculation, the corner crossings (`signoff/crossings.toml`), the full
 sensitivity sweep with its plots and the mismatch study with its plots. `make sideband`
-regenerates section 8 (section 8.2 gives its run time). The run times are in the README,
+regenerates section 8 and the comparison record (section 8.4 gives its run time). The run times are in the README,
 section Times.
