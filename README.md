@@ -108,6 +108,11 @@ Measured on this machine (Intel Xeon at 2.0 GHz) limited to two cores with `task
 - `make` from an empty build/ at commit 91b0dca, on 2026-12-21: 35.7 s wall. Then
   `tclsh tests/all.tcl` (271 tests): 148.7 s wall, of which `tests/block_sym.test` (18 tests,
   `signoff extract` of the five block cells included) takes 15 s to 18 s.
+- `bash .ci/run` in a fresh clone of commit f8a6bfa (71 cells and the whole block, the sideband
+  and edge benches left out as `form = "none"`; 334 Tcl tests with the short form's, the ring,
+  centroid and guard-ring checks, the sensitivity study's short form, `signoff run` of both
+  configurations with faults F1 and F3), on cores 0 and 1 while two sideband runs held two
+  other cores, on 2026-12-21: 552 s wall, "472 passed, 0 failed".
 - `bash .ci/run` in a fresh clone of commit a777f20 (71 cells and the whole block; 291 Tcl
   tests, the ring, centroid and guard-ring checks, the sensitivity study's short form, `signoff
   run` of both configurations with faults F1 and F3), on cores 0 and 1 while probe runs of the

@@ -873,7 +873,9 @@ signoff/bfsk_upconv.toml sideband -D form=short`, the tree of this commit).
 Rows `sideband` (25 dB) and `ppf_phase_operating` (3 deg) read met at every corner and both
 data values, and so do the project rows on the tail margin (50 mV) and Vbc (0.4 V). At
 slow_cold the rejection reads 34.82 dB and 34.91 dB (data 0 and 1) at the common mode's low
-end, 0.15 V; the runs at 0.35 V did not finish in the session (row `sideband_tone_cm`, 25 dB). The stretch rows `output_level` and `carrier_feedthrough` are
+end, 0.15 V (row `sideband_tone_cm`, 25 dB). At 0.35 V both runs failed the window check: the
+carrier still moved by 2.23e-4 and 2.24e-4 of itself between the last two windows, over the
+2e-4 bound, so the copies' 70 LO periods do not settle there and the run must be made longer. The stretch rows `output_level` and `carrier_feedthrough` are
 missed everywhere. The PPF's phase error with the LO running lies 0.13 deg and 0.21 deg from the
 ppf bench's -1.12 deg under its load model at tt and 0.31 deg and 0.34 deg from its -0.00 deg at
 slow_hot, inside the 0.5 deg of finding DR10. None of these is signed off, because neither form
