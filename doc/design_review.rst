@@ -277,6 +277,8 @@ elsewhere, and low otherwise.
      - Each copy's ``rf_*`` nets start at their pair's common mode; H settles to 1e-5 of the
        carrier within 25 LO periods, while the bases still move the carrier by about 1e-4 every
        10 periods at 60 periods at slow_cold, which sets the run to 70 LO periods (section 8.3).
+       At slow_cold with a 0.35 V common mode 70 periods still fail the 2e-4 check (2.24e-4),
+       so the run must be made longer there. Open.
    * - DR24, averages of the forcing currents from a resampled grid
      - Resampled at 16 points a LO period the currents read 2.9 uA of common-mode current that
        the long form does not have.

@@ -801,8 +801,8 @@ The hand check of H and Y that the plan asks (2/pi and 1/(4 f_LO C) at one point
 yet; the mixer's own bench holds the same two figures against them within 0.2 dB and 5 %
 (section 5).
 
-One point of the short form takes about 10 to 12 minutes of one core on this machine with ten
-to twelve runs side by side on its eight cores (`signoff sim signoff/bfsk_upconv.toml sideband
+One point of the short form takes 12 to 14 minutes of one core on this machine with ten to
+twelve runs side by side on its eight cores (`signoff sim signoff/bfsk_upconv.toml sideband
 -D form=short -j 3` on the uncommitted tree of this commit, README section Times). Most of it is the six copies' 70 LO periods at a 96th of a period.
 The sideband rows need 12 points, fault F2 replays 8, and the edge bench adds 8 runs of one
 copy over 315 LO periods, about four hours of one core in all against CI's 60 minutes on two
