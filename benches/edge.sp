@@ -35,7 +35,9 @@ Cln out_n 0 100f
 set num_threads=1
 option klu
 save v(out_p) v(out_n)
-tran 68.30601p 8.1u 0 68.30601p
+* Steps held to a 48th of a LO period, as the sideband bench's step study asks (the
+* up-converter's datasheet, sections 8.2 and 8.8)
+tran 68.30601p 8.1u 0 22.767837p
 
 * The output on the sideband bench's grid, 16 points a LO period, for benches/post/edge_fit.py
 linearize v(out_p) v(out_n)

@@ -18,12 +18,7 @@ import harmonic  # noqa: E402
 def main():
     env = os.environ
     try:
-        run_dir = env.get("SIGNOFF_DIR") or "."
-        header, netlist = env.get("SIGNOFF_HEADER", ""), env.get("SIGNOFF_NETLIST", "")
-        for path in (header, netlist):
-            if not os.path.isfile(path):
-                raise harmonic.CannotRun("no header or netlist file '%s'" % path)
-        vdd, data, vcm = harmonic.conditions(env)
+        run_dir, header, netlist, vdd, data, vcm = harmonic.run_inputs(env)
         shorts = {}
         for value in (0, 1):
             folder = os.path.join(run_dir, "data%d" % value)

@@ -18,12 +18,7 @@ import harmonic  # noqa: E402
 def main():
     env = os.environ
     try:
-        run_dir = env.get("SIGNOFF_DIR") or "."
-        header, netlist = env.get("SIGNOFF_HEADER", ""), env.get("SIGNOFF_NETLIST", "")
-        for path in (header, netlist):
-            if not os.path.isfile(path):
-                raise harmonic.CannotRun("no header or netlist file '%s'" % path)
-        vdd, data, vcm = harmonic.conditions(env)
+        run_dir, header, netlist, vdd, data, vcm = harmonic.run_inputs(env)
         terms, dc, ac, figures, headroom = harmonic.shared_measure(run_dir, header, netlist, vdd,
                                                                    data, vcm)
     except harmonic.CannotRun as err:
@@ -32,7 +27,8 @@ def main():
 
     # The terms, for the datasheet and the comparison with the long form
     with open(os.path.join(run_dir, "terms.json"), "w") as f:
-        json.dump(harmonic._pack({"terms": terms, "dc": dc, "ac": ac}), f, indent=1)
+        json.dump(harmonic._pack({"terms": {k: v for k, v in terms.items() if k != "state"},
+                                  "dc": dc, "ac": ac}), f, indent=1)
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
     print("vbc_v = %.6g" % headroom["vbc_p"])

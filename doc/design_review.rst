@@ -23,13 +23,11 @@ elsewhere, and low otherwise.
      - A counted CI budget, the edge bench as one transient a corner, the fewest points per LO
        period that a synthetic test allows, and the first tt sideband run timed once the block
        exists.
-     - ``bash .ci/run`` timed on two cores (the README, section Times). The long form of the
-       sideband bench takes about an hour of one core a run at the step it needs, and its short
-       form by harmonic transfer about ten minutes of one core a point, so the rows, fault F2
-       and the edge bench (twenty points and eight edge runs) need over three hours of one core
-       even in the short form (the up-converter's datasheet, section 8.4). CI runs neither form,
-       and their rows stay in ``signoff/pending`` (``bfsk_upconv:spec:sideband``, ``bench:edge``
-       and the rest). Open.
+     - ``bash .ci/run`` timed on two cores (the README, section Times), with the sideband and
+       edge benches in their short form and fault F2 replayed: @CI_TIME@. The long form of the
+       sideband bench takes about an hour of one core a run at the step it needs; the short
+       form takes 2.1 minutes of one core a point and 2.3 to 2.4 minutes an edge run (the
+       up-converter's datasheet, section 8.4).
    * - DR2, items that could not close their own rows
      - B1, B2 and B4 were measured on the whole block, so the PPF item could hold them only to
        schematics and F1 could not be caught in its own item.
@@ -212,7 +210,7 @@ elsewhere, and low otherwise.
        ``lo_qp`` and ``lo_qn``. The finding names the clean case the other way round; in this
        block the I mixer takes the LO's Q phase, as equation 3.7 asks (the up-converter's
        datasheet, section 5.1). Fault F2 is declared with the short form
-       (``signoff/sideband_short.toml``); its replay was not run at this commit (section 8.7).
+       (``signoff/sideband_short.toml``) and replayed in CI with the short form (section 8.7).
    * - DR18, CI count under the plan's own run rate
      - At 5.5 to 7.5 minutes of one core a microsecond the short runs, the edges and F2's
        replay on one core came to about 58 minutes on two cores before installs and B2's runs.
@@ -220,10 +218,12 @@ elsewhere, and low otherwise.
      - Every run counted at its measured time, both edges of a corner from one short form,
        the driver's tail mirror drawn with fewer gate stripes, and the first tt run timed.
      - The tail mirror is one 10 um gate a unit in one row (``drv_mir``), which takes the
-       block from 130 to 103 MOS devices; the driver passes drc, lvs and pex. The short form
-       still takes about ten minutes of one core a point, about four hours of one core for the
-       rows, F2 and the edges (the up-converter's datasheet, section 8.4), so CI runs neither
-       form; the timed ``bash .ci/run`` is in the README, section Times. Open.
+       block from 130 to 103 MOS devices; the driver passes drc, lvs and pex. The copies were
+       cut from 70 LO periods to 16 by feeding them through 1 kohm and starting them from the
+       free run's state, and a point now takes 2.1 minutes of one core (the up-converter's
+       datasheet, sections 8.3 and 8.4). The edges run as two runs a corner, not one: a second
+       edge at a peak of Q would come about a microsecond after the first. The timed
+       ``bash .ci/run`` is in the README, section Times.
    * - DR19, ideal sources on the mixer inputs leave out the modulator's switch
      - At slow_cold and 0.35 V the switch is about 700 ohm, and H from the mixer inputs reads
        ``wanted_mv`` 1.5 dB high and 17 deg off.
@@ -241,7 +241,8 @@ elsewhere, and low otherwise.
        figure fails when the last two windows disagree by more than 2e-4 of the carrier.
      - The four difference copies run side by side in a Hadamard pattern, and the figure fails
        when the carrier or any copy's step moves by more than 2e-4 of the carrier between the
-       last two windows of 10 LO periods; ``tests/short_form.test`` change-* reads changes of
+       last two windows of 4 LO periods (an even count, which a 15 uV component at half the
+       LO's frequency at fast_hot needs); ``tests/short_form.test`` change-* reads changes of
        1.9e-4 and 2.1e-4 in the carrier and in a step, and consistency-under and -over pass and
        fail them. The simulator's step was found to matter more than its tolerances: at
        slow_cold, data 1 the short form read 37.01, 36.30, 35.03 and 34.99 dB at a 16th, 48th,
@@ -263,30 +264,35 @@ elsewhere, and low otherwise.
    * - DR22, ideal sources on the ``ppf_*`` nets short the ripple there
      - On ideal sources Y read 5 % high, A 0.4 dB low and the rejection 0.51 dB low at tt, data 1.
      - high
-     - Each source reaches its net through an RF choke, 2 uH in parallel with 3 kohm, with the
-       PPF connected behind it.
-     - ``benches/post/harmonic.py`` (``copies_netlist``). The first version of the short form,
-       one copy driven through 2 kohm and stepped in segments, read the rejection 1.5 dB to
-       2.4 dB over the long form at the slow corners, both then stepping at a 16th or a 48th of
-       a LO period (section 8.5).
+     - Each source reaches its net through 1 kohm, with the PPF connected behind it, and the
+       fit takes the nets' measured levels. RF chokes (2 uH in parallel with 3 kohm) kept more
+       of the PPF's impedance but rang with the nets' capacitance for about 60 LO periods.
+     - ``benches/post/harmonic.py`` (``copies_netlist``). At tt, data 1 the sources alone read
+       the rejection 0.9 dB low, the chokes 0.04 dB and 1 kohm 0.14 dB high against the long
+       form (the up-converter's datasheet, section 8.3); the comparison at twelve points holds
+       the rejection within 0.28 dB (section 8.5).
    * - DR23, floating RF nets at the operating point kick the driver's bases
      - With every LO switch off at t = 0 the bases settle in 16 ns to 19 ns and move H by 1e-2
        over the first 100 ns.
      - medium
-     - ``.ic`` on the ``rf_*`` nets at their pair's common mode, and the copies side by side.
-     - Each copy's ``rf_*`` nets start at their pair's common mode; H settles to 1e-5 of the
-       carrier within 25 LO periods, while the bases still move the carrier by about 1e-4 every
-       10 periods at 60 periods at slow_cold, which sets the run to 70 LO periods (section 8.3).
-       At slow_cold with a 0.35 V common mode 70 periods still fail the 2e-4 check (2.24e-4),
-       so the run must be made longer there. Open.
+     - Every net of the top but the PPF's starts from the free run's state at a whole LO
+       period, with the LO periodic from the run's start.
+     - ``benches/post/harmonic.py`` (``carried_nets``, ``free_deck``, ``copies_netlist``);
+       ``tests/short_form.test`` nets-* and lo-*. The copies' window change is 1.1e-5 to
+       1.0e-4 at all twelve points after 16 LO periods, 0.35 V at slow_cold included (the
+       up-converter's datasheet, section 8.6).
    * - DR24, averages of the forcing currents from a resampled grid
      - Resampled at 16 points a LO period the currents read 2.9 uA of common-mode current that
        the long form does not have.
      - medium
-     - The chokes, and currents averaged by ``meas tran ... AVG`` over whole LO periods.
-     - The chokes' currents are averaged by ngspice's ``meas ... AVG`` over windows that start
-       an eighth of a period after a LO edge, and the output's harmonics are integrated on the
-       simulator's own time points (``benches/post/harmonic.py``).
+     - Currents, levels and harmonics integrated on the simulator's own time points over whole
+       LO periods.
+     - The sources' currents, the nets' levels and the output's harmonics are integrated by the
+       trapezoid rule on the simulator's own points over windows that start an eighth of a
+       period after a LO edge (``benches/post/harmonic.py``). ngspice's ``meas ... AVG``
+       differed from that by up to 0.3 % on a current with its switching spikes in the window,
+       and its echo prints six digits, which moved the phase error by 0.04 deg (the
+       up-converter's datasheet, section 8.3).
    * - DR25, Y without its common-mode columns
      - At fast_hot, data 0 the PPF solved with Y's differential columns alone read the rejection
        0.57 dB high.

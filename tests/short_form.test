@@ -49,11 +49,28 @@ test carrier-offsets {the offsets at the PPF's outputs add H times them to the b
 
 # ---- Measures ------------------------------------------------------------------
 
-test transfer-copies {H, the load without the PPF's own conductance, the pumped currents and the carrier come back from six copies, an even-order term on the carrier left out} -body {
-    set f [lindex [case transfer] 1]
-    list [expr {[dict get $f h_err] < 1e-9}] [expr {[dict get $f y_err] < 1e-12}] \
-        [expr {[dict get $f p_err] < 1e-15}] [expr {[dict get $f c_err] < 1e-12}]
-} -result {1 1 1 1}
+foreach {id scale skew square} {
+    sources   1    0 50
+    resistors 0.49 0 50
+    skewed    0.49 3 0
+} {
+    test transfer-$id "H, the load without the PPF's own conductance, the pumped currents and the carrier come back from six copies ($id: nets at $scale of the steps, $skew uV off the pattern, an even-order term of $square on the carrier)" -body {
+        set f [lindex [case transfer $scale $skew $square] 1]
+        list [expr {[dict get $f h_err] < 1e-9}] [expr {[dict get $f y_err] < 1e-12}] \
+            [expr {[dict get $f p_err] < 1e-15}] [expr {[dict get $f c_err] < 1e-12}]
+    } -result {1 1 1 1}
+}
+
+# Skewed levels let an even-order term into H: a listed limit of the fit, which the forcing
+# resistors' symmetric steps keep to their own small skew
+test transfer-skew-even {an even-order term with levels 3 uV off the Hadamard pattern moves H by under 1e-3 of it} -body {
+    set f [lindex [case transfer 0.49 3 50] 1]
+    list [expr {[dict get $f h_err] > 1e-9}] [expr {[dict get $f h_err] < 2e-3}]
+} -result {1 1}
+
+test transfer-flat {copies whose nets did not move with their sources cannot give slopes} -body {
+    lindex [case flat] 0
+} -result 3
 
 foreach {id size where} {carrier-under 1.9e-4 carrier carrier-over 2.1e-4 carrier step-under 1.9e-4 step step-over 2.1e-4 step} {
     test change-$id "two windows whose $where moves by $size of the carrier read that change" -body {
@@ -93,6 +110,49 @@ foreach {id vdd data vcm result} {
         list 0 [format %.2f [dict get $f vdd]] [dict get $f data] [format %.2f [dict get $f vcm]]
     } -result $result
 }
+
+# ---- The state carried from the free run ---------------------------------------------
+
+set nets [file join $::root tests cases short_form]
+
+test nets-carried {the carried nets are the top's inner nets less the PPF's, found from the tone's inputs through rppd and cap_cmim} -body {
+    set f [lindex [case nets [file join $nets nets.spice]] 1]
+    lmap n {carried ppf leak mixer_in ppf_out} {dict get $f $n}
+} -result {7 8 0 1 1}
+
+foreach {id file} {
+    cut      nets_cut.spice
+    garbled  nets_garbled.spice
+    missing  no-such.spice
+} {
+    test nets-$id "a netlist whose PPF outputs lie past a transistor, with a device line of no nets, or none at all, cannot run ($id)" -body {
+        lindex [case nets [file join $nets $file]] 0
+    } -result 3
+}
+
+foreach {turns result} {
+    0.125 {1 0 0 1}
+    0.375 {1 0 1 0}
+    0.625 {0 1 1 0}
+    0.875 {0 1 0 1}
+    1.125 {1 0 0 1}
+} {
+    test lo-$turns "the LO's phases ip, in, qp, qn at $turns of a period, periodic from the run's start" -body {
+        set f [lindex [case lo $turns] 1]
+        lmap n {lo_ip lo_in lo_qp lo_qn} {format %.0f [dict get $f $n]}
+    } -result $result
+}
+
+foreach {id periods offset} {whole 10 0 shifted 4 0.3} {
+    test fold-$id "a LO-periodic output on the simulator's grid, folded over $periods periods from $offset ns past a period, repeats within 0.5 % at its edges and 0.05 % rms" -body {
+        set f [lindex [case fold $periods $offset] 1]
+        list [expr {[dict get $f max_err] < 5e-3}] [expr {[dict get $f rms_err] < 5e-4}]
+    } -result {1 1}
+}
+
+test fold-short {a fold that runs past the end of the run cannot run} -body {
+    lindex [case fold 12 0] 0
+} -result 3
 
 test wrdata-missing {a missing waveform file cannot run} -body {
     lindex [case wrdata [file join $::root build tests no-such.dat] 2] 0

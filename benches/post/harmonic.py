@@ -6,31 +6,36 @@
 """The short form of the sideband bench (the plan's section 6.1). A first run of one copy of the
 extracted top, the LO running, the tone's inputs held at its common mode and the PPF's outputs
 free, finds where those outputs settle: the origin, offset from the common mode by the current
-that the switches pump into them. One transient then holds six copies on the same LO, data and
-supply sources. Each copy's four PPF outputs are forced from DC sources through RF chokes (2 uH
-in parallel with 3 kohm), so at baseband they sit at the sources' levels while at the LO and its
-harmonics they keep the PPF's own impedance. Four copies hold the two differences, I and Q, at
-+dV and -dV about the origin in the sign patterns (+,+), (-,-), (+,-), (-,+); two hold one
-pair's common mode dV/2 up. Over whole LO periods at the run's end, the output's LO harmonics
-and the chokes' mean currents of the six copies give the conversion H, the load Y at baseband
-and the pumped currents P, the mean of the four difference copies the carrier C0 at the origin.
-An operating point of the same six copies with the modulator unpowered gives the PPF's own
-current, which is taken out. The PPF is then solved at DC and by AC at the tone on the same
-netlist, the modulator unpowered and the load put on its outputs, which gives the offsets D and
-the tone's phasors A there.
+that the switches pump into them. The same run gives the state of every net of the top but the
+PPF's at a whole LO period, from which the later runs start. One transient then holds six
+copies on the same LO, data and supply sources. Each copy's four PPF outputs are fed from DC
+sources through 1 kohm, so at the LO and its harmonics they keep most of the PPF's own
+impedance. Four copies hold the two differences, I and Q, stepped up and down about the origin
+in the sign patterns (+,+), (-,-), (+,-), (-,+); two step one pair's common mode up. Over whole
+LO periods at the run's end, the output's LO harmonics, the sources' mean currents and the
+nets' mean voltages of the six copies give the conversion H, the load Y at baseband and the
+pumped currents P by a least-squares fit against the nets' measured levels, and the carrier C0
+at the origin. An operating point of the six copies with the modulator unpowered, at those
+levels, gives the PPF's own current, which is taken out. The PPF is then solved at DC and by AC
+at the tone on the same netlist, the LO held low and the load put on its outputs, which gives
+the offsets D and the tone's phasors A there.
 
 The origin matters: the carrier at the output is 7.7 times the wanted tone and is set by the
 offsets, and the sidebands' gain through the driver moves with it. H taken about the common
 mode instead of the offsets read the rejection 0.66 dB lower at tt, data 1 (the up-converter's
 datasheet, section 8.3).
 
+The resistors settle with the nets in a few LO periods. RF chokes (2 uH in parallel with 3
+kohm, an earlier form) kept the PPF's impedance whole but rang with the nets' capacitance for
+about 60 LO periods, and DC sources alone, which short the nets at the LO, read the rejection
+0.9 dB lower at tt, data 1 (section 8.3).
+
 Conventions. A phasor X means the waveform Re(X exp(j w t)), t from the start of the run, and a
 tone of the long form's sin sources has the phasor -j times its amplitude. The output's
 harmonic h of the LO, with the nets slow against the LO, is C_h + sum_k H_hk (v_k - v_k0) about
-the origin v_0 (every net at the tone's common mode), so tones a_k on the nets give the upper
-sideband U_h = sum_k H_hk a_k / 2 and the lower one L_h = sum_k H_hk conj(a_k) / 2. The LO's Q
-phase lags its I phase, so data 1 wants the upper sideband (915.5 MHz) and data 0 the lower one
-(914.5 MHz)."""
+the origin v_0, so tones a_k on the nets give the upper sideband U_h = sum_k H_hk a_k / 2 and
+the lower one L_h = sum_k H_hk conj(a_k) / 2. The LO's Q phase lags its I phase, so data 1
+wants the upper sideband (915.5 MHz) and data 0 the lower one (914.5 MHz)."""
 import cmath
 import math
 import os
@@ -48,22 +53,28 @@ T_LO = 1 / F_LO
 # slow_cold, data 1 it read 37.01 dB at T_LO / 16, 36.30 dB at T_LO / 48, 35.03 dB at T_LO / 96
 # and 34.99 dB at T_LO / 192.
 STEP_DIVISION = 96
-RUN_LO = 70            # LO periods of the copies' run
-WINDOW_LO = 10         # LO periods of each of the two windows at the run's end
+RUN_LO = 16            # LO periods of the copies' run
+# LO periods of each of the two windows at the run's end, an even count: at fast_hot the output
+# holds 15 uV at half the LO's frequency, which moved the carrier of windows of 3 periods by
+# 1.5e-4 of itself and falls out of even ones
+WINDOW_LO = 4
 HARMONICS = 7          # LO harmonics kept, 16 points a period in the edge reference
 CONSISTENCY = 2e-4     # largest change between the two windows, of the baseline carrier
-FREE_LO = 40           # LO periods of the free run that finds the origin
+FREE_LO = 40           # LO periods of the free run that finds the origin and the state
 FREE_WINDOW_LO = 10    # LO periods averaged at its end
 # The LO's edges fall on quarters of its period, and each brings a current spike and a pair of
 # coincident time points. Windows start an eighth of a period after a whole period, away from
 # every edge, so no spike is split between two windows.
 SHIFT = T_LO / 8
-CHOKE_L = 2e-6         # H, 11.5 kohm at f_LO, 6 ohm at the tone
-CHOKE_R = 3e3          # ohm across the choke, which damps it against the PPF's capacitors
-STEP = 2e-3            # V, the difference step dV of a pair; a common mode moves by dV / 2
+FORCE_R = 1e3          # ohm from each forcing source to its PPF output
+STEP = 2e-3            # V, the difference step dV of a pair's sources; a common mode moves by dV / 2
 
 VCM = 0.25
 VTONE = 0.1
+CELL = "bfsk_upconv"
+PORTS_TO_TOP = ("out_p", "out_n")
+SUPPLIES = ("vss", "vdd", "vdd_sw", "0")
+PPF_DEVICES = ("rppd", "cap_cmim")
 NETS = ("ppf_ip", "ppf_in", "ppf_qp", "ppf_qn")
 RF_NETS = ("rf_ip", "rf_in", "rf_qp", "rf_qn")
 MODES = (("di", (1, -1, 0, 0)), ("dq", (0, 0, 1, -1)), ("ci", (1, 1, 0, 0)), ("cq", (0, 0, 1, 1)))
@@ -102,23 +113,29 @@ def conditions(env):
     return vdd, int(float(data_text)), vcm
 
 
+def run_inputs(env):
+    """The run folder, header, netlist and conditions of a command bench's run."""
+    run_dir = env.get("SIGNOFF_DIR") or "."
+    header, netlist = env.get("SIGNOFF_HEADER", ""), env.get("SIGNOFF_NETLIST", "")
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise CannotRun("no header or netlist file '%s'" % path)
+    vdd, data, vcm = conditions(env)
+    return run_dir, header, netlist, vdd, data, vcm
+
+
 def patterns():
     """Modes by nets, a volt each."""
     return np.array([pattern for mode, pattern in MODES], dtype=float)
 
 
-def to_modes(v):
-    """Mode coordinates of per-net values: v = sum_m x_m pattern_m."""
-    return np.linalg.solve(patterns().T, np.asarray(v, dtype=float))
-
-
 def copy_modes():
-    """Mode coordinates (V) of each copy's forced nets about the origin."""
+    """Mode coordinates (V) of each copy's sources about the origin."""
     return np.array([coords for name, coords in COPIES], dtype=float) * STEP / 2
 
 
 def copy_levels(origin):
-    """Each copy's four forced levels (V) about the origin's four levels."""
+    """Each copy's four source levels (V) about the origin's four levels."""
     return np.asarray(origin, dtype=float) + copy_modes() @ patterns()
 
 
@@ -128,17 +145,105 @@ def windows():
     return ((end - 2 * WINDOW_LO * T_LO, end - WINDOW_LO * T_LO), (end - WINDOW_LO * T_LO, end))
 
 
+# ---- The top's nets ----------------------------------------------------------
+
+def cell_devices(netlist, cell=CELL):
+    """The cell's ports and its devices as (model or kind, nets) from an extracted netlist."""
+    ports, devices, inside = None, [], False
+    try:
+        with open(netlist) as f:
+            lines = f.read().splitlines()
+    except OSError as err:
+        raise CannotRun("cannot read the netlist %s: %s" % (netlist, err))
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = words[2:], True
+        elif head.startswith(".ends"):
+            inside = False
+        elif inside and head[0] == "x":
+            nets = [w for w in words[1:] if "=" not in w]
+            if len(nets) < 2:
+                raise CannotRun("a device line of %s without nets: %s" % (cell, line))
+            devices.append((nets[-1], nets[:-1]))
+        elif inside and head[0] in "rc":
+            if len(words) < 4:
+                raise CannotRun("a short %s line in %s: %s" % (head[0].upper(), cell, line))
+            devices.append((head[0], words[1:3]))
+    if ports is None:
+        raise CannotRun("%s holds no subcircuit %s" % (netlist, cell))
+    return ports, devices
+
+
+def ppf_nets(devices, inputs=("tone_p", "tone_n")):
+    """The PPF's nets: those reached from the tone's inputs through its resistors and
+    capacitors (rppd, cap_cmim), never through a supply or a transistor."""
+    found = set(inputs)
+    grown = True
+    while grown:
+        grown = False
+        for model, nets in devices:
+            ends = nets[:2]
+            if model not in PPF_DEVICES or not any(n in found for n in ends):
+                continue
+            for n in ends:
+                if n not in found and n not in SUPPLIES:
+                    found.add(n)
+                    grown = True
+    return found
+
+
+def carried_nets(netlist):
+    """The nets of the top whose state a later run starts from: every net inside the cell but
+    its ports and the PPF's, whose state the later runs set themselves."""
+    ports, devices = cell_devices(netlist)
+    ppf = ppf_nets(devices)
+    for net in NETS:
+        if net not in ppf:
+            raise CannotRun("%s is not among the PPF's nets of %s" % (net, netlist))
+    nets = set()
+    for model, names in devices:
+        nets.update(names[:2] if model in ("r", "c") else names)
+    return sorted(n for n in nets if n not in ports and n not in ppf and n not in SUPPLIES)
+
+
+def state_ic(state, instance, out_p, out_n):
+    """.ic lines that start one copy of the top from a state: its inner nets and outputs."""
+    values = []
+    for net, value in sorted(state.items()):
+        if net == "out_p":
+            values.append("v(%s)=%.9g" % (out_p, value))
+        elif net == "out_n":
+            values.append("v(%s)=%.9g" % (out_n, value))
+        else:
+            values.append("v(%s.%s)=%.9g" % (instance, net, value))
+    return [".ic " + " ".join(values[i:i + 8]) for i in range(0, len(values), 8)]
+
+
 # ---- Decks -------------------------------------------------------------------
+
+def deck(title, header, netlist, body, control):
+    """A deck of the short form: its title, the run's header and netlist, the circuit and the
+    control lines, one thread."""
+    return "%s\n.include %s\n.include %s\n%s\n.control\nset num_threads=1\n%s\n.endc\n.end\n" % (
+        title, header, netlist, body, control)
+
 
 def lo_sources(vdd, running, level=0.0):
     """The LO's four phases, each high for half of every period from its own quarter (the I
-    phase from t = 0, the Q phase a quarter period later), or all held at one level."""
+    phase from t = 0, the Q phase a quarter period later), periodic from t = 0, or all held at
+    one level."""
     if not running:
         return "\n".join("V%s %s 0 %.6g" % (n, n, level) for n in ("lo_ip", "lo_in", "lo_qp", "lo_qn"))
     lines = []
     for name, delay in (("lo_ip", 0), ("lo_in", 0.5), ("lo_qp", 0.25), ("lo_qn", 0.75)):
-        lines.append("V%s %s 0 pulse(0 %.6g %.9g 50p 50p %.9g %.9g)"
-                     % (name, name, vdd, delay * T_LO, 0.5 * T_LO - 50e-12, T_LO))
+        # A phase that is high at t = 0 starts high and falls at the end of its half period
+        low, high, start = (0, vdd, delay) if delay < 0.5 else (vdd, 0, delay - 0.5)
+        lines.append("V%s %s 0 pulse(%.6g %.6g %.9g 50p 50p %.9g %.9g)"
+                     % (name, name, low, high, start * T_LO, 0.5 * T_LO - 50e-12, T_LO))
     return "\n".join(lines)
 
 
@@ -150,85 +255,74 @@ def supplies(vdd, data, bare=False):
         vdd, 0 if bare else vdd, 0 if bare else data * vdd)
 
 
+def tone_dc(vcm):
+    return "Vtp tone_p 0 %.6g\nVtn tone_n 0 %.6g" % (vcm, vcm)
+
+
 def top(name, out_p="out_p", out_n="out_n"):
     return ("X%s tone_p tone_n lo_ip lo_in lo_qp lo_qn data %s %s vdd vdd_sw 0 bfsk_upconv\n"
             "Cp%s %s 0 100f\nCn%s %s 0 100f" % (name, out_p, out_n, name, out_p, name, out_n))
 
 
-def copies_netlist(origin, chokes=True):
-    """The six copies, each with its PPF outputs forced: through the chokes, or by the DC
-    sources alone. With the chokes, each copy's RF nets start at their pair's common mode."""
-    lines, ics = [], []
-    levels = copy_levels(origin)
+def copies_netlist(levels, state=None, through=True):
+    """The six copies, each with its four PPF outputs fed from one row of levels: through
+    FORCE_R, or by the DC sources alone. With a state, each copy starts from it."""
+    lines = []
     for c, (name, coords) in enumerate(COPIES):
         lines.append(top("dut%s" % name, "op_%s" % name, "on_%s" % name))
         for k, net in enumerate(NETS):
             node = "xdut%s.%s" % (name, net)
-            if chokes:
+            if through:
                 lines.append("Vf%s%d f%s%d 0 %.9g" % (name, k, name, k, levels[c][k]))
-                lines.append("Lf%s%d f%s%d %s %g" % (name, k, name, k, node, CHOKE_L))
-                lines.append("Rf%s%d f%s%d %s %g" % (name, k, name, k, node, CHOKE_R))
+                lines.append("Rf%s%d f%s%d %s %g" % (name, k, name, k, node, FORCE_R))
             else:
                 lines.append("Vf%s%d %s 0 %.9g" % (name, k, node, levels[c][k]))
-        if chokes:
-            for k, net in enumerate(RF_NETS):
-                pair = levels[c][0:2] if k < 2 else levels[c][2:4]
-                ics.append("v(xdut%s.%s)=%.9g" % (name, net, float(np.mean(pair))))
-    if ics:
-        lines.append(".ic " + " ".join(ics))
+        if state:
+            lines += state_ic(state, "xdut%s" % name, "op_%s" % name, "on_%s" % name)
     return "\n".join(lines)
 
 
-def copies_deck(header, netlist, vdd, data, vcm, origin):
-    """The six copies with the LO running: output waveforms, and each choke's mean current and
-    each driver net's mean voltage over both windows, averaged by the simulator."""
+def forced_probes():
+    """Each copy's source currents and forced nets' voltages, in the order of forced.dat."""
+    return ["i(vf%s%d) v(xdut%s.%s)" % (name, k, name, net) for name, c in COPIES
+            for k, net in enumerate(NETS)]
+
+
+def copies_deck(header, netlist, vdd, data, vcm, origin, state):
+    """The six copies with the LO running, started from the free run's state: the output
+    waveforms, the sources' currents and the forced nets' voltages, and each driver net's mean
+    voltage over both windows, averaged by the simulator. The currents and levels are
+    integrated here on the simulator's points: its own means differed from that by up to 0.3 %
+    on a current whose switching spikes fall inside the window, and echo prints six digits."""
     end = RUN_LO * T_LO + SHIFT
     tmax = T_LO / STEP_DIVISION
     meas = []
     for w, (a, b) in enumerate(windows()):
-        for name, coords in COPIES:
-            for k in range(len(NETS)):
-                meas.append("meas tran i%d_%s_%d AVG i(lf%s%d) from=%.12e to=%.12e"
-                            % (w, name, k, name, k, a, b))
-                meas.append("echo \"avg i%d_%s_%d $&i%d_%s_%d\"" % (w, name, k, w, name, k))
         for name in [COPIES[c][0] for c in DIFF_COPIES]:
             for net in DRIVER_NETS:
                 node = ("o%s_%s" % (net[-1], name)) if net.startswith("out") else "xdut%s.%s" % (name, net)
-                meas.append("meas tran v%d_%s_%s AVG v(%s) from=%.12e to=%.12e"
+                meas.append("meas tran d%d_%s_%s AVG v(%s) from=%.12e to=%.12e"
                             % (w, name, net, node, a, b))
-                meas.append("echo \"avg v%d_%s_%s $&v%d_%s_%s\"" % (w, name, net, w, name, net))
+                meas.append("echo \"avg d%d_%s_%s $&d%d_%s_%s\"" % (w, name, net, w, name, net))
     outs = " ".join("v(op_%s) v(on_%s)" % (name, name) for name, coords in COPIES)
-    inner = " ".join("v(xdut%s.%s)" % (COPIES[c][0], net) for c in DIFF_COPIES
-                     for net in DRIVER_NETS[2:])
-    return """short form: six copies, PPF outputs forced through chokes, LO running
-.include %s
-.include %s
-%s
-%s
-Vtp tone_p 0 %.6g
-Vtn tone_n 0 %.6g
-%s
-.control
-set num_threads=1
-option klu
-save %s
-tran %.9e %.9e 0 %.9e
-%s
-option numdgt=12
-wrdata copies.dat %s
-.endc
-.end
-""" % (header, netlist, supplies(vdd, data), lo_sources(vdd, True), vcm, vcm,
-       copies_netlist(origin), outs + " " + inner + " " + " ".join(
-           "i(lf%s%d)" % (name, k) for name, c in COPIES for k in range(len(NETS))),
-       tmax, end + tmax, tmax, "\n".join(meas), outs)
+    saves = [outs] + forced_probes()
+    saves += ["v(xdut%s.%s)" % (COPIES[c][0], net) for c in DIFF_COPIES for net in DRIVER_NETS[2:]]
+    body = "%s\n%s\n%s\n%s" % (supplies(vdd, data), lo_sources(vdd, True), tone_dc(vcm),
+                               copies_netlist(copy_levels(origin), state))
+    control = ("option klu\nsave %s\ntran %.9e %.9e 0 %.9e\n%s\noption numdgt=12\n"
+               "wrdata copies.dat %s\nwrdata forced.dat %s" % (
+                   " ".join(saves), tmax, end + tmax, tmax, "\n".join(meas), outs,
+                   " ".join(forced_probes())))
+    return deck("short form: six copies, PPF outputs fed through %g ohm, LO running" % FORCE_R,
+                header, netlist, body, control)
 
 
-def free_deck(header, netlist, vdd, data, vcm):
+def free_deck(header, netlist, vdd, data, vcm, carried):
     """One copy with its PPF outputs free, the LO running: the mean of each output over the
-    last window is the origin about which the copies are forced. The mixers' input
-    conductance holds the outputs' differences within a few LO periods; the PPF's own slower
-    nodes move them by about 1 % more, which the origin need not follow."""
+    last window is the origin about which the copies are forced, and the carried nets and the
+    outputs at the whole period FREE_LO are the state the later runs start from. The mixers'
+    input conductance holds the outputs' differences within a few LO periods; the PPF's own
+    slower nodes move them by about 1 % more, which the origin need not follow."""
     end = FREE_LO * T_LO + SHIFT
     a = end - FREE_WINDOW_LO * T_LO
     ics = " ".join("v(xdut.%s)=%.9g" % (net, vcm) for net in RF_NETS)
@@ -236,32 +330,23 @@ def free_deck(header, netlist, vdd, data, vcm):
     for k, net in enumerate(NETS):
         meas.append("meas tran o%d AVG v(xdut.%s) from=%.12e to=%.12e" % (k, net, a, end))
         meas.append("echo \"avg %s $&o%d\"" % (net, k))
-    return """short form: one copy, PPF outputs free, LO running
-.include %s
-.include %s
-%s
-%s
-Vtp tone_p 0 %.6g
-Vtn tone_n 0 %.6g
-%s
-.ic %s
-.control
-set num_threads=1
-option klu
-save %s
-tran %.9e %.9e 0 %.9e
-%s
-.endc
-.end
-""" % (header, netlist, supplies(vdd, data), lo_sources(vdd, True), vcm, vcm, top("dut"), ics,
-       " ".join("v(xdut.%s)" % net for net in NETS), T_LO / STEP_DIVISION,
-       end + T_LO / STEP_DIVISION, T_LO / STEP_DIVISION, "\n".join(meas))
+    probes = [(net, "v(xdut.%s)" % net) for net in carried]
+    probes += [(net, "v(%s)" % net) for net in PORTS_TO_TOP]
+    for k, (net, probe) in enumerate(probes):
+        meas.append("meas tran s%d FIND %s AT=%.12e" % (k, probe, FREE_LO * T_LO))
+        meas.append("echo \"state %s $&s%d\"" % (net, k))
+    body = "%s\n%s\n%s\n%s\n.ic %s" % (supplies(vdd, data), lo_sources(vdd, True), tone_dc(vcm),
+                                       top("dut"), ics)
+    tmax = T_LO / STEP_DIVISION
+    control = "option klu\nsave %s\ntran %.9e %.9e 0 %.9e\n%s" % (
+        " ".join(probe for net, probe in probes) + " " + " ".join("v(xdut.%s)" % n for n in NETS),
+        tmax, end + tmax, tmax, "\n".join(meas))
+    return deck("short form: one copy, PPF outputs free, LO running", header, netlist, body, control)
 
 
 def origin_of(free, vcm):
     """The origin from the free run's outputs: each pair's difference as it settled, its
-    common mode at the tone's. The charge that the LO's first edges put on the outputs leaves
-    their common mode several mV high, which returns only through the PPF, over microseconds."""
+    common mode at the tone's, where the PPF's path to its inputs holds it."""
     origin = []
     for pos, neg in ((NETS[0], NETS[1]), (NETS[2], NETS[3])):
         half = (free[pos] - free[neg]) / 2
@@ -269,38 +354,28 @@ def origin_of(free, vcm):
     return np.array(origin)
 
 
-def bare_deck(header, netlist, vdd, data, vcm, origin):
-    """The six copies bare, their PPF outputs at the same levels, for the PPF's own current."""
+def bare_deck(header, netlist, vdd, data, vcm, levels):
+    """The six copies bare, their PPF outputs held at the given levels, for the PPF's own
+    current."""
     prints = []
     for name, coords in COPIES:
         for k in range(len(NETS)):
             prints.append("let b_%s_%d = -i(vf%s%d)" % (name, k, name, k))
             prints.append("echo \"dc b_%s_%d $&b_%s_%d\"" % (name, k, name, k))
-    return """short form: six copies bare, PPF outputs forced
-.include %s
-.include %s
-%s
-%s
-Vtp tone_p 0 %.6g
-Vtn tone_n 0 %.6g
-%s
-.control
-set num_threads=1
-option numdgt=12
-op
-%s
-.endc
-.end
-""" % (header, netlist, supplies(vdd, data, bare=True), lo_sources(vdd, False), vcm, vcm,
-       copies_netlist(origin, chokes=False), "\n".join(prints))
+    body = "%s\n%s\n%s\n%s" % (supplies(vdd, data, bare=True), lo_sources(vdd, False),
+                               tone_dc(vcm), copies_netlist(levels, through=False))
+    return deck("short form: six copies bare, PPF outputs held", header, netlist, body,
+                "option numdgt=12\nop\n%s" % "\n".join(prints))
 
 
 def solve_deck(header, netlist, vdd, data, vcm, origin, pumped, admittance, copy,
                phase_deg=0.0):
-    """DC and AC at the tone of the PPF, the modulator unpowered and the mixers' load on its
-    outputs: the pumped currents as sources and the admittance at baseband as
-    transconductances about the origin. A copy of one tail finger at the run's mean gate and
-    tail voltages gives its vdsat."""
+    """DC and AC at the tone of the PPF with the mixers' load on its outputs: the pumped
+    currents as sources and the admittance at baseband as transconductances about the origin.
+    The modulator is powered at the run's data and the LO held low, so the PPF's outputs carry
+    the modulator's switches and the capacitance of the mixers' inputs (about 160 fF a net,
+    0.07 deg at the tone against the load), and no DC path that the load does not already hold.
+    A copy of one tail finger at the run's mean gate and tail voltages gives its vdsat."""
     lines = ["Vgc gcopy 0 %.9g" % copy["gate"], "Vdc dcopy 0 %.9g" % copy["tail"],
              "Xcopy dcopy gcopy 0 0 sg13_lv_nmos w=10u l=0.5u ng=1"]
     for j, net in enumerate(NETS):
@@ -321,27 +396,13 @@ def solve_deck(header, netlist, vdd, data, vcm, origin, pumped, admittance, copy
         ac_prints.append("let re%d = real(v(xdut.%s))" % (k, net))
         ac_prints.append("let im%d = imag(v(xdut.%s))" % (k, net))
         ac_prints.append("echo \"ac %s $&re%d $&im%d\"" % (net, k, k))
-    return """short form: the PPF under the mixers' load, modulator unpowered
-.include %s
-.include %s
-%s
-%s
-Vtp tone_p 0 dc %.6g ac %.6g %.6g
-Vtn tone_n 0 dc %.6g ac %.6g %.6g
-%s
-%s
-.control
-set num_threads=1
-option numdgt=12
-op
-%s
-ac lin 1 %.6g %.6g
-%s
-.endc
-.end
-""" % (header, netlist, supplies(vdd, data, bare=True), lo_sources(vdd, False), vcm, VTONE,
-       phase_deg - 90, vcm, VTONE, phase_deg + 90, top("dut"), "\n".join(lines),
-       "\n".join(dc_prints), F_TONE, F_TONE, "\n".join(ac_prints))
+    body = "%s\n%s\nVtp tone_p 0 dc %.6g ac %.6g %.6g\nVtn tone_n 0 dc %.6g ac %.6g %.6g\n%s\n%s" % (
+        supplies(vdd, data), lo_sources(vdd, False), vcm, VTONE, phase_deg - 90, vcm,
+        VTONE, phase_deg + 90, top("dut"), "\n".join(lines))
+    control = "option numdgt=12\nop\n%s\nac lin 1 %.6g %.6g\n%s" % (
+        "\n".join(dc_prints), F_TONE, F_TONE, "\n".join(ac_prints))
+    return deck("short form: the PPF under the mixers' load, LO held low", header,
+                netlist, body, control)
 
 
 # ---- Running ngspice ---------------------------------------------------------
@@ -386,14 +447,15 @@ def read_wrdata(path, count):
 
 
 def read_echo(text, kind, names):
-    """Values of one kind (dc, ac or avg) from a deck's echo lines, every name required."""
+    """Values of one kind (dc, ac, avg or state) from a deck's echo lines, every name
+    required."""
     out = {}
     for line in text.splitlines():
         words = line.split()
         if not words or words[0] != kind:
             continue
         try:
-            if kind in ("dc", "avg") and len(words) == 3:
+            if kind in ("dc", "avg", "state") and len(words) == 3:
                 out[words[1]] = float(words[2])
             elif kind == "ac" and len(words) == 4:
                 out[words[1]] = complex(float(words[2]), float(words[3]))
@@ -443,30 +505,35 @@ def harmonics(time, y, a, b, count=HARMONICS):
 
 # ---- Transfer terms ----------------------------------------------------------
 
-def fit_copies(values, ppf=None):
-    """The constant and the per-net slopes of a quantity read on the six copies. values: one
+def fit_copies(values, levels, origin, ppf=None):
+    """The constant and the per-net slopes of a quantity read on the six copies, by least
+    squares against the copies' measured levels of the four nets about the origin. values: one
     row a copy (a harmonic's phasors, or the four nets' currents); ppf: the PPF's own share,
-    taken out. With the four difference copies in their Hadamard pattern the constant is
-    their mean and each difference slope their signed sum, so even-order terms drop out; each
-    common-mode copy gives its own slope against that mean. Returns (constant, slopes by nets),
-    the slopes per volt of each net about the origin."""
+    taken out. The four difference copies stand in a Hadamard pattern, so an even-order term
+    of the two differences falls out of the fit. Returns (constant, slopes by nets), the slopes
+    per volt of each net."""
     values = np.asarray(values)
     if ppf is not None:
         values = values - np.asarray(ppf)
-    rows = np.hstack([np.ones((len(COPIES), 1)), copy_modes()])
+    offsets = np.asarray(levels, dtype=float) - np.asarray(origin, dtype=float)
+    if offsets.shape != (len(COPIES), len(NETS)):
+        raise CannotRun("the copies' levels are %s, not %d copies of %d nets"
+                        % (offsets.shape, len(COPIES), len(NETS)))
+    rows = np.hstack([np.ones((len(COPIES), 1)), offsets])
+    if np.linalg.matrix_rank(rows) < rows.shape[1]:
+        raise CannotRun("the copies' levels do not span the four nets")
     coef = np.linalg.lstsq(rows.astype(values.dtype), values, rcond=None)[0]
-    # Per mode coordinate to per net: x = inv(P^T) v
-    slopes = np.linalg.solve(patterns(), coef[1:]).T
-    return coef[0], slopes
+    return coef[0], coef[1:].T
 
 
-def transfer(harm, currents, ppf_currents):
+def transfer(harm, currents, ppf_currents, levels, origin):
     """H (harmonics x nets), the load Y at baseband (nets x nets, the PPF's own conductance
     taken out), the pumped currents P and the baseline carrier's harmonics, from one window.
     harm: one row of output harmonics a copy; currents and ppf_currents: one row of the four
-    nets' mean currents a copy, with the LO running and with the block bare."""
-    base, h = fit_copies(harm)
-    pumped, y = fit_copies(currents, ppf_currents)
+    nets' mean currents a copy, with the LO running and with the block bare; levels: one row of
+    the four nets' mean voltages a copy."""
+    base, h = fit_copies(harm, levels, origin)
+    pumped, y = fit_copies(currents, levels, origin, ppf_currents)
     if abs(base[1]) == 0:
         raise CannotRun("the baseline carrier is zero")
     return {"H": h, "Y": np.real(y), "P": np.real(pumped), "base": base}
@@ -533,41 +600,46 @@ def figures(terms, dc, ac, data):
 
 # ---- The whole short form ----------------------------------------------------
 
-def measure(run_dir, header, netlist, vdd, data, vcm, origin=None):
-    """Runs the copies with the LO running and bare, and the solve; returns the terms, the
-    PPF's DC and AC solution, the figures and the driver's headroom."""
-    if origin is None:
-        free = read_echo(ngspice(run_dir, "free", free_deck(header, netlist, vdd, data, vcm)),
-                         "avg", NETS)
-        origin = origin_of(free, vcm)
-    origin = np.asarray(origin, dtype=float)
-    text = ngspice(run_dir, "copies", copies_deck(header, netlist, vdd, data, vcm, origin))
-    count = 2 * len(COPIES)
-    time, v = read_wrdata(os.path.join(run_dir, "copies.dat"), count)
-    names = ["i%d_%s_%d" % (w, name, k) for w in range(2) for name, c in COPIES
-             for k in range(len(NETS))]
+def measure(run_dir, header, netlist, vdd, data, vcm):
+    """Runs the free run, the copies with the LO running and bare, and the solve; returns the
+    terms (the free run's state among them), the PPF's DC and AC solution, the figures and the
+    driver's headroom."""
+    carried = carried_nets(netlist)
+    text = ngspice(run_dir, "free", free_deck(header, netlist, vdd, data, vcm, carried))
+    origin = origin_of(read_echo(text, "avg", NETS), vcm)
+    state = read_echo(text, "state", carried + list(PORTS_TO_TOP))
+    text = ngspice(run_dir, "copies", copies_deck(header, netlist, vdd, data, vcm, origin, state))
+    time, v = read_wrdata(os.path.join(run_dir, "copies.dat"), 2 * len(COPIES))
+    f_time, forced = read_wrdata(os.path.join(run_dir, "forced.dat"), 2 * len(COPIES) * len(NETS))
     drivers = [COPIES[c][0] for c in DIFF_COPIES]
-    names += ["v%d_%s_%s" % (w, name, net) for w in range(2) for name in drivers
-              for net in DRIVER_NETS]
-    avg = read_echo(text, "avg", names)
+    avg = read_echo(text, "avg", ["d%d_%s_%s" % (w, name, net) for w in range(2)
+                                  for name in drivers for net in DRIVER_NETS])
 
-    bare = read_echo(ngspice(run_dir, "bare", bare_deck(header, netlist, vdd, data, vcm, origin)), "dc",
-                     ["b_%s_%d" % (name, k) for name, c in COPIES for k in range(len(NETS))])
+    def per_copy(kind, w):
+        # A source's current flows out of the net into its positive end
+        a, b = windows()[w]
+        sign, offset = (-1, 0) if kind == "i" else (1, 1)
+        return np.array([[sign * average(f_time, forced[2 * (len(NETS) * c + k) + offset], a, b)
+                          for k in range(len(NETS))] for c in range(len(COPIES))])
+
+    # The PPF's own current at the last window's levels
+    levels = per_copy("v", 1)
+    bare = read_echo(ngspice(run_dir, "bare", bare_deck(header, netlist, vdd, data, vcm, levels)),
+                     "dc", ["b_%s_%d" % (name, k) for name, c in COPIES for k in range(len(NETS))])
     ppf = [[bare["b_%s_%d" % (name, k)] for k in range(len(NETS))] for name, c in COPIES]
 
     found = []
     for w, (a, b) in enumerate(windows()):
         harm = [harmonics(time, v[2 * c] - v[2 * c + 1], a, b) for c in range(len(COPIES))]
-        currents = [[avg["i%d_%s_%d" % (w, name, k)] for k in range(len(NETS))]
-                    for name, c in COPIES]
-        found.append(transfer(harm, currents, ppf))
+        found.append(transfer(harm, per_copy("i", w), ppf, per_copy("v", w), origin))
     terms = found[-1]
     terms["change"] = change(found[0], found[1])
     terms["origin"] = origin
+    terms["state"] = state
     check_consistency(terms)
 
     # The driver's mean voltages over the last window, the mean of the difference copies
-    mean = {net: float(np.mean([avg["v1_%s_%s" % (name, net)] for name in drivers]))
+    mean = {net: float(np.mean([avg["d1_%s_%s" % (name, net)] for name in drivers]))
             for net in DRIVER_NETS}
     text = ngspice(run_dir, "solve", solve_deck(header, netlist, vdd, data, vcm,
                                                 terms["origin"], terms["P"], terms["Y"], mean))
@@ -588,7 +660,11 @@ def measure(run_dir, header, netlist, vdd, data, vcm, origin=None):
 
 SECTION = "# ---- Runs shared by benches"
 
-CACHE = os.path.join("build", "short_form")
+
+def cache_dir():
+    """The kept runs, under the user's home: signoff replays a fault in a copy of the tree, and
+    its clean replay finds there the runs of the same netlist. CI's home is new each run."""
+    return os.path.join(os.path.expanduser("~"), ".cache", "errandtiles", "short_form")
 
 
 def digest(header, netlist, vdd, data, vcm):
@@ -631,15 +707,15 @@ def shared_measure(run_dir, header, netlist, vdd, data, vcm):
     lock on the digest makes a second run of the same point wait for the first and read it."""
     import fcntl
     key = digest(header, netlist, vdd, data, vcm)
-    os.makedirs(CACHE, exist_ok=True)
-    with open(os.path.join(CACHE, key + ".lock"), "w") as lock:
+    os.makedirs(cache_dir(), exist_ok=True)
+    with open(os.path.join(cache_dir(), key + ".lock"), "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         return _kept_or_measured(run_dir, header, netlist, vdd, data, vcm, key)
 
 
 def _kept_or_measured(run_dir, header, netlist, vdd, data, vcm, key):
     import json
-    path = os.path.join(CACHE, key + ".json")
+    path = os.path.join(cache_dir(), key + ".json")
     if os.path.isfile(path):
         with open(path) as f:
             kept = _unpack(json.load(f))
@@ -657,14 +733,16 @@ def _kept_or_measured(run_dir, header, netlist, vdd, data, vcm, key):
 
 # ---- Edge runs ---------------------------------------------------------------
 
-EDGE_AT = 100          # LO periods from the start to the edge, the driver settled
+EDGE_AT = 15           # LO periods from the start to the edge
 EDGE_DELAY = 125e-9    # s from the edge to the figure's window
 EDGE_WINDOW_LO = 100   # LO periods of the figure's window
-# Steps a LO period in the edge runs, the second on a collapse. The reference is rebuilt from
-# the output's first 7 LO harmonics, which the trapezoid rule integrates only on a fine step: at
-# 16 steps a LO period the output before the edge stood 20 dB under its own reconstruction.
+# Steps a LO period in the edge runs, the second on a collapse
 EDGE_DIVISIONS = (96, 97)
-BEFORE_LO = 20         # LO periods before the edge that give the settled waveform
+BEFORE_LO = 10         # LO periods before the edge that give the settled waveform
+# Points a LO period of the settled waveform, folded onto one period. Rebuilt from its first 7
+# LO harmonics instead, the output before the edge stood only 29 dB under its own rebuilding at
+# tt (37 dB with 15 harmonics); folded, 57 dB to 62 dB.
+FOLD_POINTS = 960
 STATE_MISS = 0.05      # each pair's difference before the edge against its solution, of its tone
 RISE = 50e-12          # s, the data's edge
 
@@ -685,45 +763,26 @@ def initial_state(dc, ac, phase_deg):
     return {n: dc[n] + (ac[n] * turn).real for n in PPF_NETS}
 
 
-def edge_deck(header, netlist, vdd, vcm, before, after, phase_deg, state, name, division):
-    """One data edge at EDGE_AT LO periods, the PPF started from its settled state."""
+def edge_deck(header, netlist, vdd, vcm, before, after, phase_deg, ppf_state, state, name,
+              division):
+    """One data edge at EDGE_AT LO periods, the PPF started from its settled state and every
+    other net from the free run's state at the data value before the edge."""
     t_edge = EDGE_AT * T_LO + SHIFT
     end = t_edge + EDGE_DELAY + EDGE_WINDOW_LO * T_LO + RISE
     tmax = T_LO / division
     data = pwl([(0, before * vdd), (t_edge, before * vdd), (t_edge + RISE, after * vdd),
                 (end, after * vdd)])
-    # The PPF's nets at their settled state, each RF net at its pair's common mode
-    start = dict(state)
-    for k, net in enumerate(RF_NETS):
-        pair = NETS[0:2] if k < 2 else NETS[2:4]
-        start[net] = (state[pair[0]] + state[pair[1]]) / 2
-    ic = " ".join("v(xdut.%s)=%.9g" % (n, v) for n, v in start.items())
+    ics = state_ic(state, "xdut", "out_p", "out_n")
+    ics.append(".ic " + " ".join("v(xdut.%s)=%.9g" % (n, v) for n, v in sorted(ppf_state.items())))
     saves = "v(out_p) v(out_n) " + " ".join("v(xdut.%s)" % n for n in NETS)
-    return """short form: a data edge from %d to %d
-.include %s
-.include %s
-Vdd vdd 0 %.6g
-Vsw vdd_sw 0 %.6g
-Vdata data 0 %s
-%s
-Vtp tone_p 0 sin(%.6g %.6g %.6g 0 0 %.9g)
-Vtn tone_n 0 sin(%.6g %.6g %.6g 0 0 %.9g)
-Xdut tone_p tone_n lo_ip lo_in lo_qp lo_qn data out_p out_n vdd vdd_sw 0 bfsk_upconv
-Clp out_p 0 100f
-Cln out_n 0 100f
-.ic %s
-.control
-set num_threads=1
-option klu
-save %s
-tran %.9e %.9e 0 %.9e
-option numdgt=12
-wrdata %s.dat %s
-.endc
-.end
-""" % (before, after, header, netlist, vdd, vdd, data, lo_sources(vdd, True), vcm, VTONE,
-       F_TONE, phase_deg, vcm, VTONE, F_TONE, phase_deg + 180, ic, saves, tmax, end, tmax,
-       name, saves)
+    body = ("Vdd vdd 0 %.6g\nVsw vdd_sw 0 %.6g\nVdata data 0 %s\n%s\n"
+            "Vtp tone_p 0 sin(%.6g %.6g %.6g 0 0 %.9g)\nVtn tone_n 0 sin(%.6g %.6g %.6g 0 0 %.9g)\n"
+            "%s\n%s" % (vdd, vdd, data, lo_sources(vdd, True), vcm, VTONE, F_TONE, phase_deg,
+                         vcm, VTONE, F_TONE, phase_deg + 180, top("dut"), "\n".join(ics)))
+    control = "option klu\nsave %s\ntran %.9e %.9e 0 %.9e\noption numdgt=12\nwrdata %s.dat %s" % (
+        saves, tmax, end, tmax, name, saves)
+    return deck("short form: a data edge from %d to %d" % (before, after), header, netlist, body,
+                control)
 
 
 def sideband_wave(time, short, phase_deg):
@@ -739,12 +798,21 @@ def sideband_wave(time, short, phase_deg):
     return out
 
 
-def lo_wave(time, phasors):
-    """The waveform of LO harmonic phasors (the zeroth the mean)."""
-    out = np.full_like(time, phasors[0].real)
-    for k in range(1, len(phasors)):
-        out += (phasors[k] * np.exp(2j * math.pi * k * F_LO * time)).real
-    return out
+def fold(time, y, a, periods):
+    """A waveform over whole LO periods from a, averaged onto one period of FOLD_POINTS points:
+    (a, the period's values)."""
+    a_, b_ = _inside(time, a, a + periods * T_LO)
+    if b_ - a_ < periods * T_LO * (1 - 1e-6):
+        raise CannotRun("the run holds no %d whole LO periods from %.4g s" % (periods, a))
+    grid = a + (np.arange(periods * FOLD_POINTS) + 0.5) * T_LO / FOLD_POINTS
+    return a, np.interp(grid, time, y).reshape(periods, FOLD_POINTS).mean(axis=0)
+
+
+def periodic_wave(time, folded):
+    """The folded period repeated over the given times."""
+    a, y = folded
+    index = ((time - a) % T_LO) / T_LO * FOLD_POINTS - 0.5
+    return np.interp(index, np.arange(FOLD_POINTS), y, period=FOLD_POINTS)
 
 
 def residual_dbc(time, out, reference, a, b):
@@ -760,8 +828,8 @@ def residual_dbc(time, out, reference, a, b):
 
 def edge_run(run_dir, header, netlist, vdd, vcm, short, before, after):
     """One edge run from data 'before' to 'after', the PPF started from the short form of
-    'before'. Returns the run's waveforms, its tone phase, and the LO harmonics of its settled
-    output before the edge with the short form's sidebands taken out."""
+    'before'. Returns the run's waveforms, its tone phase, and its settled output before the
+    edge with the short form's sidebands taken out, folded onto one LO period."""
     terms, dc, ac = short
     t_edge = EDGE_AT * T_LO + SHIFT
     phase = tone_phase_for_peak(ac, t_edge)
@@ -771,7 +839,8 @@ def edge_run(run_dir, header, netlist, vdd, vcm, short, before, after):
     for division in EDGE_DIVISIONS:
         try:
             ngspice(run_dir, name, edge_deck(header, netlist, vdd, vcm, before, after, phase,
-                                             initial_state(dc, ac, phase), name, division))
+                                             initial_state(dc, ac, phase), terms["state"], name,
+                                             division))
             break
         except CannotRun as err:
             if "timestep too small" not in str(err).lower() or division == EDGE_DIVISIONS[-1]:
@@ -780,9 +849,8 @@ def edge_run(run_dir, header, netlist, vdd, vcm, short, before, after):
     out = v[0] - v[1]
     a, b = t_edge - BEFORE_LO * T_LO, t_edge
 
-    # Each pair's difference before the edge against the solution it started from. The pairs'
-    # common mode is not checked: the charge of the LO's first edges leaves it about 9 mV high,
-    # and it returns only through the PPF, over microseconds, as in the long form's settling.
+    # Each pair's difference before the edge against the solution it started from; the pairs'
+    # common modes, which the sidebands hardly see, are not checked
     turn = cmath.exp(1j * math.radians(phase))
     w = 2 * math.pi * F_TONE
     for pos, neg in ((0, 1), (2, 3)):
@@ -793,21 +861,21 @@ def edge_run(run_dir, header, netlist, vdd, vcm, short, before, after):
             raise CannotRun("%s - %s of %s stands %.3g V off its solution before the edge, over "
                             "%.0f %% of its tone" % (NETS[pos], NETS[neg], name, miss,
                                                      100 * STATE_MISS))
-    settled = harmonics(time, out - sideband_wave(time, short, phase), a, b)
+    settled = fold(time, out - sideband_wave(time, short, phase), a, BEFORE_LO)
     return time, out, phase, settled
 
 
 def edges(run_dir, header, netlist, vdd, vcm, shorts):
     """Both edges, 1 to 0 and 0 to 1: the opposite-tone figure after each. shorts: {data:
-    (terms, dc, ac)}. Each run's settled output after its edge is the LO harmonics that the
-    other run shows before its own edge, at the same step as this run, with the sidebands of
-    the new data value at this run's tone phase."""
+    (terms, dc, ac)}. Each run's settled output after its edge is the LO-periodic output that
+    the other run shows before its own edge, at the same step as this run, with the sidebands
+    of the new data value at this run's tone phase."""
     runs = {(1, 0): edge_run(run_dir, header, netlist, vdd, vcm, shorts[1], 1, 0),
             (0, 1): edge_run(run_dir, header, netlist, vdd, vcm, shorts[0], 0, 1)}
     start = EDGE_AT * T_LO + SHIFT + EDGE_DELAY
     out = []
     for (before, after), (time, wave, phase, settled) in sorted(runs.items(), reverse=True):
         other = runs[(after, before)][3]
-        reference = lo_wave(time, other) + sideband_wave(time, shorts[after], phase)
+        reference = periodic_wave(time, other) + sideband_wave(time, shorts[after], phase)
         out.append(residual_dbc(time, wave, reference, start, start + EDGE_WINDOW_LO * T_LO))
     return out

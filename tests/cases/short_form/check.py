@@ -75,25 +75,30 @@ def case_consistency(change):
     return {"passed": 1}
 
 
-def copies_of(mixer_g, ppf_g, h, pumped, carrier, square=0.0):
-    """The six copies' output harmonics and currents from a model: harmonics C + H v plus an
-    even-order term square * (v_ip - v_in) (v_qp - v_qn) on the carrier, currents P + G v
-    with the LO running plus the PPF's own share, which alone is read bare."""
-    harm, currents, ppf = [], [], []
-    for levels in harmonic.copy_levels(0.25):
-        v = levels - 0.25
+def copies_of(mixer_g, ppf_g, h, pumped, carrier, square=0.0, scale=1.0, skew=0.0):
+    """The six copies' output harmonics, currents and levels from a model: harmonics C + H v
+    plus an even-order term square * (v_ip - v_in) (v_qp - v_qn) on the carrier, currents
+    P + G v with the LO running plus the PPF's own share, which alone is read bare. The nets
+    land at scale times the sources' steps about 0.25 V, as through the forcing resistors, and
+    skew moves each copy's levels off that pattern by its own few microvolts."""
+    harm, currents, ppf, levels = [], [], [], []
+    designed = harmonic.copy_levels(np.full(4, 0.25)) - 0.25
+    for c, steps in enumerate(designed):
+        v = scale * steps + skew * 1e-6 * np.array([c + 1, -2 * c, c * c, 3 - c])
         row = np.zeros(harmonic.HARMONICS + 1, dtype=complex)
         row[1] = carrier + square * (v[0] - v[1]) * (v[2] - v[3])
         harm.append(row + h @ v)
         own = ppf_g @ v
         currents.append(pumped + mixer_g @ v + own)
         ppf.append(own)
-    return harm, currents, ppf
+        levels.append(0.25 + v)
+    return harm, currents, ppf, levels
 
 
-def case_transfer():
-    """Terms recovered from a model with an even-order term on the carrier: H, the load
-    without the PPF's own conductance, and the pumped currents."""
+def case_transfer(scale="1", skew="0", square="50"):
+    """Terms recovered from a model, the nets at scale times the steps and skewed by skew
+    microvolts, with an even-order term on the carrier: H, the load without the PPF's own
+    conductance, and the pumped currents."""
     rng = np.random.default_rng(7)
     h = np.zeros((harmonic.HARMONICS + 1, 4), dtype=complex)
     h[1] = [2.0 + 0.1j, -2.0 - 0.1j, 0.1 - 2.0j, -0.1 + 2.0j]
@@ -102,12 +107,23 @@ def case_transfer():
                       [-0.075, 0.075, 0.42, -0.41], [0.075, -0.075, -0.41, 0.42]]) * 1e-3
     ppf = rng.normal(0, 5e-6, (4, 4))
     pumped = np.array([1.4e-6, -1.5e-6, 2.0e-6, -2.0e-6])
-    harm, currents, own = copies_of(mixer, ppf, h, pumped, 5e-3 + 1e-3j, square=50.0)
-    terms = harmonic.transfer(harm, currents, own)
+    harm, currents, own, levels = copies_of(mixer, ppf, h, pumped, 5e-3 + 1e-3j,
+                                            square=float(square), scale=float(scale),
+                                            skew=float(skew))
+    terms = harmonic.transfer(harm, currents, own, levels, np.full(4, 0.25))
     return {"h_err": float(np.max(np.abs(terms["H"] - h))),
             "y_err": float(np.max(np.abs(terms["Y"] - mixer))),
             "p_err": float(np.max(np.abs(terms["P"] - pumped))),
             "c_err": float(abs(terms["base"][1] - (5e-3 + 1e-3j)))}
+
+
+def case_flat_levels():
+    """Copies whose nets did not move with their sources cannot give slopes."""
+    h = np.zeros((harmonic.HARMONICS + 1, 4), dtype=complex)
+    harm, currents, own, levels = copies_of(np.eye(4) * 1e-3, np.zeros((4, 4)), h, np.zeros(4),
+                                            5e-3, scale=0.0)
+    harmonic.transfer(harm, currents, own, levels, np.full(4, 0.25))
+    return {"passed": 1}
 
 
 def case_change(size, where):
@@ -116,7 +132,8 @@ def case_change(size, where):
     h = np.zeros((harmonic.HARMONICS + 1, 4), dtype=complex)
     h[1] = [2.0, -2.0, 2.0j, -2.0j]
     g = np.eye(4) * 1e-3
-    early = harmonic.transfer(*copies_of(g, np.zeros((4, 4)), h, np.zeros(4), 5e-3))
+    origin = np.full(4, 0.25)
+    early = harmonic.transfer(*copies_of(g, np.zeros((4, 4)), h, np.zeros(4), 5e-3), origin)
     late_h = h.copy()
     carrier = 5e-3
     if where == "carrier":
@@ -126,7 +143,8 @@ def case_change(size, where):
         # size of the carrier
         late_h[1, 2] += float(size) * 5e-3 / (harmonic.STEP / 2)
         late_h[1, 3] -= float(size) * 5e-3 / (harmonic.STEP / 2)
-    late = harmonic.transfer(*copies_of(g, np.zeros((4, 4)), late_h, np.zeros(4), carrier))
+    late = harmonic.transfer(*copies_of(g, np.zeros((4, 4)), late_h, np.zeros(4), carrier),
+                             origin)
     return {"change": harmonic.change(early, late)}
 
 
@@ -147,6 +165,57 @@ def case_conditions(vdd, data, vcm):
     return {"vdd": vdd, "data": data, "vcm": vcm}
 
 
+def case_nets(path):
+    """The carried nets of a netlist: their count, and 1 where a PPF net or a port is among
+    them."""
+    carried = harmonic.carried_nets(path)
+    ports, devices = harmonic.cell_devices(path)
+    ppf = harmonic.ppf_nets(devices)
+    return {"carried": len(carried), "ppf": len(ppf),
+            "leak": int(any(n in ppf or n in ports for n in carried)),
+            "mixer_in": int("mod_ip" in carried), "ppf_out": int("ppf_ip" in ppf)}
+
+
+def case_lo(phase_turns):
+    """The four LO phases at a time, in turns of the LO period, as 0 or 1 of vdd: the pulse
+    sources' levels read from their parameters."""
+    t = float(phase_turns) * harmonic.T_LO
+    out = {}
+    for line in harmonic.lo_sources(1.0, True).splitlines():
+        name = line.split()[0][1:]
+        v1, v2, td, tr, tf, pw, per = [float(x.rstrip("p")) * (1e-12 if x.endswith("p") else 1)
+                                       for x in line.split("pulse(")[1].rstrip(")").split()]
+        x = (t - td) % per if t >= td else None
+        level = v1 if x is None or x >= tr + pw + tf else v2 if x >= tr else v1 + (v2 - v1) * x / tr
+        out[name] = level
+    return out
+
+
+def case_fold(periods, offset_ns="0"):
+    """A LO-periodic waveform with 14 ps edges on an uneven grid, folded over some periods and
+    repeated: its largest and rms error against the samples' own linear interpolation in
+    later periods, of its 0.6 V swing."""
+    t_lo = harmonic.T_LO
+    # The simulator's grid: 96 steps a period and extra points at each edge, the same in every
+    # period
+    rng = np.random.default_rng(3)
+    one = np.sort(np.concatenate([np.arange(96) / 96, 0.25 + rng.uniform(-0.01, 0.01, 12),
+                                  0.75 + rng.uniform(-0.01, 0.01, 12)]))
+    time = np.concatenate([(k + one) * t_lo for k in range(12)] + [[12 * t_lo]])
+
+    def wave(t):
+        phase = (t / t_lo) % 1
+        return 0.8 + 0.3 * np.tanh((phase - 0.25) * 80) - 0.3 * np.tanh((phase - 0.75) * 80) \
+            + 0.05 * np.cos(6 * math.pi * t / t_lo)
+    start = 1 * t_lo + float(offset_ns) * 1e-9
+    folded = harmonic.fold(time, wave(time), start, int(periods))
+    check = np.linspace(8 * t_lo, 11 * t_lo, 2001)
+    samples = np.interp(check, time, wave(time))
+    err = harmonic.periodic_wave(check, folded) - samples
+    return {"max_err": float(np.max(np.abs(err))) / 0.6,
+            "rms_err": float(np.sqrt(np.mean(err ** 2))) / 0.6}
+
+
 def case_wrdata(path, count):
     time, vectors = harmonic.read_wrdata(path, int(count))
     return {"rows": len(time), "vectors": len(vectors)}
@@ -160,7 +229,9 @@ def case_echo(path, kind):
 
 def main(argv):
     cases = {"rejection": case_rejection, "carrier": case_carrier,
-             "consistency": case_consistency, "transfer": case_transfer, "change": case_change, "origin": case_origin,
+             "consistency": case_consistency, "transfer": case_transfer, "flat": case_flat_levels,
+             "change": case_change, "origin": case_origin, "nets": case_nets, "lo": case_lo,
+             "fold": case_fold,
              "conditions": case_conditions, "wrdata": case_wrdata, "echo": case_echo}
     if len(argv) < 2 or argv[1] not in cases:
         sys.stderr.write(__doc__)

@@ -23,9 +23,9 @@ the guard-ring check of every primitive and of the whole block (`make check-guar
 short form of the sensitivity study (`make study-short`),
 `signoff run signoff/primitives.toml` and `signoff run signoff/bfsk_upconv.toml`, then prints
 `signoff/pending`. It fails when any test fails or when signoff ends in FAIL or ERROR. The
-up-converter's sideband and edge benches do not run there, for their run time (the
-up-converter's datasheet, section 8.4); `signoff run signoff/bfsk_upconv.toml -D form=short`
-runs their short form by harmonic transfer, with fault F2, outside CI.
+up-converter's sideband and edge benches run there in their short form by harmonic transfer,
+with fault F2 (the up-converter's datasheet, sections 8.3 to 8.8); `-D form=none` leaves them
+out of a `signoff run`.
 
 `make datasheet` runs what the datasheets quote outside CI: the PPF's nodal calculation, the
 ppf, driver and whole-block benches at the corner crossings (`signoff/crossings.toml`), and the
@@ -33,9 +33,9 @@ full sensitivity sweep and the mismatch study with their plots in doc/img (`make
 and `make study-mismatch`, which need matplotlib and, for the rows they compare with, the
 values of a `make test` run before them).
 `make sideband` runs the long forms of the sideband and edge benches (`signoff sim
-signoff/bfsk_upconv.toml sideband edge -D form=long`, each run about an hour of one core) and
-the short forms at the same points, and writes their comparison with the digest of the block's
-sources into `benches/short_form_record.json`. A test fails CI when the block or either form
+signoff/bfsk_upconv.toml sideband edge -D form=long`, each run about an hour of one core, an
+edge run about an hour and a half) and the short forms at the same points, and writes their
+comparison with the digest of the block's sources into `benches/short_form_record.json`. A test fails CI when the block or either form
 has changed since, so every such change runs `make sideband JOBS=N` again.
 
 `make bench` draws the gallery in one Magic session and prints cells per second, and
