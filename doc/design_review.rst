@@ -24,10 +24,11 @@ elsewhere, and low otherwise.
        period that a synthetic test allows, and the first tt sideband run timed once the block
        exists.
      - ``bash .ci/run`` timed on two cores (the README, section Times), with the sideband and
-       edge benches in their short form and fault F2 replayed: @CI_TIME@. The long form of the
-       sideband bench takes about an hour of one core a run at the step it needs; the short
-       form takes 2.1 minutes of one core a point and 2.3 to 2.4 minutes an edge run (the
-       up-converter's datasheet, section 8.4).
+       edge benches in their short form and fault F2 replayed: 2549 s on commit cfc4e87, of
+       which 1242 s on the rows and 957 s on the faults. The long form of the sideband bench
+       takes about an hour of one core a run at the step it needs; the short form takes 2.1
+       minutes of one core a point and 2.3 to 2.4 minutes an edge run (the up-converter's
+       datasheet, section 8.4).
    * - DR2, items that could not close their own rows
      - B1, B2 and B4 were measured on the whole block, so the PPF item could hold them only to
        schematics and F1 could not be caught in its own item.
@@ -255,12 +256,15 @@ elsewhere, and low otherwise.
      - medium
      - A record of the comparison with a digest of the block's sources, failed in CI when
        stale; the offsets solved from the pumped current; the common-mode ends, the carrier
-       and the edge figure in the comparison; the edge reference with the LO harmonics.
+       and the edge figure in the comparison; the edge reference with the LO-periodic output.
      - ``benches/post/compare_forms.py`` writes ``benches/short_form_record.json`` with the
        digest of the block's tables and cells, the generators and both forms, and
        ``tests/short_form.test`` record-digest fails when it is stale (record-stale fails an
        older record and a missing one). The offsets come from the solve with P and Y and
-       match the long form's within 0.02 mV (section 8.5).
+       match the long form's within 0.02 mV at the points read (section 8.5). The record holds
+       93 of 104 comparisons within their bounds. The PPF phase error misses at four slow_cold
+       points, where the long form's own fit leans on its unsettled tail, and seven edge
+       figures miss their 1 dB (sections 8.5 and 8.8). Open.
    * - DR22, ideal sources on the ``ppf_*`` nets short the ripple there
      - On ideal sources Y read 5 % high, A 0.4 dB low and the rejection 0.51 dB low at tt, data 1.
      - high

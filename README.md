@@ -108,6 +108,14 @@ Measured on this machine (Intel Xeon at 2.0 GHz) limited to two cores with `task
 - `make` from an empty build/ at commit 91b0dca, on 2026-12-21: 35.7 s wall. Then
   `tclsh tests/all.tcl` (271 tests): 148.7 s wall, of which `tests/block_sym.test` (18 tests,
   `signoff extract` of the five block cells included) takes 15 s to 18 s.
+- `bash .ci/run` in a fresh clone of commit cfc4e87 (71 cells and the whole block with the
+  sideband and edge benches in their short form, twelve points and eight edge runs; 350 Tcl
+  tests with the short form's, the ring, centroid and guard-ring checks, the sensitivity
+  study's short form, `signoff run` of both configurations with faults F1, F2 and F3, F2's
+  eight points replayed), on cores 0 and 1 while probe runs held up to three other cores in
+  its first ten minutes, on 2026-12-21: 2549 s wall (42.5 minutes), "488 passed, 0 failed".
+  In it `signoff run signoff/bfsk_upconv.toml` spent 1242 s on the rows and 957 s on the
+  faults.
 - `bash .ci/run` in a fresh clone of commit f8a6bfa (71 cells and the whole block, the sideband
   and edge benches left out as `form = "none"`; 334 Tcl tests with the short form's, the ring,
   centroid and guard-ring checks, the sensitivity study's short form, `signoff run` of both
@@ -127,11 +135,17 @@ Measured on this machine (Intel Xeon at 2.0 GHz) limited to two cores with `task
 - `make datasheet` at commit 88efdc7 (the PPF's calculation, 18 crossing runs, the full
   sensitivity sweep of 130 points and the mismatch study's 303 runs), limited to
   cores 0 and 1 while sideband runs held four other cores, on 2026-12-21: 351 s wall.
-- One point of the sideband bench's short form (a free run of one copy over 40 LO periods, six
-  copies over 70 at a 96th of a LO period, an operating point and the solve) in `signoff sim
-  signoff/bfsk_upconv.toml sideband -D form=short -j 3`, while other runs held the rest of the
-  eight cores (about twelve runs in all), on 2026-12-21: 12 to 14 minutes wall each. The same
-  point at a 192nd of a LO period outside signoff: 17 to 18 minutes.
+- The sideband and edge benches' short form, `signoff sim signoff/bfsk_upconv.toml sideband
+  edge -D form=short -j 6` on the uncommitted tree of commit cfc4e87 (twelve points and eight
+  edge runs), with one or two other runs beside it on the eight cores, on 2026-12-21: 8.4
+  minutes wall; a point took 2.1 minutes of one core and an edge run 2.3 to 2.4 minutes.
+  `signoff run signoff/bfsk_upconv.toml -j 6` on the same tree, its clean sideband points kept
+  from that run: 10.9 minutes wall, SIGNOFF PASS with faults F1, F2 and F3.
+- The same short form before commit cfc4e87 (six copies through RF chokes over 70 LO periods),
+  `-j 3` with about twelve runs on the eight cores: 12 to 14 minutes wall a point.
+- The edge bench's long form at a 48th of a LO period, `signoff sim signoff/bfsk_upconv.toml
+  edge -D form=long -j 4` with about ten runs on the eight cores, on 2026-12-21: 73 to 77
+  minutes a corner.
 - One run of the sideband bench's long form as a plain ngspice deck at slow_cold, data 1, with
   about ten runs side by side on the eight cores, on 2026-12-21: 26 minutes with the steps held
   to a 48th of a LO period and 54 minutes at a 96th.

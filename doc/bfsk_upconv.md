@@ -891,18 +891,39 @@ misses its 0.1 deg bound at four slow_cold points, by up to 0.064 deg at 0.35 V,
 form reads it 0.00 deg to 0.16 deg more negative at every point. The record holds 93 of 104
 comparisons within their bounds: these four and seven of the eight edge figures (section 8.8).
 
-The phase bias has a likely cause, not yet closed. The short form loads the PPF with Y taken
-at DC, but the mixers' input admittance at 500 kHz is not its DC value: in the long form's
-runs the tone at the modulator's outputs stands 0.38 deg (I) and -0.03 deg (Q) from that at
-the PPF's outputs at slow_cold, data 1, 0.35 V, and 3.07 deg and 3.05 deg at 0.15 V (fast_hot,
-data 1: 2.82 deg and 2.71 deg), where a resistive load would keep them in phase. The long runs
-also settle with a time constant of about 0.45 us (the output against itself 2 us later reads
--39 dBc from 1.0 us and -57 dBc from 1.85 us at slow_cold, data 1, 0.35 V). A slow pole in the
-mixers' load, which the copies' 16 LO periods neither follow nor see at the tone, fits both.
-Two more effects were measured and taken in: the solve now holds the mixers' input
-capacitance (the modulator powered, the LO low), which moved the phase error by +0.008 deg at
-tt and slow_cold, data 1; and the copies' currents and levels are integrated here rather than
-by ngspice's meas (section 8.3).
+The phase differences come from the long form's fit, not from a missing effect of the short
+form. The long runs are not settled when their 2 us window opens: the output against itself 2
+us later reads -39 dBc from 1.0 us and -57 dBc from 1.85 us at slow_cold, data 1, 0.35 V, a
+slow mode of about 0.45 us, and its tail in the PPF's outputs leans on the 500 kHz fit. Refitted
+on the same waveforms with a term exp(-t / 0.45 us) beside the constant (outside the project's
+scripts, the twelve long runs of the table), the PPF phase error moves by up to 0.17 deg and
+the short form then lies within 0.033 deg of it at every point:
+
+| corner, data, common mode | long, as fitted (deg) | long, with the slow term (deg) | short (deg) |
+|---|---|---|---|
+| tt, 0 | -0.941 | -0.975 | -0.997 |
+| tt, 1 | -0.893 | -0.923 | -0.915 |
+| slow hot, 0 | -0.226 | -0.305 | -0.324 |
+| slow hot, 1 | +0.421 | +0.338 | +0.338 |
+| slow cold, 0 | -0.440 | -0.528 | -0.541 |
+| slow cold, 1 | +0.281 | +0.170 | +0.172 |
+| fast hot, 0 | +0.236 | +0.218 | +0.185 |
+| fast hot, 1 | +0.192 | +0.184 | +0.189 |
+| slow cold, 0, 0.15 V | -0.149 | -0.221 | -0.241 |
+| slow cold, 1, 0.15 V | +0.060 | -0.016 | -0.009 |
+| slow cold, 0, 0.35 V | -0.565 | -0.727 | -0.712 |
+| slow cold, 1, 0.35 V | +0.507 | +0.336 | +0.343 |
+
+A linear drift term in place of the exponential moves the long figures by up to 0.09 deg more,
+so the long form's PPF phase is known to about 0.1 deg until its runs settle longer before the
+window; the rejection, wanted tone and carrier, fitted at the RF tones, do not see the tail.
+The record keeps the comparison as the project's scripts compute it, with the four misses.
+Two more effects were measured and taken into the short form: the solve holds the mixers'
+input capacitance (the modulator powered, the LO low), which moved the phase error by +0.008
+deg at tt and slow_cold, data 1; and the copies' currents and levels are integrated here
+rather than by ngspice's meas (section 8.3). A probe of the mixers' load at 9.53 MHz (one copy,
+its I pair driven through 1 kohm by 1 mV about the origin, slow_cold, data 1, 0.35 V) put the
+modulator's outputs 0.41 deg behind the PPF's, so the load holds no pole near the tone there.
 
 Earlier forms were compared the same way and not kept:
 
@@ -963,8 +984,8 @@ lines of commit a9fc9c6).
 | slow_cold | -33.1 / -33.7 | -33.4 / -33.5 |
 | fast_hot | -32.9 / -32.9 | -31.8 / -31.5 |
 
-Every point misses the row's 25 dB at both data values, so the row catches F2; CI runs the
-same replay.
+Every point misses the row's 25 dB at both data values, so the row catches F2. `bash .ci/run`
+on a fresh clone of commit cfc4e87 replayed it with the same eight figures.
 
 ### 8.8 Data edges
 
@@ -1049,8 +1070,8 @@ row is judged at both data values, both are given as data 0 / data 1.
 | `area` (um2) | at most 80000 | 57244 | | | | CI |
 
 Every binding row reads met. The short form's comparison with the long form misses the PPF
-phase error's 0.1 deg bound at four slow_cold points and the edge figure's 1 dB at seven edges
-(sections 8.5 and 8.8); both rows above hold margins far larger than those differences. The
+phase error's 0.1 deg bound at four slow_cold points, where the long form's own fit leans on
+its unsettled tail, and the edge figure's 1 dB at seven edges (sections 8.5 and 8.8); both rows above hold margins far larger than those differences. The
 stretch rows are listed below, from the same runs (section 8.8 for the edges).
 
 | stretch row | bound | tt | slow_hot | slow_cold | fast_hot | status |
@@ -1073,7 +1094,7 @@ The faults planted in copies of the project, and what catches each, are listed b
 |---|---|---|---|
 | F1 `ppf_half_resistor` | the output-stage resistor into `ppf_qn` halved, layout and schematic | row `ppf_phase`: -4.32 deg at tt | `signoff run signoff/bfsk_upconv.toml --only faults`, commit b367aa4 |
 | F3 `guard_ring_deleted` | the tap diffusion of `mod_invn`'s ring removed, layout only | `make check-guards`, naming `bfsk_upconv/modulator/mod_invn` | the same run |
-| F2 `mixer_iq_swap` | the mixers' I and Q inputs swapped, table and schematic | row `sideband`: -32.3 dB to -33.7 dB at every corner and data value in the short form | `signoff run signoff/bfsk_upconv.toml -j 6` on the uncommitted tree of the short form's commit (section 8.7), and CI |
+| F2 `mixer_iq_swap` | the mixers' I and Q inputs swapped, table and schematic | row `sideband`: -32.3 dB to -33.7 dB at every corner and data value in the short form | `bash .ci/run` on commit cfc4e87 (section 8.7) |
 
 ## 11. Studies
 
