@@ -113,8 +113,10 @@ elsewhere, and low otherwise.
        forms within 1 dB (commit a9fc9c6). Outside CI the long form reads -31.8 dBc to -40.2 dBc
        at the four corners, the 1-to-0 edge always the worse by 4.1 dB to 5.2 dB (``signoff sim
        signoff/bfsk_upconv.toml edge -D form=long``, the up-converter's datasheet, section 8.8).
-       The short form places each edge at a peak of Q from its own solution. In CI it waits on
-       ``bench:edge``.
+       The short form, which CI runs, places each edge at the peak of Q, from its own solution,
+       whose sign is that of the Q pair's DC offset: on the other peak the 1-to-0 edge read 3.2
+       dB to 3.8 dB cleaner (``tests/short_form.test`` peak-negative and peak-positive; section
+       8.8).
    * - DR10, modulator in the Q path only
      - With the LO running, a gate of R_on in Q only turns the I/Q phase by about 5 deg and drops
        rejection from 38 dB to 26-31 dB, while an AC bench with the LO frozen reads +1.4 deg
@@ -262,9 +264,9 @@ elsewhere, and low otherwise.
        ``tests/short_form.test`` record-digest fails when it is stale (record-stale fails an
        older record and a missing one). The offsets come from the solve with P and Y and
        match the long form's within 0.02 mV at the points read (section 8.5). The record holds
-       93 of 104 comparisons within their bounds. The PPF phase error misses at four slow_cold
-       points, where the long form's own fit leans on its unsettled tail, and seven edge
-       figures miss their 1 dB (sections 8.5 and 8.8). Open.
+       98 of 104 comparisons within their bounds. The PPF phase error misses at four slow_cold
+       points, where the long form's own fit leans on its unsettled tail, and two edge figures
+       miss their 1 dB by 0.3 dB and 0.8 dB (sections 8.5 and 8.8). Open.
    * - DR22, ideal sources on the ``ppf_*`` nets short the ripple there
      - On ideal sources Y read 5 % high, A 0.4 dB low and the rejection 0.51 dB low at tt, data 1.
      - high

@@ -154,6 +154,12 @@ test fold-short {a fold that runs past the end of the run cannot run} -body {
     lindex [case fold 12 0] 0
 } -result 3
 
+foreach {id offset result} {negative -5.3 -1.00 positive 5.3 1.00} {
+    test peak-$id "an edge falls at the peak of the Q pair's tone of the sign of its $offset mV offset" -body {
+        figure [case peak $offset] peak
+    } -result $result
+}
+
 test wrdata-missing {a missing waveform file cannot run} -body {
     lindex [case wrdata [file join $::root build tests no-such.dat] 2] 0
 } -result 3

@@ -733,7 +733,10 @@ def _kept_or_measured(run_dir, header, netlist, vdd, data, vcm, key):
 
 # ---- Edge runs ---------------------------------------------------------------
 
-EDGE_AT = 15           # LO periods from the start to the edge
+# LO periods from the start to the edge. A run started from the free run's state, whose tone
+# was held, settles for about 50 periods: with its data held, its output stood 36 dB under the
+# difference from its periods folded up to period 15 and 50 dB up to period 60 (tt, data 1).
+EDGE_AT = 60
 EDGE_DELAY = 125e-9    # s from the edge to the figure's window
 EDGE_WINDOW_LO = 100   # LO periods of the figure's window
 # Steps a LO period in the edge runs, the second on a collapse
@@ -751,10 +754,14 @@ def pwl(points):
     return "pwl(%s)" % " ".join("%.9e %.9e" % p for p in points)
 
 
-def tone_phase_for_peak(ac, t_peak):
-    """Tone phase (deg) that puts a peak of the PPF's Q difference at t_peak."""
+def tone_phase_for_peak(ac, dc, t_peak):
+    """Tone phase (deg) that puts a peak of the PPF's Q difference at t_peak, the peak of the
+    sign of the pair's DC offset. There the Q difference is largest, and so is the step that
+    the modulator's flip puts on the mixers' inputs: the offset of about 5 mV against a tone of
+    about 1 mV makes the other peak's edge read about 3.7 dB cleaner."""
     q = ac["ppf_qp"] - ac["ppf_qn"]
-    return math.degrees(-cmath.phase(q) - 2 * math.pi * F_TONE * t_peak)
+    turn = 0.0 if dc["ppf_qp"] - dc["ppf_qn"] >= 0 else math.pi
+    return math.degrees(-cmath.phase(q) + turn - 2 * math.pi * F_TONE * t_peak)
 
 
 def initial_state(dc, ac, phase_deg):
@@ -832,7 +839,7 @@ def edge_run(run_dir, header, netlist, vdd, vcm, short, before, after):
     edge with the short form's sidebands taken out, folded onto one LO period."""
     terms, dc, ac = short
     t_edge = EDGE_AT * T_LO + SHIFT
-    phase = tone_phase_for_peak(ac, t_edge)
+    phase = tone_phase_for_peak(ac, dc, t_edge)
     name = "edge%d%d" % (before, after)
     # ngspice's step can collapse on a LO edge late in the run ("timestep too small", seen at
     # tt at 16 and at 32 steps a period); the run is then made again with the next division

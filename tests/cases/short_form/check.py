@@ -216,6 +216,18 @@ def case_fold(periods, offset_ns="0"):
             "rms_err": float(np.sqrt(np.mean(err ** 2))) / 0.6}
 
 
+def case_peak(offset_mv):
+    """The PPF's Q difference at the edge time with the tone's phase for a peak, and its DC
+    offset of offset_mv: the tone's part there, in units of its amplitude."""
+    q = 1.1e-3 * cmath.exp(1j * math.radians(37.0))
+    ac = {"ppf_ip": 0, "ppf_in": 0, "ppf_qp": q / 2, "ppf_qn": -q / 2}
+    dc = {"ppf_qp": 0.25 + float(offset_mv) * 0.5e-3, "ppf_qn": 0.25 - float(offset_mv) * 0.5e-3}
+    t_edge = 60 * harmonic.T_LO + harmonic.SHIFT
+    phase = harmonic.tone_phase_for_peak(ac, dc, t_edge)
+    tone = (q * cmath.exp(1j * (math.radians(phase) + 2 * math.pi * harmonic.F_TONE * t_edge))).real
+    return {"peak": tone / abs(q)}
+
+
 def case_wrdata(path, count):
     time, vectors = harmonic.read_wrdata(path, int(count))
     return {"rows": len(time), "vectors": len(vectors)}
@@ -231,7 +243,7 @@ def main(argv):
     cases = {"rejection": case_rejection, "carrier": case_carrier,
              "consistency": case_consistency, "transfer": case_transfer, "flat": case_flat_levels,
              "change": case_change, "origin": case_origin, "nets": case_nets, "lo": case_lo,
-             "fold": case_fold,
+             "fold": case_fold, "peak": case_peak,
              "conditions": case_conditions, "wrdata": case_wrdata, "echo": case_echo}
     if len(argv) < 2 or argv[1] not in cases:
         sys.stderr.write(__doc__)

@@ -140,7 +140,9 @@ Measured on this machine (Intel Xeon at 2.0 GHz) limited to two cores with `task
   edge runs), with one or two other runs beside it on the eight cores, on 2026-12-21: 8.4
   minutes wall; a point took 2.1 minutes of one core and an edge run 2.3 to 2.4 minutes.
   `signoff run signoff/bfsk_upconv.toml -j 6` on the same tree, its clean sideband points kept
-  from that run: 10.9 minutes wall, SIGNOFF PASS with faults F1, F2 and F3.
+  from that run: 10.9 minutes wall, SIGNOFF PASS with faults F1, F2 and F3. The edge runs,
+  later started 60 LO periods before their edge (274 periods), took 2.7 to 3.0 minutes of one
+  core each with four side by side (`signoff sim ... edge -D form=short -j 4`).
 - The same short form before commit cfc4e87 (six copies through RF chokes over 70 LO periods),
   `-j 3` with about twelve runs on the eight cores: 12 to 14 minutes wall a point.
 - The edge bench's long form at a 48th of a LO period, `signoff sim signoff/bfsk_upconv.toml

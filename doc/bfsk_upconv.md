@@ -846,11 +846,13 @@ yet; the mixer's own bench holds the same two figures against them within 0.2 dB
 (section 5).
 
 `signoff sim signoff/bfsk_upconv.toml sideband edge -D form=short -j 6` ran the twelve points
-and the four corners' edge runs in 8.4 minutes wall on the uncommitted tree of this commit,
+and the four corners' edge runs in 8.4 minutes wall on the uncommitted tree of commit cfc4e87,
 with one or two other runs beside them on the eight cores (2026-12-21). A point took 2.1
 minutes of one core (the free run over 40 LO periods of one copy, the six copies over 16, the
 operating point and the solve) and an edge run of one copy over 229 LO periods 2.3 to 2.4
-minutes, about 44 minutes of one core in all. CI runs the short form with fault F2 (section 8.7); its time is in the README,
+minutes, about 44 minutes of one core in all. The edge runs now start 60 LO periods before
+their edge, 274 periods in all, and `signoff sim ... edge -D form=short -j 4` on the tree of
+this commit, its points kept, took 2.7 to 3.0 minutes of one core a run. CI runs the short form with fault F2 (section 8.7); its time is in the README,
 section Times. The driver's tail mirror was redrawn for the count with one 10 um gate a unit
 in one row, which takes the block from 130 to 103 MOS devices; the driver cell passes drc, lvs
 and pex and its area falls from 8284 um2 to 7994 um2.
@@ -864,10 +866,11 @@ Q phasors within 0.1 dB and 0.2 deg. The differences (short less long) are liste
 long form ran at a 96th of a LO period: seven points with `signoff sim signoff/bfsk_upconv.toml
 sideband -D form=long --at data=0,1` on commit f8a6bfa, fast_hot at data 1 with `--corner
 fast_hot --at data=1` and the four common-mode points with `--corner slow_cold --at
-vcm=0.15,0.35 --at data=0,1` on the uncommitted tree of this commit, whose block is the same (the
+vcm=0.15,0.35 --at data=0,1` on the uncommitted tree of commit cfc4e87, whose block is the same (the
 fast_hot run's fit was started by hand after its `signoff sim` was stopped on the next point).
 The short form ran with `signoff sim signoff/bfsk_upconv.toml sideband edge -D form=short` on
-the uncommitted tree of this commit. `benches/short_form_record.json` keeps the comparison
+the uncommitted tree of commit cfc4e87, its edges again with `signoff sim ... edge -D
+form=short` on the tree of this commit. `benches/short_form_record.json` keeps the comparison
 with the digest of the block's sources and both forms (`benches/post/compare_forms.py record`).
 
 | corner, data, common mode | rejection, long / short (dB) | difference (dB) | wanted (dB) | carrier (dB) | PPF phase (deg) | I phasor (dB / deg) | Q phasor (dB / deg) |
@@ -888,8 +891,9 @@ with the digest of the block's sources and both forms (`benches/post/compare_for
 At every point the rejection lies within 0.28 dB, the wanted tone within 0.04 dB, the carrier
 within 0.02 dB and the PPF outputs' phasors within 0.03 dB and 0.19 deg. The PPF phase error
 misses its 0.1 deg bound at four slow_cold points, by up to 0.064 deg at 0.35 V, and the short
-form reads it 0.00 deg to 0.16 deg more negative at every point. The record holds 93 of 104
-comparisons within their bounds: these four and seven of the eight edge figures (section 8.8).
+form reads it 0.00 deg to 0.16 deg more negative at every point. The record holds 98 of 104
+comparisons within their bounds: the misses are these four and two of the eight edge figures
+(section 8.8).
 
 The phase differences come from the long form's fit, not from a missing effect of the short
 form. The long runs are not settled when their 2 us window opens: the output against itself 2
@@ -943,7 +947,7 @@ Earlier forms were compared the same way and not kept:
 ### 8.6 Results at the corners
 
 The short form's figures at the four corners are listed below (`signoff sim
-signoff/bfsk_upconv.toml sideband edge -D form=short`, the uncommitted tree of this commit).
+signoff/bfsk_upconv.toml sideband edge -D form=short`, the uncommitted tree of commit cfc4e87).
 
 | corner | rejection, data 0 / 1 (dB) | wanted, data 0 / 1 (mV) | carrier (dBc) | PPF phase error, data 0 / 1 (deg) | tail margin (mV) | Vbc (V) | window change, data 0 / 1 |
 |---|---|---|---|---|---|---|---|
@@ -973,7 +977,7 @@ that the short form sees it: the extracted F2 copy joins the PPF's Q pair to the
 (section 8.4), and the algebra turns the rejection over. Signoff replays it in a copy of the
 tree, and its clean replay reads the clean points that the run already kept (section 8.3).
 The replay's figures are listed below, from `signoff run signoff/bfsk_upconv.toml -j 6` on the
-uncommitted tree of this commit (SIGNOFF PASS, faults 3 of 3, 10.9 minutes wall), with the
+uncommitted tree of commit cfc4e87 (SIGNOFF PASS, faults 3 of 3, 10.9 minutes wall), with the
 long form's replay at a 16th of a LO period beside them (commit 790dc44 with the bench's save
 lines of commit a9fc9c6).
 
@@ -1000,47 +1004,55 @@ divides the rms by that of the settled copy. It also reports the first start, mo
 period at a time, from which every window stays under -20 dBc.
 
 The short form (`benches/edge_short.py`) runs each edge in its own run of one copy, 1 to 0 and
-0 to 1, each 229 LO periods at a 96th of a LO period. Every net but the PPF's starts from the
+0 to 1, each 274 LO periods at a 96th of a LO period. Every net but the PPF's starts from the
 free run's state at the old data value, and the PPF's nets from the short form's DC and AC
-solution there (`.ic`, without uic), with the tone's phase set so that the edge falls at a peak
-of the Q pair 15 LO periods in. The run fails when either pair's difference stands more than
-5 % of its tone off the solution over the 10 LO periods before the edge. The settled output
-after an edge is the other run's output over its 10 periods before its own edge, with the
-short form's sidebands of that data value taken out, folded onto one LO period (960 points),
-repeated, and with the sidebands of the new data value put back at this run's tone phase; the
-figure is the same rms ratio over the same window. Both edges in one run, as the plan has
-them, would need the second edge at a peak of Q about a microsecond after the first, which
-costs more than the two runs.
+solution there (`.ic`, without uic). The edge falls 60 LO periods in, at the peak of the Q
+pair's tone whose sign is that of the pair's DC offset before the edge. There the Q difference
+is largest, about 5 mV of offset and 1 mV of tone, and so is the step that the modulator's flip
+puts on the mixers' inputs. The run fails when either pair's difference stands more than 5 % of
+its tone off the solution over the 10 LO periods before the edge. The settled output after an
+edge is the other run's output over its 10 periods before its own edge, with the short form's
+sidebands of that data value taken out, folded onto one LO period (960 points), repeated, and
+with the sidebands of the new data value put back at this run's tone phase. The figure is the
+same rms ratio over the same window. Both edges in one run, as the plan has them, would need
+the second edge at a peak of Q about a microsecond after the first, which costs more than the
+two runs.
 
 The figures are listed below: the long form at a 16th of a LO period (`signoff sim
 signoff/bfsk_upconv.toml edge -D form=long`, commit f8a6bfa) and at a 48th (the same on the
-uncommitted tree of this commit, whose block is the same), and the short form (`signoff sim
-... sideband edge -D form=short`, the uncommitted tree of this commit).
+uncommitted tree of commit cfc4e87, whose block is the same), and the short form (`signoff sim
+signoff/bfsk_upconv.toml edge -D form=short`, the tree of this commit).
 
 | corner | long, a 16th: 1 to 0 / 0 to 1 (dBc) | long, a 48th | short | short less long (a 48th) |
 |---|---|---|---|---|
-| tt | -33.3 / -38.5 | -33.7 / -39.5 | -36.9 / -35.5 | -3.2 / +4.0 |
-| slow hot | -35.6 / -40.2 | -35.5 / -41.7 | -37.7 / -36.1 | -2.2 / +5.6 |
-| slow cold | -34.8 / -39.6 | -34.7 / -41.1 | -33.3 / -30.3 | +1.4 / +10.8 |
-| fast hot | -31.8 / -35.9 | -32.0 / -36.1 | -35.0 / -35.4 | -3.0 / +0.8 |
+| tt | -33.3 / -38.5 | -33.7 / -39.5 | -33.8 / -41.3 | -0.1 / -1.8 |
+| slow hot | -35.6 / -40.2 | -35.5 / -41.7 | -34.7 / -42.1 | +0.8 / -0.4 |
+| slow cold | -34.8 / -39.6 | -34.7 / -41.1 | -33.9 / -41.9 | +0.7 / -0.8 |
+| fast hot | -31.8 / -35.9 | -32.0 / -36.1 | -32.0 / -37.4 | -0.0 / -1.3 |
 
-The long form moved by at most 1.5 dB from a 16th to a 48th. The short form misses the
-comparison's 1 dB at every edge but fast_hot's 0 to 1, by up to 10.8 dB (slow_cold, 0 to 1),
-and reads the stretch row's -20 dBc met everywhere (-30.3 dBc at worst). What was found:
+Six of the eight edges lie within the comparison's 1 dB; the 0 to 1 edges at tt and fast_hot
+read 1.8 dB and 1.3 dB cleaner in the short form. The long form moved by at most 1.5 dB from a
+16th to a 48th, and its 0 to 1 figures each moved the same way, cleaner with the finer step,
+which would close part of that gap; it was not run at a 96th (about two and a half hours a
+corner). The stretch row's -20 dBc reads met everywhere (-32.0 dBc at worst). Three changes
+brought the short form there, each found on the tt runs:
 
-- Rebuilt from its first 7 LO harmonics, as before, the settled output stood only 29 dB (1 to
-  0) and 31 dB under the run's own output before the edge at tt, which set a floor near the
-  figures (-30.2 dBc and -28.5 dBc then). Folded onto one period it stands 57 dB to 62 dB
-  under.
-- With the settled output taken from a third run at tt, at the new data value from the start
-  and at the edge run's tone phase, the figures read -37.4 dBc and -41.9 dBc, 3.7 dB better
-  and 2.4 dB worse than the long form's. So the folded reference accounts for part of the 0 to
-  1 difference, and the rest lies in the runs' start: the long runs settle with a time
-  constant of about 0.45 us (section 8.5), and the short form's state after 40 LO periods and
-  its DC and AC solution need not hold that slow mode where the long run's 2.57 us do.
-- The step collapse of earlier revisions ("timestep too small" on a LO edge at slow_hot and
-  slow_cold) did not recur with the runs started from the free run's state and the LO
-  periodic from the start.
+- The reference. Rebuilt from its first 7 LO harmonics, as in the earlier form, the settled
+  output stood only 29 dB and 31 dB under the run's own output before the edge, which set a
+  floor near the figures (-30.2 dBc and -28.5 dBc then). Folded onto one period it stands 57 dB
+  to 62 dB under.
+- The start. Started from the free run's state, whose tone was held, a run settles for about
+  50 LO periods: with its data held, its output stood 36 dB under the difference from its own
+  periods folded up to period 15, and 50 dB up to period 60. The edges now fall at period 60
+  (-37.5 dBc and -41.1 dBc at tt, against -36.9 dBc and -35.5 dBc at period 15).
+- The peak. The Q pair's DC offset (-5.3 mV at data 1, +5.3 mV at data 0) adds to the tone's
+  peak of its own sign and takes from the other. The long form's edges fall on the peaks of the
+  offset's sign, and the short form's fell on positive peaks, which read the 1 to 0 edge, at a
+  negative offset, 3.2 dB to 3.8 dB cleaner at every corner.
+
+The step collapse of earlier revisions ("timestep too small" on a LO edge at slow_hot and
+slow_cold) did not recur with the runs started from the free run's state and the LO periodic
+from the start.
 
 Every window of 100 LO periods (109 ns) that starts 7 ns or more after either edge reads under
 -20 dBc in the long form, so the output is clean within about 0.12 us of an edge, measured this
@@ -1071,7 +1083,7 @@ row is judged at both data values, both are given as data 0 / data 1.
 
 Every binding row reads met. The short form's comparison with the long form misses the PPF
 phase error's 0.1 deg bound at four slow_cold points, where the long form's own fit leans on
-its unsettled tail, and the edge figure's 1 dB at seven edges (sections 8.5 and 8.8); both rows above hold margins far larger than those differences. The
+its unsettled tail, and the edge figure's 1 dB at two edges (sections 8.5 and 8.8); both rows above hold margins far larger than those differences. The
 stretch rows are listed below, from the same runs (section 8.8 for the edges).
 
 | stretch row | bound | tt | slow_hot | slow_cold | fast_hot | status |
@@ -1079,7 +1091,7 @@ stretch rows are listed below, from the same runs (section 8.8 for the edges).
 | `area_stretch` (um2) | at most 40000 | 57244 | | | | missed |
 | `output_level` (mV) | at least 10 | 2.16 | 1.37 | 1.64 | 2.62 | missed |
 | `carrier_feedthrough` (dBc) | at most -20 | +17.7 | +17.8 | +17.8 | +17.6 | missed |
-| `edge_settling` (dBc, 1 to 0 / 0 to 1) | at most -20 | -36.9 / -35.5 | -37.7 / -36.1 | -33.3 / -30.3 | -35.0 / -35.4 | met (short form; the long form at a 48th of a LO period reads -33.7 / -39.5, -35.5 / -41.7, -34.7 / -41.1, -32.0 / -36.1) |
+| `edge_settling` (dBc, 1 to 0 / 0 to 1) | at most -20 | -33.8 / -41.3 | -34.7 / -42.1 | -33.9 / -41.9 | -32.0 / -37.4 | met (short form; the long form at a 48th of a LO period reads -33.7 / -39.5, -35.5 / -41.7, -34.7 / -41.1, -32.0 / -36.1) |
 
 The project's own rows (the modulator's, the mixer's and the driver's) and their figures are in
 sections 4 to 6. The ppf bench was also run at the six corner crossings outside CI (section 3.5),
