@@ -783,7 +783,7 @@ bench and signoff's clean replay of a fault, which runs in a copy of the tree, r
 already run instead of running it again.
 
 How the copies are fed and started was chosen by runs at tt, data 1 on the extracted top of
-this commit, outside signoff, with the solve's modulator then unpowered, read against the long
+commit cfc4e87, outside signoff, with the solve's modulator then unpowered, read against the long
 form's 34.25 dB:
 
 | copies fed through | started from | LO periods | rejection (dB) | PPF phase error (deg) | settled to 2e-4 |
@@ -795,15 +795,15 @@ form's 34.25 dB:
 | 1 kohm | the free run's state | 12 | 34.39 | -0.924 | after 8 periods |
 
 The chokes ring with the nets' capacitance (about 1.3 pF a net to ground, from the ring's
-period and decay) for tens of LO periods, whatever their start, and sources alone short the PPF's outputs at the LO, which read
-the rejection 0.9 dB low and the phase error 0.3 deg off. With 1 kohm the copies settle within
-about 8 LO periods; they run 16, and the two windows hold an even count of periods each,
-because at fast_hot the output holds 15 uV at half the LO's frequency (tt: 1.9 uV), which moved
-the carrier of 3-period windows by 1.5e-4 of itself and falls out of even ones (4-period
-windows read 1.1e-5 there). The mean currents and levels are integrated here because ngspice's own
-means (meas AVG) differed from that by up to 0.3 % on a current whose switching spikes fall in
-the window, and its echo prints six digits; through the load's I-Q coupling that moved the
-phase error by 0.04 deg.
+period and decay) for tens of LO periods, whatever their start. Sources alone short the PPF's
+outputs at the LO, which read the rejection 0.9 dB low and the phase error 0.3 deg off. With 1
+kohm the copies settle within about 8 LO periods. They run 16, and each of the two windows
+holds an even count of periods, because at fast_hot the output holds 15 uV at half the LO's
+frequency (tt: 1.9 uV), which moved the carrier of 3-period windows by 1.5e-4 of itself and
+falls out of even ones (4-period windows read 1.1e-5 there). The mean currents and levels are
+integrated here because ngspice's own means (meas AVG) differed from that by up to 0.3 % on a
+current whose switching spikes fall in the window, and its echo prints six digits. Through the
+load's I-Q coupling that moved the phase error by 0.04 deg.
 
 ### 8.4 Checks, tests and run time
 
@@ -831,6 +831,8 @@ phase error by 0.04 deg.
 - A LO-periodic output with 14 ps edges, folded over 10 periods or 4 from a shifted start,
   repeats within 0.5 % of its swing at the edges and 0.05 % rms; a fold past the run's end
   fails.
+- An edge falls at the peak of the Q pair's tone whose sign is that of the pair's DC offset,
+  for an offset of either sign.
 - Missing or garbled run conditions, waveform files and echo lines fail.
 - The extracted top joins the PPF's Q pair, through the modulator, to the mixer driven by
   `lo_ip` and `lo_in`, and the extracted copy with fault F2 built joins it to the mixer of
