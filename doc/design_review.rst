@@ -24,8 +24,8 @@ elsewhere, and low otherwise.
        period that a synthetic test allows, and the first tt sideband run timed once the block
        exists.
      - ``bash .ci/run`` timed on two cores (the README, section Times), with the sideband and
-       edge benches in their short form and fault F2 replayed: 2549 s on commit cfc4e87, of
-       which 1242 s on the rows and 957 s on the faults. The long form of the sideband bench
+       edge benches in their short form and fault F2 replayed: 2501 s on commit 3bdf860, of
+       which 1195 s on the rows and 893 s on the faults. The long form of the sideband bench
        takes about an hour of one core a run at the step it needs; the short form takes 2.1
        minutes of one core a point and 2.3 to 2.4 minutes an edge run (the up-converter's
        datasheet, section 8.4).

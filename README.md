@@ -108,6 +108,10 @@ Measured on this machine (Intel Xeon at 2.0 GHz) limited to two cores with `task
 - `make` from an empty build/ at commit 91b0dca, on 2026-12-21: 35.7 s wall. Then
   `tclsh tests/all.tcl` (271 tests): 148.7 s wall, of which `tests/block_sym.test` (18 tests,
   `signoff extract` of the five block cells included) takes 15 s to 18 s.
+- `bash .ci/run` in a fresh clone of commit 3bdf860 (as cfc4e87 below, the edge runs started 60
+  LO periods before their edge; 352 Tcl tests), on cores 0 and 1 while a long sideband run
+  held one other core for most of it, on 2026-12-21: 2501 s wall (41.7 minutes), "490 passed, 0 failed", `signoff run
+  signoff/bfsk_upconv.toml` spending 1195 s on the rows and 893 s on the faults.
 - `bash .ci/run` in a fresh clone of commit cfc4e87 (71 cells and the whole block with the
   sideband and edge benches in their short form, twelve points and eight edge runs; 350 Tcl
   tests with the short form's, the ring, centroid and guard-ring checks, the sensitivity

@@ -920,10 +920,15 @@ the short form then lies within 0.033 deg of it at every point:
 | slow cold, 0, 0.35 V | -0.565 | -0.727 | -0.712 |
 | slow cold, 1, 0.35 V | +0.507 | +0.336 | +0.343 |
 
-A linear drift term in place of the exponential moves the long figures by up to 0.09 deg more,
-so the long form's PPF phase is known to about 0.1 deg until its runs settle longer before the
-window; the rejection, wanted tone and carrier, fitted at the RF tones, do not see the tail.
-The record keeps the comparison as the project's scripts compute it, with the four misses.
+A linear drift term in place of the exponential moves the long figures by up to 0.09 deg more.
+One long run settled longer confirms it: the comparison's long run at slow_cold, data 1, 0.35
+V, its deck run again by ngspice outside signoff with the window moved to 4 us to 6 us (50
+minutes of one core), reads the phase error 0.358 deg instead of 0.507 deg, 0.016 deg from
+the short form's 0.343 deg, and its drift-term refits agree within 0.03 deg. The same run reads
+the rejection 34.11 dB instead of 33.83 dB, 0.06 dB over the short form's 34.04 dB, so the
+long form's 2 us of settling also leaves about 0.3 dB on the rejection there. The record keeps
+the comparison as the project's scripts compute it, with the four misses; the long form's
+settling is to be lengthened and the comparison made again.
 Two more effects were measured and taken into the short form: the solve holds the mixers'
 input capacitance (the modulator powered, the LO low), which moved the phase error by +0.008
 deg at tt and slow_cold, data 1; and the copies' currents and levels are integrated here
