@@ -58,7 +58,7 @@ RUN_LO = 16            # LO periods of the copies' run
 # holds 15 uV at half the LO's frequency, which moved the carrier of windows of 3 periods by
 # 1.5e-4 of itself and falls out of even ones
 WINDOW_LO = 4
-HARMONICS = 7          # LO harmonics kept, 16 points a period in the edge reference
+HARMONICS = 7          # LO harmonics kept in H and the sidebands
 CONSISTENCY = 2e-4     # largest change between the two windows, of the baseline carrier
 FREE_LO = 40           # LO periods of the free run that finds the origin and the state
 FREE_WINDOW_LO = 10    # LO periods averaged at its end
@@ -212,14 +212,11 @@ def carried_nets(netlist):
 
 def state_ic(state, instance, out_p, out_n):
     """.ic lines that start one copy of the top from a state: its inner nets and outputs."""
+    outputs = dict(zip(PORTS_TO_TOP, (out_p, out_n)))
     values = []
     for net, value in sorted(state.items()):
-        if net == "out_p":
-            values.append("v(%s)=%.9g" % (out_p, value))
-        elif net == "out_n":
-            values.append("v(%s)=%.9g" % (out_n, value))
-        else:
-            values.append("v(%s.%s)=%.9g" % (instance, net, value))
+        node = outputs.get(net, "%s.%s" % (instance, net))
+        values.append("v(%s)=%.9g" % (node, value))
     return [".ic " + " ".join(values[i:i + 8]) for i in range(0, len(values), 8)]
 
 
@@ -247,12 +244,15 @@ def lo_sources(vdd, running, level=0.0):
     return "\n".join(lines)
 
 
-def supplies(vdd, data, bare=False):
-    """Supplies and data. Bare, the modulator's supply and data are held at 0 V, so every
-    switch between the PPF and the mixers is off and the PPF's outputs see the PPF, their
-    wiring and those switches' own capacitance."""
-    return "Vdd vdd 0 %.6g\nVsw vdd_sw 0 %.6g\nVdata data 0 %.6g" % (
-        vdd, 0 if bare else vdd, 0 if bare else data * vdd)
+def supplies(vdd, data, bare=False, data_source=None):
+    """Supplies and data, the data held at its value or driven by data_source. Bare, the
+    modulator's supply and data are held at 0 V, so every switch between the PPF and the mixers
+    is off and the PPF's outputs see the PPF, their wiring and those switches' own
+    capacitance."""
+    if data_source is None:
+        data_source = "%.6g" % (0 if bare else data * vdd)
+    return "Vdd vdd 0 %.6g\nVsw vdd_sw 0 %.6g\nVdata data 0 %s" % (
+        vdd, 0 if bare else vdd, data_source)
 
 
 def tone_dc(vcm):
@@ -782,10 +782,11 @@ def edge_deck(header, netlist, vdd, vcm, before, after, phase_deg, ppf_state, st
     ics = state_ic(state, "xdut", "out_p", "out_n")
     ics.append(".ic " + " ".join("v(xdut.%s)=%.9g" % (n, v) for n, v in sorted(ppf_state.items())))
     saves = "v(out_p) v(out_n) " + " ".join("v(xdut.%s)" % n for n in NETS)
-    body = ("Vdd vdd 0 %.6g\nVsw vdd_sw 0 %.6g\nVdata data 0 %s\n%s\n"
+    body = ("%s\n%s\n"
             "Vtp tone_p 0 sin(%.6g %.6g %.6g 0 0 %.9g)\nVtn tone_n 0 sin(%.6g %.6g %.6g 0 0 %.9g)\n"
-            "%s\n%s" % (vdd, vdd, data, lo_sources(vdd, True), vcm, VTONE, F_TONE, phase_deg,
-                         vcm, VTONE, F_TONE, phase_deg + 180, top("dut"), "\n".join(ics)))
+            "%s\n%s" % (supplies(vdd, before, data_source=data), lo_sources(vdd, True), vcm,
+                         VTONE, F_TONE, phase_deg, vcm, VTONE, F_TONE, phase_deg + 180,
+                         top("dut"), "\n".join(ics)))
     control = "option klu\nsave %s\ntran %.9e %.9e 0 %.9e\noption numdgt=12\nwrdata %s.dat %s" % (
         saves, tmax, end, tmax, name, saves)
     return deck("short form: a data edge from %d to %d" % (before, after), header, netlist, body,

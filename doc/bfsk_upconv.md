@@ -869,7 +869,7 @@ long form ran at a 96th of a LO period: seven points with `signoff sim signoff/b
 sideband -D form=long --at data=0,1` on commit f8a6bfa, fast_hot at data 1 with `--corner
 fast_hot --at data=1` and the four common-mode points with `--corner slow_cold --at
 vcm=0.15,0.35 --at data=0,1` on the uncommitted tree of commit cfc4e87, whose block is the same (the
-fast_hot run's fit was started by hand after its `signoff sim` was stopped on the next point).
+fast_hot run's fit was run from the command line after its `signoff sim` was stopped on the next point).
 The short form ran with `signoff sim signoff/bfsk_upconv.toml sideband edge -D form=short` on
 the uncommitted tree of commit cfc4e87, its edges again with `signoff sim ... edge -D
 form=short` on the tree of this commit. `benches/short_form_record.json` keeps the comparison
