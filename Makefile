@@ -176,8 +176,9 @@ datasheet: all study-full study-mismatch
 
 # Outside CI: the long forms of the sideband and edge benches at every point of their rows, the
 # short forms at the same points, and their comparison, kept in benches/short_form_record.json
-# with the digest of what the block and both forms are built from. A long sideband run takes
-# about an hour of one core and a long edge run about an hour and a half.
+# with the digest of what the block and both forms are built from. A long sideband run of 6 us
+# took 73 to 80 minutes, eleven to fourteen runs on eight cores, and a long edge run about an
+# hour and a half.
 JOBS      ?= 2
 LONG_OUT  := build/sideband/long
 SHORT_OUT := build/sideband/short

@@ -32,25 +32,28 @@ Xcopy dcopy gcopy 0 0 sg13_lv_nmos w=10u l=0.5u ng=1
 set num_threads=1
 option klu
 
-* The slowest pole is the PPF's first stage at 408 kHz (0.39 us): 2 us settle five of its
-* time constants, then a 2 us window of whole periods (1831, 1829 and 1830 LO cycles). The
-* waveforms are written at 16 points a LO period, which keeps the LO's folded images off the
-* fitted bins. The simulator's steps are held to a 96th of a LO period: at slow_cold, data 1
-* the rejection read 34.12, 35.06 and 34.84 dB at a 16th, a 48th and a 96th (the
-* up-converter's datasheet, section 8.2). A run takes about an hour of one core.
+* The block settles with a slow mode of about 0.45 us (the output against itself 2 us later
+* reads -39 dBc from 1.0 us and -57 dBc from 1.85 us at slow_cold, data 1, 0.35 V): 4 us
+* settle nine of its time constants, then a 2 us window of whole periods (1831, 1829 and 1830
+* LO cycles). After 2 us of settling the PPF phase error read up to 0.17 deg off (the
+* up-converter's datasheet, section 8.5). The waveforms are written at 16 points a LO period,
+* which keeps the LO's folded images off the fitted bins. The simulator's steps are held to a
+* 96th of a LO period: at slow_cold, data 1 the rejection read 34.12, 35.06 and 34.84 dB at a
+* 16th, a 48th and a 96th (the up-converter's datasheet, section 8.2). A run took 73 to 80
+* minutes with eleven to fourteen runs on eight cores.
 * Looser settings were tried at tt and not kept: an LO drawn as a B-source without
 * breakpoints, stepped at 68 ps, and trtol=50 each moved the rejection by 2.8 dB or more.
 save v(out_p) v(out_n) v(xdut.tail) v(xdut.bias) @n.xcopy.nsg13_lv_nmos[vdss]
 save v(xdut.ppf_ip) v(xdut.ppf_in) v(xdut.ppf_qp) v(xdut.ppf_qn)
 save v(xdut.mod_ip) v(xdut.mod_in) v(xdut.mod_qp) v(xdut.mod_qn)
-tran 68.30601p 4u 0 11.384335p
+tran 68.30601p 6u 0 11.384335p
 
 * Driver headroom over the window, from the labelled nets
-meas tran tail_avg AVG v(xdut.tail) from=2u to=4u
-meas tran vdsat_avg AVG @n.xcopy.nsg13_lv_nmos[vdss] from=2u to=4u
-meas tran bias_avg AVG v(xdut.bias) from=2u to=4u
-meas tran outp_avg AVG v(out_p) from=2u to=4u
-meas tran outn_avg AVG v(out_n) from=2u to=4u
+meas tran tail_avg AVG v(xdut.tail) from=4u to=6u
+meas tran vdsat_avg AVG @n.xcopy.nsg13_lv_nmos[vdss] from=4u to=6u
+meas tran bias_avg AVG v(xdut.bias) from=4u to=6u
+meas tran outp_avg AVG v(out_p) from=4u to=6u
+meas tran outn_avg AVG v(out_n) from=4u to=6u
 let sb_tail_margin_mv = (tail_avg - vdsat_avg) * 1000
 let vbc_p = bias_avg - outp_avg
 let vbc_n = bias_avg - outn_avg

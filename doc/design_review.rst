@@ -26,7 +26,7 @@ elsewhere, and low otherwise.
      - ``bash .ci/run`` timed on two cores (the README, section Times), with the sideband and
        edge benches in their short form and fault F2 replayed: 2501 s on commit 3bdf860, of
        which 1195 s on the rows and 893 s on the faults. The long form of the sideband bench
-       takes about an hour of one core a run at the step it needs; the short form takes 2.1
+       takes over an hour of one core a run at the step it needs; the short form takes 2.1
        minutes of one core a point and 2.3 to 2.4 minutes an edge run (the up-converter's
        datasheet, section 8.4).
    * - DR2, items that could not close their own rows
@@ -264,9 +264,10 @@ elsewhere, and low otherwise.
        ``tests/short_form.test`` record-digest fails when it is stale (record-stale fails an
        older record and a missing one). The offsets come from the solve with P and Y and
        match the long form's within 0.02 mV at the points read (section 8.5). The record holds
-       98 of 104 comparisons within their bounds. The PPF phase error misses at four slow_cold
-       points, where the long form's own fit leans on its unsettled tail, and two edge figures
-       miss their 1 dB by 0.3 dB and 0.8 dB (sections 8.5 and 8.8). Open.
+       102 of 104 comparisons within their bounds: every sideband figure at the twelve points,
+       with the long form settled 4 us, and six of the eight edge figures; two edge figures
+       miss their 1 dB by 0.3 dB and 0.8 dB, where neither form has settled its step (sections
+       8.5 and 8.8). Open.
    * - DR22, ideal sources on the ``ppf_*`` nets short the ripple there
      - On ideal sources Y read 5 % high, A 0.4 dB low and the rejection 0.51 dB low at tt, data 1.
      - high

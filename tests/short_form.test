@@ -160,6 +160,19 @@ foreach {id offset result} {negative -5.3 -1.00 positive 5.3 1.00} {
     } -result $result
 }
 
+# ---- The I pair's load and conversion, for the hand check --------------------------
+
+foreach order {ip in} {
+    test load-$order "the I pair's load is the mean of its two outputs' self less mutual terms and its conversion half the difference of H, read with $order first" -body {
+        set r [case load $order]
+        list [lindex $r 0] [figure $r y_i_ms] [figure $r h_i]
+    } -result {0 1.20 1.75}
+}
+
+test load-bad {terms with a load of three nets, or none, cannot run} -body {
+    list [lindex [case load ip 3] 0] [lindex [case load ip none] 0]
+} -result {3 3}
+
 test wrdata-missing {a missing waveform file cannot run} -body {
     lindex [case wrdata [file join $::root build tests no-such.dat] 2] 0
 } -result 3

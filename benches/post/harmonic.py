@@ -539,6 +539,21 @@ def transfer(harm, currents, ppf_currents, levels, origin):
     return {"H": h, "Y": np.real(y), "P": np.real(pumped), "base": base}
 
 
+def load_figures(terms):
+    """The I pair's load and conversion against a differential step v_d of the pair (+v_d/2
+    on ppf_ip, -v_d/2 on ppf_in), for the hand check: y_i_ms, the mean current into either
+    output over v_d/2, and h_i, the output's f_LO amplitude over v_d."""
+    if "Y" not in terms or "H" not in terms:
+        raise CannotRun("the terms hold no load Y or conversion H")
+    y = np.asarray(terms["Y"], dtype=float)
+    h = np.asarray(terms["H"])
+    if y.shape != (len(NETS), len(NETS)) or h.ndim != 2 or h.shape[0] < 2 or h.shape[1] != len(NETS):
+        raise CannotRun("the load Y is %s and the conversion H %s, not %d nets"
+                        % (y.shape, h.shape, len(NETS)))
+    return {"y_i_ms": ((y[0, 0] - y[0, 1]) + (y[1, 1] - y[1, 0])) / 2 * 1e3,
+            "h_i": abs(h[1, 0] - h[1, 1]) / 2}
+
+
 def change(early, late):
     """The largest change between two windows' terms, of the later baseline carrier: the
     carrier itself and each step's harmonic, H times the step."""

@@ -228,6 +228,26 @@ def case_peak(offset_mv):
     return {"peak": tone / abs(q)}
 
 
+def case_load(order="ip", shape="4"):
+    """The I pair's load and conversion from a load and a conversion whose two outputs differ:
+    the self and mutual terms 1.0 and -0.2 mS on one output, 0.9 and -0.3 mS on the other, in
+    either order ('ip' first or 'in' first); the conversion 2+1j and -1.5+1j. shape '3' gives a
+    load of three nets, 'none' no load."""
+    y = np.zeros((4, 4))
+    y[0, 0], y[0, 1], y[1, 1], y[1, 0] = 1.0e-3, -0.2e-3, 0.9e-3, -0.3e-3
+    h = np.zeros((harmonic.HARMONICS + 1, 4), dtype=complex)
+    h[1, 0], h[1, 1] = 2 + 1j, -1.5 + 1j
+    if order == "in":
+        y = y[[1, 0, 2, 3]][:, [1, 0, 2, 3]]
+        h = -h[:, [1, 0, 2, 3]]
+    terms = terms_of(h)
+    if shape == "3":
+        terms["Y"] = y[:3, :3]
+    elif shape != "none":
+        terms["Y"] = y
+    return harmonic.load_figures(terms)
+
+
 def case_wrdata(path, count):
     time, vectors = harmonic.read_wrdata(path, int(count))
     return {"rows": len(time), "vectors": len(vectors)}
@@ -243,7 +263,7 @@ def main(argv):
     cases = {"rejection": case_rejection, "carrier": case_carrier,
              "consistency": case_consistency, "transfer": case_transfer, "flat": case_flat_levels,
              "change": case_change, "origin": case_origin, "nets": case_nets, "lo": case_lo,
-             "fold": case_fold, "peak": case_peak,
+             "fold": case_fold, "peak": case_peak, "load": case_load,
              "conditions": case_conditions, "wrdata": case_wrdata, "echo": case_echo}
     if len(argv) < 2 or argv[1] not in cases:
         sys.stderr.write(__doc__)

@@ -7,9 +7,9 @@ sg13_lv_nmos and sg13_lv_pmos pairs and current mirrors with shorted dummies ins
 tap ring, cross-quad npn13G2 pairs inside a double ring, and guard rings (ptap, ntap, and the
 two double rings). From them it builds the quadrature BFSK up-converter of a 902-928 MHz
 implant transmitter, cell by cell (`blocks/bfsk_upconv/`, datasheet `doc/bfsk_upconv.md`). Its
-two-stage RC poly-phase filter, polarity-switch modulator, passive mixer and driver are signed off
-as cells, and the whole block is laid out, DRC- and LVS-clean. Whatever is not built or not met yet stands in
-`signoff/pending`.
+two-stage RC poly-phase filter, polarity-switch modulator, passive mixer and driver are signed
+off as cells, and the whole block is laid out, DRC- and LVS-clean. Whatever is not built or not
+met yet stands in `signoff/pending`.
 
 ## Commands
 
@@ -33,10 +33,11 @@ full sensitivity sweep and the mismatch study with their plots in doc/img (`make
 and `make study-mismatch`, which need matplotlib and, for the rows they compare with, the
 values of a `make test` run before them).
 `make sideband` runs the long forms of the sideband and edge benches (`signoff sim
-signoff/bfsk_upconv.toml sideband edge -D form=long`, each run about an hour of one core, an
+signoff/bfsk_upconv.toml sideband edge -D form=long`, each run over an hour of one core, an
 edge run about an hour and a half) and the short forms at the same points, and writes their
-comparison with the digest of the block's sources into `benches/short_form_record.json`. A test fails CI when the block or either form
-has changed since, so every such change runs `make sideband JOBS=N` again.
+comparison with the digest of the block's sources into `benches/short_form_record.json`. A
+test fails CI when the block or either form has changed since, so every such change runs `make
+sideband JOBS=N` again.
 
 `make bench` draws the gallery in one Magic session and prints cells per second, and
 `make clean` removes build/.
@@ -110,8 +111,9 @@ Measured on this machine (Intel Xeon at 2.0 GHz) limited to two cores with `task
   `signoff extract` of the five block cells included) takes 15 s to 18 s.
 - `bash .ci/run` in a fresh clone of commit 3bdf860 (as cfc4e87 below, the edge runs started 60
   LO periods before their edge; 352 Tcl tests), on cores 0 and 1 while a long sideband run
-  held one other core for most of it, on 2026-12-21: 2501 s wall (41.7 minutes), "490 passed, 0 failed", `signoff run
-  signoff/bfsk_upconv.toml` spending 1195 s on the rows and 893 s on the faults.
+  held one other core for most of it, on 2026-12-21: 2501 s wall (41.7 minutes), "490 passed,
+  0 failed", `signoff run signoff/bfsk_upconv.toml` spending 1195 s on the rows and 893 s on
+  the faults.
 - `bash .ci/run` in a fresh clone of commit cfc4e87 (71 cells and the whole block with the
   sideband and edge benches in their short form, twelve points and eight edge runs; 350 Tcl
   tests with the short form's, the ring, centroid and guard-ring checks, the sensitivity
@@ -158,8 +160,8 @@ Measured on this machine (Intel Xeon at 2.0 GHz) limited to two cores with `task
 - One run of the sideband bench as a plain ngspice deck outside signoff, one core, tt, data 1,
   extracted top of commit f41a7b3 (2026-12-21): 29.1 minutes with the deck as committed; 17.8
   minutes with trtol 50 and 7.8 minutes with the LO as B-sources, both not kept because they
-  moved the rejection (the up-converter's datasheet, section 8.2). On the top of commit 605ed47, trtol 1 took 40.6
-  minutes and reltol 1e-4 46.7 minutes.
+  moved the rejection (the up-converter's datasheet, section 8.2). On the top of commit
+  605ed47, trtol 1 took 40.6 minutes and reltol 1e-4 46.7 minutes.
 - One run of the sideband bench on the whole block at a 16th of a LO period (then
   `signoff/sideband.toml`, one data value, ngspice with KLU), commit f41a7b3: about 22 minutes
   of one core, two runs side by side on the eight cores; with six or eight side by side, 25 to

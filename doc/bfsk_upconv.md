@@ -670,9 +670,11 @@ signoff/bfsk_upconv.toml --only lvs` passes its 5 items, on the top as committed
 a side around 0.25 V, the LO from 0 V to vdd with 50 % duty and 50 ps edges, the I phase high in
 the first half period and the Q phase a quarter period later, and each output on 100 fF. With
 Q lagging I in both the LO and the PPF, data 1 gives 915.5 MHz and data 0 gives 914.5 MHz, and
-the fit names the wanted tone from the data value alone. The run settles for 2 us, five time
-constants of the PPF's first stage (0.39 us), then writes a 2 us window at 16 points a LO
-period, with the simulator's steps held to a 96th of a LO period. `benches/post/tone_fit.py`
+the fit names the wanted tone from the data value alone. The run settles for 4 us, nine time
+constants of the block's slowest mode (about 0.45 us, section 8.5), then writes a 2 us window at
+16 points a LO period, with the simulator's steps held to a 96th of a LO period. Until the
+comparison of section 8.5 was made again it settled for 2 us, five time constants of the PPF's
+first stage (0.39 us), which left the PPF phase error up to 0.17 deg off. `benches/post/tone_fit.py`
 fits the 915.5, 914.5 and 915 MHz tones and the 3 f_s spurs by least squares and prints
 `rejection_db`, `wanted_mv`, `carrier_dbc` and `carrier_mv`, and fits the 500 kHz component and
 the mean of the labelled `ppf_*` nets for `ppf_phase_err_deg`, the I and Q differences'
@@ -843,9 +845,8 @@ load's I-Q coupling that moved the phase error by 0.04 deg.
   run as a miss, and fails on a missing point, figure or folder. The record test fails when
   the digest of the block's sources differs from the recorded one.
 
-The hand check of H and Y that the plan asks (2/pi and 1/(4 f_LO C) at one point) is not built
-yet; the mixer's own bench holds the same two figures against them within 0.2 dB and 5 %
-(section 5).
+The hand check of H and Y that the plan asks (2/pi and 1/(4 f_LO C) at one point) is in section
+8.9.
 
 `signoff sim signoff/bfsk_upconv.toml sideband edge -D form=short -j 6` ran the twelve points
 and the four corners' edge runs in 8.4 minutes wall on the uncommitted tree of commit cfc4e87,
@@ -865,70 +866,66 @@ The short form was compared with the long form at each corner and data value, an
 common-mode ends at slow_cold, against the plan's bounds: rejection within 0.5 dB, wanted tone
 within 0.2 dB, carrier within 1 dB, PPF phase error within 0.1 deg, and the PPF outputs' I and
 Q phasors within 0.1 dB and 0.2 deg. The differences (short less long) are listed below. The
-long form ran at a 96th of a LO period: seven points with `signoff sim signoff/bfsk_upconv.toml
-sideband -D form=long --at data=0,1` on commit f8a6bfa, fast_hot at data 1 with `--corner
-fast_hot --at data=1` and the four common-mode points with `--corner slow_cold --at
-vcm=0.15,0.35 --at data=0,1` on the uncommitted tree of commit cfc4e87, whose block is the same (the
-fast_hot run's fit was run from the command line after its `signoff sim` was stopped on the next point).
-The short form ran with `signoff sim signoff/bfsk_upconv.toml sideband edge -D form=short` on
-the uncommitted tree of commit cfc4e87, its edges again with `signoff sim ... edge -D
-form=short` on the tree of this commit. `benches/short_form_record.json` keeps the comparison
-with the digest of the block's sources and both forms (`benches/post/compare_forms.py record`).
+long form ran at a 96th of a LO period with 4 us of settling (section 8.1): the six points at
+tt, slow_hot and slow_cold with `signoff sim signoff/bfsk_upconv.toml sideband -D form=long
+--samples 0 --at data=0,1`, fast_hot with `--corner fast_hot --at data=0,1` and the four
+common-mode points with `--corner slow_cold --at vcm=0.15,0.35 --at data=0,1`, all on the tree
+of commit d4f2cd8 with this commit's `benches/sideband.sp` (the first run's fast_hot and
+common-mode points, and the second run's points at fast_hot's common-mode ends, were stopped,
+as the other two runs held them). A run took 73 to 80 minutes of wall time, with eleven to
+fourteen runs side by side on the eight cores. The short form ran with `signoff sim
+signoff/bfsk_upconv.toml sideband edge -D form=short --samples 0` on the tree of this commit.
+`benches/short_form_record.json` keeps the comparison with the digest of the block's sources
+and both forms (`benches/post/compare_forms.py record`).
 
 | corner, data, common mode | rejection, long / short (dB) | difference (dB) | wanted (dB) | carrier (dB) | PPF phase (deg) | I phasor (dB / deg) | Q phasor (dB / deg) |
 |---|---|---|---|---|---|---|---|
-| tt, 0 | 33.90 / 33.89 | -0.00 | -0.024 | +0.001 | -0.056 | -0.021 / +0.04 | -0.026 / +0.09 |
-| tt, 1 | 34.25 / 34.34 | +0.09 | -0.016 | +0.002 | -0.022 | -0.026 / -0.15 | -0.025 / -0.13 |
-| slow hot, 0 | 34.93 / 34.92 | -0.01 | -0.029 | +0.018 | -0.098 | -0.010 / -0.07 | -0.017 / +0.03 |
-| slow hot, 1 | 34.22 / 34.42 | +0.20 | -0.017 | +0.018 | -0.082 | -0.015 / -0.14 | -0.013 / -0.06 |
-| slow cold, 0 | 34.31 / 34.41 | +0.10 | -0.037 | +0.014 | -0.102 (missed) | -0.005 / -0.08 | -0.017 / +0.02 |
-| slow cold, 1 | 34.84 / 34.94 | +0.10 | -0.017 | +0.016 | -0.110 (missed) | -0.010 / -0.16 | -0.008 / -0.05 |
-| fast hot, 0 | 34.42 / 34.61 | +0.20 | -0.010 | -0.002 | -0.051 | -0.023 / +0.06 | -0.030 / +0.11 |
-| fast hot, 1 | 34.24 / 34.52 | +0.28 | -0.004 | -0.004 | -0.004 | -0.029 / -0.15 | -0.030 / -0.14 |
-| slow cold, 0, 0.15 V | 35.10 / 35.21 | +0.11 | -0.026 | +0.010 | -0.093 | -0.013 / -0.00 | -0.021 / +0.09 |
-| slow cold, 1, 0.15 V | 34.70 / 34.82 | +0.12 | -0.015 | +0.011 | -0.069 | -0.020 / -0.17 | -0.017 / -0.10 |
-| slow cold, 0, 0.35 V | 32.73 / 32.91 | +0.19 | -0.036 | +0.019 | -0.147 (missed) | +0.015 / -0.17 | -0.002 / -0.02 |
-| slow cold, 1, 0.35 V | 33.83 / 34.04 | +0.21 | -0.002 | +0.021 | -0.164 (missed) | +0.012 / -0.19 | +0.006 / -0.03 |
+| tt, 0 | 33.82 / 33.89 | +0.07 | -0.027 | +0.002 | -0.028 | -0.024 / +0.05 | -0.028 / +0.08 |
+| tt, 1 | 34.24 / 34.34 | +0.10 | -0.018 | +0.002 | +0.005 | -0.028 / -0.14 | -0.028 / -0.14 |
+| slow hot, 0 | 34.76 / 34.92 | +0.16 | -0.035 | +0.019 | -0.023 | -0.017 / -0.03 | -0.021 / -0.00 |
+| slow hot, 1 | 34.42 / 34.42 | +0.01 | -0.023 | +0.018 | -0.002 | -0.021 / -0.10 | -0.019 / -0.10 |
+| slow cold, 0 | 34.28 / 34.41 | +0.13 | -0.040 | +0.014 | -0.022 | -0.017 / -0.03 | -0.022 / -0.01 |
+| slow cold, 1 | 34.98 / 34.94 | -0.05 | -0.026 | +0.014 | -0.007 | -0.020 / -0.10 | -0.019 / -0.09 |
+| fast hot, 0 | 34.39 / 34.61 | +0.22 | -0.012 | -0.002 | -0.038 | -0.024 / +0.06 | -0.031 / +0.10 |
+| fast hot, 1 | 34.27 / 34.52 | +0.25 | -0.003 | -0.004 | +0.002 | -0.029 / -0.14 | -0.030 / -0.14 |
+| slow cold, 0, 0.15 V | 35.04 / 35.21 | +0.17 | -0.032 | +0.011 | -0.026 | -0.020 / +0.03 | -0.025 / +0.06 |
+| slow cold, 1, 0.15 V | 34.78 / 34.82 | +0.05 | -0.021 | +0.010 | +0.003 | -0.025 / -0.13 | -0.023 / -0.13 |
+| slow cold, 0, 0.35 V | 32.80 / 32.91 | +0.11 | -0.035 | +0.018 | -0.016 | -0.012 / -0.09 | -0.018 / -0.08 |
+| slow cold, 1, 0.35 V | 34.11 / 34.04 | -0.06 | -0.017 | +0.018 | -0.016 | -0.015 / -0.10 | -0.014 / -0.08 |
 
-At every point the rejection lies within 0.28 dB, the wanted tone within 0.04 dB, the carrier
-within 0.02 dB and the PPF outputs' phasors within 0.03 dB and 0.19 deg. The PPF phase error
-misses its 0.1 deg bound at four slow_cold points, by up to 0.064 deg at 0.35 V, and the short
-form reads it 0.00 deg to 0.16 deg more negative at every point. The record holds 98 of 104
-comparisons within their bounds: the misses are these four and two of the eight edge figures
-(section 8.8).
+Every sideband comparison lies within its bound: the rejection within 0.25 dB, the wanted tone
+within 0.040 dB, the carrier within 0.019 dB, the PPF phase error within 0.038 deg, and the PPF
+outputs' phasors within 0.031 dB and 0.14 deg. The short form reads the wanted tone 0.003 dB
+to 0.040 dB low and the rejection up to 0.25 dB high at most points, a small bias that later
+comparisons should watch. The record holds 102 of 104 comparisons within their bounds; the
+misses are two of the eight edge figures (section 8.8).
 
-The phase differences come from the long form's fit, not from a missing effect of the short
-form. The long runs are not settled when their 2 us window opens: the output against itself 2
-us later reads -39 dBc from 1.0 us and -57 dBc from 1.85 us at slow_cold, data 1, 0.35 V, a
-slow mode of about 0.45 us, and its tail in the PPF's outputs leans on the 500 kHz fit. Refitted
-on the same waveforms with a term exp(-t / 0.45 us) beside the constant (outside the project's
-scripts, the twelve long runs of the table), the PPF phase error moves by up to 0.17 deg and
-the short form then lies within 0.033 deg of it at every point:
+The long form settled for 2 us until this comparison. It then missed the PPF phase error's 0.1
+deg at four slow_cold points (-0.102 deg to -0.164 deg), because the block was not settled when
+its window opened: the output against itself 2 us later read -39 dBc from 1.0 us and -57 dBc
+from 1.85 us at slow_cold, data 1, 0.35 V, a slow mode of about 0.45 us, whose tail in the PPF's
+outputs leaned on the 500 kHz fit. Refitted with a term exp(-t / 0.45 us) beside the constant
+(outside the project's scripts), those waveforms came within 0.033 deg of the short form at
+every point, and a linear drift term in its place moved them by up to 0.09 deg more. With 4 us
+of settling the long form's phase error moved by up to 0.15 deg, as listed below (the 2 us
+runs: commit f8a6bfa and the uncommitted tree of commit cfc4e87, whose block is the same), and
+its rejection by up to 0.27 dB (slow_cold, data 1, 0.35 V: 33.83 dB to 34.11 dB).
 
-| corner, data, common mode | long, as fitted (deg) | long, with the slow term (deg) | short (deg) |
+| corner, data, common mode | long, 2 us settled (deg) | long, 4 us settled (deg) | short (deg) |
 |---|---|---|---|
-| tt, 0 | -0.941 | -0.975 | -0.997 |
-| tt, 1 | -0.893 | -0.923 | -0.915 |
-| slow hot, 0 | -0.226 | -0.305 | -0.324 |
-| slow hot, 1 | +0.421 | +0.338 | +0.338 |
-| slow cold, 0 | -0.440 | -0.528 | -0.541 |
-| slow cold, 1 | +0.281 | +0.170 | +0.172 |
-| fast hot, 0 | +0.236 | +0.218 | +0.185 |
-| fast hot, 1 | +0.192 | +0.184 | +0.189 |
-| slow cold, 0, 0.15 V | -0.149 | -0.221 | -0.241 |
-| slow cold, 1, 0.15 V | +0.060 | -0.016 | -0.009 |
-| slow cold, 0, 0.35 V | -0.565 | -0.727 | -0.712 |
-| slow cold, 1, 0.35 V | +0.507 | +0.336 | +0.343 |
+| tt, 0 | -0.941 | -0.970 | -0.997 |
+| tt, 1 | -0.893 | -0.920 | -0.915 |
+| slow hot, 0 | -0.226 | -0.301 | -0.324 |
+| slow hot, 1 | +0.421 | +0.341 | +0.338 |
+| slow cold, 0 | -0.440 | -0.519 | -0.541 |
+| slow cold, 1 | +0.281 | +0.178 | +0.171 |
+| fast hot, 0 | +0.236 | +0.223 | +0.185 |
+| fast hot, 1 | +0.192 | +0.187 | +0.189 |
+| slow cold, 0, 0.15 V | -0.149 | -0.215 | -0.241 |
+| slow cold, 1, 0.15 V | +0.060 | -0.012 | -0.009 |
+| slow cold, 0, 0.35 V | -0.565 | -0.696 | -0.712 |
+| slow cold, 1, 0.35 V | +0.507 | +0.358 | +0.343 |
 
-A linear drift term in place of the exponential moves the long figures by up to 0.09 deg more.
-One long run settled longer confirms it: the comparison's long run at slow_cold, data 1, 0.35
-V, its deck run again by ngspice outside signoff with the window moved to 4 us to 6 us (50
-minutes of one core), reads the phase error 0.358 deg instead of 0.507 deg, 0.016 deg from
-the short form's 0.343 deg, and its drift-term refits agree within 0.03 deg. The same run reads
-the rejection 34.11 dB instead of 33.83 dB, 0.06 dB over the short form's 34.04 dB, so the
-long form's 2 us of settling also leaves about 0.3 dB on the rejection there. The record keeps
-the comparison as the project's scripts compute it, with the four misses; the long form's
-settling is to be lengthened and the comparison made again.
 Two more effects were measured and taken into the short form: the solve holds the mixers'
 input capacitance (the modulator powered, the LO low), which moved the phase error by +0.008
 deg at tt and slow_cold, data 1; and the copies' currents and levels are integrated here
@@ -1039,9 +1036,24 @@ signoff/bfsk_upconv.toml edge -D form=short`, the tree of this commit).
 
 Six of the eight edges lie within the comparison's 1 dB; the 0 to 1 edges at tt and fast_hot
 read 1.8 dB and 1.3 dB cleaner in the short form. The long form moved by at most 1.5 dB from a
-16th to a 48th, and its 0 to 1 figures each moved the same way, cleaner with the finer step,
-which would close part of that gap; it was not run at a 96th (about two and a half hours a
-corner). The stretch row's -20 dBc reads met everywhere (-32.0 dBc at worst). Three changes
+16th to a 48th, and its 0 to 1 figures each moved the same way, cleaner with the finer step.
+Neither form has settled its step there. The short form run at a 48th as well (its edge runs
+with their step changed, from Python outside the project's scripts, on the tree of the commit
+that added the hand check of section 8.9; the check of the pairs before the edge loosened from
+5 % to 50 % of the tone, as fast_hot's Q pair stood 9.5e-5 V off at a 48th, over the 5 %)
+read the edges below, against the long form at the same step:
+
+| corner | short, a 48th: 1 to 0 / 0 to 1 (dBc) | long, a 48th | short less long |
+|---|---|---|---|
+| tt | -32.75 / -38.24 | -33.7 / -39.5 | +0.95 / +1.26 |
+| slow hot | -34.18 / -41.41 | -35.5 / -41.7 | +1.32 / +0.29 |
+| slow cold | -33.54 / -40.70 | -34.7 / -41.1 | +1.16 / +0.40 |
+| fast hot | -30.79 / -37.24 | -32.0 / -36.1 | +1.21 / -1.14 |
+
+From a 48th to a 96th the short form's 0 to 1 edge at tt moved by 3.1 dB and its 1 to 0 edge by
+1.0 dB, so the figure needs the finer step in both forms, and the comparison stands open until
+the long form is run at a 96th (about two and a half hours a corner). The stretch row's -20 dBc
+reads met everywhere (-32.0 dBc at worst, -30.8 dBc in the short form at a 48th). Three changes
 brought the short form there, each found on the tt runs:
 
 - The reference. Rebuilt from its first 7 LO harmonics, as in the earlier form, the settled
@@ -1072,6 +1084,71 @@ exponentially after its edge, and the figure is held to its closed form, 10 log(
 both orders. A residue of -19.9 dBc never settles and one of -20.1 dBc settles at once. A
 truncated, missing or garbled waveform, and a log without the edge times, each fail.
 
+### 8.9 Hand check of H and Y
+
+The plan asks for the short form's conversion H and load Y against a hand calculation at one
+point, from 2/pi and 1/(4 f_LO C). The quantities are those of the I pair at tt, data 1,
+against a differential step v_d of the pair (+v_d/2 on `ppf_ip`, -v_d/2 on `ppf_in`):
+`y_i_ms`, the current into either output over v_d/2 (mean of the two outputs), and `h_i`, the
+output's f_LO amplitude over v_d. `benches/sideband_short.py` prints both at every point.
+
+The hand values (`benches/hand_hy.sp`) follow from a switched capacitor. With the LO running,
+each RF node of a mixer is tied to each of its pair's outputs in turn and settles within every
+half period, so each output gives 4 f_LO C_rf v_d/2. The modulator's switch is not in series
+with it: the RF node and the modulator's output node settle through the switch with tau =
+R_mod (C_mod + C_rf), about a quarter of the half period. The same settling rounds the RF
+node's square wave, whose f_LO component is then 4/pi v_d / |1 + j 2 pi f_LO tau|, and the
+driver turns that into the output with its gain in the top, g_drv. So Y_hand = 4 f_LO C_rf and
+H_hand = 4/pi g_drv / |1 + j 2 pi f_LO tau|. The bench reads the elements from the extracted
+top by AC runs at f_LO with the LO held (the I mixer's switches off, the Q mixer's held as in
+half of its period, the PPF outputs held at 0.25 V): C_rf from AC currents into the I RF nodes
+in antiphase, R_mod and C_mod the same way at the modulator's I outputs, g_drv from AC on the I
+RF nodes. The project rows `hy_hand_y`, `hy_short_y`, `hy_hand_h` and `hy_short_h` and the goals
+`hand_y_err_pct` and `hand_h_err_pct` hold the short form within 5 % of the hand values in
+every `signoff run`. `tests/hand_hy.test` runs the bench on a stand-in of the top with known
+elements: unequal capacitances of the two outputs in both orders read back their mean and the
+hand values within 1e-4, a load twice as large reads twice the hand load, and a top without the
+I RF nets, or with no gain, prints no hand value, so the rows fail. `tests/short_form.test`
+holds `y_i_ms` and `h_i` on synthetic terms read either way round, and fails terms without a
+load of four nets.
+
+The figures are listed below (`signoff sim signoff/bfsk_upconv.toml hand_hy --corner tt` and
+the short form's tt, data 1 point of the comparison, section 8.5, both on the tree of this
+commit).
+
+| element or figure | value |
+|---|---|
+| C_rf, the I RF nodes (mean of 225.7 fF and 248.8 fF) | 237.2 fF |
+| R_mod, C_mod, the modulator's I outputs | 275.3 ohm, 247.7 fF |
+| tau, and 1 / \|1 + j 2 pi f_LO tau\| | 133.5 ps, 0.793 |
+| g_drv, the I pair's RF difference to the output in the top | 2.072 |
+| Y_hand against the short form's `y_i_ms` | 0.8683 mS / 0.8678 mS, -0.05 % |
+| H_hand against the short form's `h_i` | 2.093 / 1.995, -4.66 % |
+
+Both hold within the plan's 5 %, H by a narrow margin: the settling model neglects the mixer's
+own switch (136 ohm) and the LO's 50 ps edges. Probes outside the project's scripts, on the
+extracted top of commit d4f2cd8 (two copies of the top stepped by +2.5 mV and -2.5 mV a side
+on the I pair about the short form's origin, 150 LO periods from the operating point, the last
+16 read), split the difference. With the PPF outputs held by ideal sources, each output drew
+1161 ohm against the step (0.861 mS), the RF nodes' f_LO component was 0.779 of 4/pi (the
+model's 0.793), the driver's gain in the running top 2.045 (the AC run's 2.072), and the
+conversion 2.029. With the PPF behind 1 kohm, as the copies have it, they read 1141 ohm and
+1.999, the short form's own figures within 0.2 %. With the modulator's outputs also held by
+ideal sources, the mixer alone drew 1086 ohm, 6 % under 1/(4 f_LO C_rf) = 1152 ohm, as the
+mixer's own bench reads 4 % under its formula (section 5.3, the overlap of the LO's edges).
+
+Two figures of the cells' benches do not carry over to the top, and the hand values use the
+top's own. The mixer's bench loads each RF node with 147 fF and reads 1490 ohm; in the top the
+I RF nodes carry 237 fF, because their trunks run beside each other and beside the Q pair's
+(21 fF from `rf_ip` to `rf_in`, which counts twice against a difference, and 19 fF to 23 fF to
+each Q trunk), so the load is 0.868 mS an output, not the 1/(277 + 1490) = 0.566 mS that the
+cells' benches would give. And the driver's bench reads 9.6 dB (3.03) from one pair's RF
+difference to the outputs, half its 15.6 dB for both pairs, where the top gives 2.07, 3.3 dB
+less: the top's extraction puts 137 fF and 182 fF on `out_p` and `out_n` against 49 fF and 44
+fF in the driver cell, 92 fF of it between the two outputs and 75 fF from `out_n` to `tail`,
+from the outputs' trunks across the top. Both bear on the level budget that the stretch row
+`output_level` asks for.
+
 ## 9. Specification
 
 Every row of the specification is listed below with its figure at each corner. The figures
@@ -1088,10 +1165,11 @@ row is judged at both data values, both are given as data 0 / data 1.
 | `static_current` (nA, worst state) | at most 1000 | 0.68 | 0.34 | 0.043 | 23.8 | CI |
 | `area` (um2) | at most 80000 | 57244 | | | | CI |
 
-Every binding row reads met. The short form's comparison with the long form misses the PPF
-phase error's 0.1 deg bound at four slow_cold points, where the long form's own fit leans on
-its unsettled tail, and the edge figure's 1 dB at two edges (sections 8.5 and 8.8); both rows above hold margins far larger than those differences. The
-stretch rows are listed below, from the same runs (section 8.8 for the edges).
+Every binding row reads met. The short form's comparison with the long form holds every
+sideband figure within its bound and misses the edge figure's 1 dB at two edges (sections 8.5
+and 8.8), where neither form has settled its step; the stretch row holds a margin of 12 dB
+over those differences. The stretch rows are listed below, from the same runs (section 8.8 for
+the edges).
 
 | stretch row | bound | tt | slow_hot | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
@@ -1101,9 +1179,9 @@ stretch rows are listed below, from the same runs (section 8.8 for the edges).
 | `edge_settling` (dBc, 1 to 0 / 0 to 1) | at most -20 | -33.8 / -41.3 | -34.7 / -42.1 | -33.9 / -41.9 | -32.0 / -37.4 | met (short form; the long form at a 48th of a LO period reads -33.7 / -39.5, -35.5 / -41.7, -34.7 / -41.1, -32.0 / -36.1) |
 
 The project's own rows (the modulator's, the mixer's and the driver's) and their figures are in
-sections 4 to 6. The ppf bench was also run at the six corner crossings outside CI (section 3.5),
-as were the driver (section 6.4) and, before the top's trunks were separated, the top with the
-LO held still (section 7.2).
+sections 4 to 6, and those of the hand check of H and Y in section 8.9. The ppf bench was also
+run at the six corner crossings outside CI (section 3.5), as were the driver (section 6.4) and,
+before the top's trunks were separated, the top with the LO held still (section 7.2).
 
 ## 10. Faults
 
