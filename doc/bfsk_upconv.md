@@ -864,19 +864,19 @@ and pex and its area falls from 8284 um2 to 7994 um2.
 
 The short form was compared with the long form at each corner and data value, and at both
 common-mode ends at slow_cold, against the plan's bounds: rejection within 0.5 dB, wanted tone
-within 0.2 dB, carrier within 1 dB, PPF phase error within 0.1 deg, and the PPF outputs' I and
-Q phasors within 0.1 dB and 0.2 deg. The differences (short less long) are listed below. The
-long form ran at a 96th of a LO period with 4 us of settling (section 8.1): the six points at
-tt, slow_hot and slow_cold with `signoff sim signoff/bfsk_upconv.toml sideband -D form=long
+within 0.2 dB, carrier within 1 dB, PPF phase error within 0.1 deg, and the PPF outputs' I and Q
+phasors within 0.1 dB and 0.2 deg. The differences (short less long) are listed below. The long
+form ran at a 96th of a LO period with 4 us of settling (section 8.1): the six points at tt,
+slow_hot and slow_cold with `signoff sim signoff/bfsk_upconv.toml sideband -D form=long
 --samples 0 --at data=0,1`, fast_hot with `--corner fast_hot --at data=0,1` and the four
 common-mode points with `--corner slow_cold --at vcm=0.15,0.35 --at data=0,1`, all on the tree
-of commit d4f2cd8 with this commit's `benches/sideband.sp` (the first run's fast_hot and
-common-mode points, and the second run's points at fast_hot's common-mode ends, were stopped,
-as the other two runs held them). A run took 73 to 80 minutes of wall time, with eleven to
-fourteen runs side by side on the eight cores. The short form ran with `signoff sim
+of commit d4f2cd8 with this commit's `benches/sideband.sp`, its comments aside (the first run's
+fast_hot and common-mode points, and the second run's points at fast_hot's common-mode ends,
+were stopped, as the other two runs held them). A run took 73 to 80 minutes of wall time, with
+eleven to fourteen runs side by side on the eight cores. The short form ran with `signoff sim
 signoff/bfsk_upconv.toml sideband edge -D form=short --samples 0` on the tree of this commit.
-`benches/short_form_record.json` keeps the comparison with the digest of the block's sources
-and both forms (`benches/post/compare_forms.py record`).
+`benches/short_form_record.json` keeps the comparison with the digest of the block's sources and
+both forms (`benches/post/compare_forms.py record`).
 
 | corner, data, common mode | rejection, long / short (dB) | difference (dB) | wanted (dB) | carrier (dB) | PPF phase (deg) | I phasor (dB / deg) | Q phasor (dB / deg) |
 |---|---|---|---|---|---|---|---|
@@ -1132,22 +1132,24 @@ on the I pair about the short form's origin, 150 LO periods from the operating p
 16 read), split the difference. With the PPF outputs held by ideal sources, each output drew
 1161 ohm against the step (0.861 mS), the RF nodes' f_LO component was 0.779 of 4/pi (the
 model's 0.793), the driver's gain in the running top 2.045 (the AC run's 2.072), and the
-conversion 2.029. With the PPF behind 1 kohm, as the copies have it, they read 1141 ohm and
-1.999, the short form's own figures within 0.2 %. With the modulator's outputs also held by
+conversion 2.029. With the PPF behind 1 kohm, as the copies have it, they read 1141 ohm (0.877
+mS, 1.0 % over the short form's 0.868 mS, with the PPF's own conductance and the probe's larger
+step left in) and 1.999 (0.2 % over its 1.995). With the modulator's outputs also held by
 ideal sources, the mixer alone drew 1086 ohm, 6 % under 1/(4 f_LO C_rf) = 1152 ohm, as the
 mixer's own bench reads 4 % under its formula (section 5.3, the overlap of the LO's edges).
 
 Two figures of the cells' benches do not carry over to the top, and the hand values use the
 top's own. The mixer's bench loads each RF node with 147 fF and reads 1490 ohm; in the top the
-I RF nodes carry 237 fF, because their trunks run beside each other and beside the Q pair's
-(21 fF from `rf_ip` to `rf_in`, which counts twice against a difference, and 19 fF to 23 fF to
-each Q trunk), so the load is 0.868 mS an output, not the 1/(277 + 1490) = 0.566 mS that the
-cells' benches would give. And the driver's bench reads 9.6 dB (3.03) from one pair's RF
-difference to the outputs, half its 15.6 dB for both pairs, where the top gives 2.07, 3.3 dB
-less: the top's extraction puts 137 fF and 182 fF on `out_p` and `out_n` against 49 fF and 44
-fF in the driver cell, 92 fF of it between the two outputs and 75 fF from `out_n` to `tail`,
-from the outputs' trunks across the top. Both bear on the level budget that the stretch row
-`output_level` asks for.
+I RF nodes carry 237 fF, mainly from the extracted top's wiring: 21 fF between `rf_ip` and
+`rf_in`, which counts twice against a difference, and 24 fF and 43 fF from `rf_ip` and `rf_in`
+to the Q pair's RF nets. So the load is 0.868 mS an output, not the 1/(277 + 1490) = 0.566 mS
+that the cells' benches would give. And the driver's bench reads 3.03 (9.6 dB) from one pair's
+RF difference to the outputs (its tt deck run by ngspice with the Q pair's AC at zero, outside
+the project's scripts), half its 6.03 (15.6 dB) for both pairs, where the top gives 2.07,
+3.3 dB less: the top's extraction puts 137 fF and 182 fF on `out_p` and `out_n` against 49 fF
+and 44 fF in the driver cell, 92 fF of it between the two outputs (25 fF in the cell) and 75
+fF from `out_n` to `tail` (11 fF in the cell). Both bear on the level budget that the stretch
+row `output_level` asks for.
 
 ## 9. Specification
 
