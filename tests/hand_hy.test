@@ -7,7 +7,8 @@ namespace import ::tcltest::*
 source [file join [file dirname [info script]] common.tcl]
 
 # benches/hand_hy.sp on the stand-in with the given parameters (and string edits of the
-# stand-in); returns the "name = number" lines as a dict
+# stand-in); returns the "name = number" lines as a dict, with refused = 1 when the deck
+# printed its own refusal of the hand values
 proc hand_run {dir params {edits {}}} {
     set f [open [file join $::root benches hand_hy.sp]]
     set bench [read $f]
@@ -23,6 +24,7 @@ proc hand_run {dir params {edits {}}} {
     catch {exec sh -c "cd '$dir' && ngspice -b run.sp" 2>@1} out
     set vals [dict create]
     foreach {-> k v} [regexp -all -inline -line {^(\w+) = ([-+0-9.eE]+)$} $out] { dict set vals $k $v }
+    dict set vals refused [regexp -line {^hand_hy: an element is out of its range} $out]
     return $vals
 }
 
@@ -58,15 +60,22 @@ test elements-factor {a load twice as large reads a hand load twice as large and
         [expr {[dict get $b rho] < [dict get $a rho]}]
 } -result {2.000 1}
 
-test elements-missing-net {a top without the I RF nodes prints no hand value} -body {
+# The deck runs through and refuses: an absence of values from a crash would not pass
+test elements-missing-net {a top without the I RF nodes reads no RF capacitance and prints no hand value} -body {
     set v [hand_run [scratch hand-hy-nonet] "crp=150f crn=150f cmp=200f cmn=200f rmod=250 gdrv=3" \
         {rf_ip rf_a rf_in rf_b}]
-    list [dict exists $v y_hand_ms] [dict exists $v h_hand]
-} -result {0 0}
+    list [expr {abs([dict get $v c_rf_ff]) < 1}] [dict exists $v y_hand_ms] [dict exists $v h_hand] \
+        [dict get $v refused]
+} -result {1 0 0 1}
 
 test elements-no-gain {a top whose outputs do not follow the RF nodes prints no hand value} -body {
     set v [hand_run [scratch hand-hy-nogain] "crp=150f crn=150f cmp=200f cmn=200f rmod=250 gdrv=0"]
-    list [dict exists $v y_hand_ms] [dict exists $v h_hand]
-} -result {0 0}
+    list [format %.1f [dict get $v c_rf_ff]] [dict exists $v y_hand_ms] [dict exists $v h_hand] \
+        [dict get $v refused]
+} -result {150.0 0 0 1}
+
+test elements-accepted {a whole stand-in is not refused} -body {
+    dict get [hand_run [scratch hand-hy-whole] "crp=150f crn=150f cmp=200f cmn=200f rmod=250 gdrv=3"] refused
+} -result 0
 
 cleanupTests

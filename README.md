@@ -109,6 +109,10 @@ Measured on this machine (Intel Xeon at 2.0 GHz) limited to two cores with `task
 - `make` from an empty build/ at commit 91b0dca, on 2026-12-21: 35.7 s wall. Then
   `tclsh tests/all.tcl` (271 tests): 148.7 s wall, of which `tests/block_sym.test` (18 tests,
   `signoff extract` of the five block cells included) takes 15 s to 18 s.
+- `bash .ci/run` in a fresh clone of commit c77004b (2272b32 below with this list's entry for
+  it), on cores 0 and 1 with no other run on the machine, on 2026-12-22: 2658 s wall (44.3
+  minutes), "498 passed, 0 failed", `signoff run signoff/bfsk_upconv.toml` spending 1326 s on
+  the rows and 953 s on the faults.
 - `bash .ci/run` in a fresh clone of commit 2272b32 (as 3bdf860 below, with the hand check of
   the short form's H and Y; 360 Tcl tests), on cores 0 and 1 while four long edge runs held
   four other cores, on 2026-12-22: 2989 s wall (49.8 minutes), "498 passed, 0 failed",

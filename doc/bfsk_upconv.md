@@ -1108,7 +1108,8 @@ RF nodes. The project rows `hy_hand_y`, `hy_short_y`, `hy_hand_h` and `hy_short_
 every `signoff run`. `tests/hand_hy.test` runs the bench on a stand-in of the top with known
 elements: unequal capacitances of the two outputs in both orders read back their mean and the
 hand values within 1e-4, a load twice as large reads twice the hand load, and a top without the
-I RF nets, or with no gain, prints no hand value, so the rows fail. `tests/short_form.test`
+I RF nets, or with no gain, runs through and prints its refusal and no hand value, so the rows
+fail; a whole stand-in is not refused. `tests/short_form.test`
 holds `y_i_ms` and `h_i` on synthetic terms read either way round, and fails terms without a
 load of four nets.
 
