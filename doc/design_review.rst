@@ -102,7 +102,7 @@ elsewhere, and low otherwise.
        faults``, commit b367aa4).
    * - DR9, edge figure depended on the edge's place
      - An edge at a zero of Q reads near perfect and one at a peak reads worst, and one settled
-       reference for both directions makes the other direction read about +3 dBc.
+       reference for both directions makes the other direction read about +3 dB.
      - low
      - Each edge is placed at a peak of Q, and each direction is measured against its own settled
        segment.
@@ -110,9 +110,10 @@ elsewhere, and low otherwise.
        bench measured at tt (569.5 ns after each 1 us at data 1, 462.5 ns at data 0), and
        ``benches/post/edge_fit.py`` compares each edge with its own copy 2 us on.
        ``tests/edge.test`` holds two edges of unequal settling, in both orders, to their closed
-       forms within 1 dB (commit a9fc9c6). Outside CI the long form reads -31.8 dBc to -40.2 dBc
-       at the four corners, the 1-to-0 edge always the worse by 4.1 dB to 5.2 dB (``signoff sim
-       signoff/bfsk_upconv.toml edge -D form=long``, the up-converter's datasheet, section 8.8).
+       forms within 1 dB (commit a9fc9c6). Outside CI the long form reads -31.8 dB to -40.2 dB of
+       the settled output at the four corners, the 1-to-0 edge always the worse by 4.1 dB to 5.2
+       dB (``signoff sim signoff/bfsk_upconv.toml edge -D form=long``, the up-converter's
+       datasheet, section 8.8).
        The short form, which CI runs, places each edge at the peak of Q, from its own solution,
        whose sign is that of the Q pair's DC offset: on the other peak the 1-to-0 edge read 3.2
        dB to 3.8 dB cleaner (``tests/short_form.test`` peak-negative and peak-positive; section

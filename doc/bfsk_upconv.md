@@ -24,7 +24,7 @@ The pins and the levels that every bench drives are listed below.
 
 | pin | use | level |
 |---|---|---|
-| `tone_p`, `tone_n` | 500 kHz deviation tone, DC-coupled into the PPF | 100 mV peak a side (200 mV peak differential), common mode 0.15 V to 0.35 V, 0.25 V nominal |
+| `tone_p`, `tone_n` | 500 kHz deviation tone, DC-coupled into the PPF | 100 mV peak a side (200 mV peak differential), common mode 0.15 V to 0.35 V, 0.25 V nominal, from ideal sources. A resistance in series with the tone pins lowers the rejection and turns the PPF phase with the LO running, so the figures of sections 8 and 9 hold for ideal tone sources only |
 | `lo_ip`, `lo_in`, `lo_qp`, `lo_qn` | 915 MHz LO in four phases | 0 V to vdd, 50 % duty, 50 ps edges |
 | `data` | data input; its complement is made inside on `vdd_sw` | 0 V or vdd_sw |
 | `out_p`, `out_n` | driver output | loaded as a later section states |
@@ -1004,8 +1004,11 @@ peak of the PPF's Q pair, taken from the sideband bench at tt (569.5 ns and 462.
 whole microsecond). An edge at a zero of Q would read near perfect. `benches/post/edge_fit.py`
 takes the output 125 ns after each edge over 100 LO periods, subtracts the same 100 periods 2
 us later (settled at the new data value, a whole period of the tone and of the LO on), and
-divides the rms by that of the settled copy. It also reports the first start, moved one LO
-period at a time, from which every window stays under -20 dBc.
+divides the rms by that of the settled copy. The settled output is mostly carrier (7.7 times
+the wanted tone), so the figure reads about 18 dB lower than it would against the wanted tone,
+the reference of `carrier_feedthrough`, and the error it reads after 125 ns is mostly the
+carrier's own settling. It also reports the first start, moved one LO period at a time, from
+which every window stays under -20 dB of the settled output.
 
 The short form (`benches/edge_short.py`) runs each edge in its own run of one copy, 1 to 0 and
 0 to 1, each 274 LO periods at a 96th of a LO period. Every net but the PPF's starts from the
@@ -1027,7 +1030,7 @@ signoff/bfsk_upconv.toml edge -D form=long`, commit f8a6bfa) and at a 48th (the 
 uncommitted tree of commit cfc4e87, whose block is the same), and the short form (`signoff sim
 signoff/bfsk_upconv.toml edge -D form=short`, the tree of this commit).
 
-| corner | long, a 16th: 1 to 0 / 0 to 1 (dBc) | long, a 48th | short | short less long (a 48th) |
+| corner | long, a 16th: 1 to 0 / 0 to 1 (dB) | long, a 48th | short | short less long (a 48th) |
 |---|---|---|---|---|
 | tt | -33.3 / -38.5 | -33.7 / -39.5 | -33.8 / -41.3 | -0.1 / -1.8 |
 | slow hot | -35.6 / -40.2 | -35.5 / -41.7 | -34.7 / -42.1 | +0.8 / -0.4 |
@@ -1043,7 +1046,7 @@ that added the hand check of section 8.9; the check of the pairs before the edge
 5 % to 50 % of the tone, as fast_hot's Q pair stood 9.5e-5 V off at a 48th, over the 5 %)
 read the edges below, against the long form at the same step:
 
-| corner | short, a 48th: 1 to 0 / 0 to 1 (dBc) | long, a 48th | short less long |
+| corner | short, a 48th: 1 to 0 / 0 to 1 (dB) | long, a 48th | short less long |
 |---|---|---|---|
 | tt | -32.75 / -38.24 | -33.7 / -39.5 | +0.95 / +1.26 |
 | slow hot | -34.18 / -41.41 | -35.5 / -41.7 | +1.32 / +0.29 |
@@ -1052,18 +1055,18 @@ read the edges below, against the long form at the same step:
 
 From a 48th to a 96th the short form's 0 to 1 edge at tt moved by 3.1 dB and its 1 to 0 edge by
 1.0 dB, so the figure needs the finer step in both forms, and the comparison stands open until
-the long form is run at a 96th (about two and a half hours a corner). The stretch row's -20 dBc
-reads met everywhere (-32.0 dBc at worst, -30.8 dBc in the short form at a 48th). Three changes
-brought the short form there, each found on the tt runs:
+the long form is run at a 96th (about two and a half hours a corner). The stretch row's bound of
+-20 is met everywhere under this reference (-32.0 dB at worst, -30.8 dB in the short form at a
+48th). Three changes brought the short form there, each found on the tt runs:
 
 - The reference. Rebuilt from its first 7 LO harmonics, as in the earlier form, the settled
   output stood only 29 dB and 31 dB under the run's own output before the edge, which set a
-  floor near the figures (-30.2 dBc and -28.5 dBc then). Folded onto one period it stands 57 dB
+  floor near the figures (-30.2 dB and -28.5 dB then). Folded onto one period it stands 57 dB
   to 62 dB under.
 - The start. Started from the free run's state, whose tone was held, a run settles for about
   50 LO periods: with its data held, its output stood 36 dB under the difference from its own
   periods folded up to period 15, and 50 dB up to period 60. The edges now fall at period 60
-  (-37.5 dBc and -41.1 dBc at tt, against -36.9 dBc and -35.5 dBc at period 15).
+  (-37.5 dB and -41.1 dB at tt, against -36.9 dB and -35.5 dB at period 15).
 - The peak. The Q pair's DC offset (-5.3 mV at data 1, +5.3 mV at data 0) adds to the tone's
   peak of its own sign and takes from the other. The long form's edges fall on the peaks of the
   offset's sign, and the short form's fell on positive peaks, which read the 1 to 0 edge, at a
@@ -1074,14 +1077,14 @@ slow_cold) did not recur with the runs started from the free run's state and the
 from the start.
 
 Every window of 100 LO periods (109 ns) that starts 7 ns or more after either edge reads under
--20 dBc in the long form, so the output is clean within about 0.12 us of an edge, measured this
-way. Orthogonal detection of tones 1 MHz apart needs bits of at least 1 us, so this does not
-set the block's data rate.
+-20 dB in the long form, so the error falls under -20 dB of the settled output within about
+0.12 us of an edge. Orthogonal detection of tones 1 MHz apart needs bits of at least 1 us, so
+this does not set the block's data rate.
 
 `tests/edge.test` builds synthetic runs on the long form's grid. Each old tone decays
 exponentially after its edge, and the figure is held to its closed form, 10 log(A^2 tau / (2 W)
 (e^(-2 d / tau) - e^(-2 (d + W) / tau))), within 1 dB. Edges of 20 ns and 60 ns are tested in
-both orders. A residue of -19.9 dBc never settles and one of -20.1 dBc settles at once. A
+both orders. A residue of -19.9 dB never settles and one of -20.1 dB settles at once. A
 truncated, missing or garbled waveform, and a log without the edge times, each fail.
 
 ### 8.9 Hand check of H and Y
@@ -1179,7 +1182,7 @@ the edges).
 | `area_stretch` (um2) | at most 40000 | 57244 | | | | missed |
 | `output_level` (mV) | at least 10 | 2.16 | 1.37 | 1.64 | 2.62 | missed |
 | `carrier_feedthrough` (dBc) | at most -20 | +17.7 | +17.8 | +17.8 | +17.6 | missed |
-| `edge_settling` (dBc, 1 to 0 / 0 to 1) | at most -20 | -33.8 / -41.3 | -34.7 / -42.1 | -33.9 / -41.9 | -32.0 / -37.4 | met (short form; the long form at a 48th of a LO period reads -33.7 / -39.5, -35.5 / -41.7, -34.7 / -41.1, -32.0 / -36.1) |
+| `edge_settling` (dB of the settled output, 1 to 0 / 0 to 1) | at most -20 | -33.8 / -41.3 | -34.7 / -42.1 | -33.9 / -41.9 | -32.0 / -37.4 | met (short form; the long form at a 48th of a LO period reads -33.7 / -39.5, -35.5 / -41.7, -34.7 / -41.1, -32.0 / -36.1) |
 
 The project's own rows (the modulator's, the mixer's and the driver's) and their figures are in
 sections 4 to 6, and those of the hand check of H and Y in section 8.9. The ppf bench was also
